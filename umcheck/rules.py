@@ -1,0 +1,123 @@
+"""The rule table: parsed here and nowhere else.
+
+Format of a line:  <key> <value> <unit> [# comment]
+Every key must be declared in SCHEMA with its unit; anything else is rejected
+with `file:line: reason`.  Values are returned as floats (um, um2, V, C) or
+ints (count).
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from .errors import InputError
+
+DEFAULT_PATH = Path(__file__).resolve().parent.parent / "rules" / "umc.rules"
+
+_UM, _UM2, _N = "um", "um2", "count"
+
+# key -> unit.  Names of sky130 rules follow the periphery rules manual.
+SCHEMA: dict[str, str] = {
+    # grid, site, row
+    "grid": _UM, "dbu": _UM, "site.width": _UM, "site.height": _UM, "row.met1_tracks": _N,
+    # tracks and pins
+    "li1.track_pitch": _UM, "li1.track_offset": _UM, "met2.track_pitch": _UM,
+    "met2.track_offset": _UM, "met1.track_pitch": _UM, "met1.track_offset": _UM,
+    "pin.min_access": _N,
+    # rails
+    "rail.met1_width": _UM, "rail.li1_width": _UM, "rail.mcon_pitch": _UM,
+    # wells, implants, markers, taps
+    "nwell.bottom": _UM, "nwell.ext_top": _UM, "nwell.ext_side": _UM, "implant.split": _UM,
+    "lvtn.bottom": _UM, "lvtn.top": _UM, "npc.bottom": _UM, "npc.top": _UM,
+    "tap.pitch": _UM, "tap.max_distance": _UM,
+    # template device region
+    "fet.length": _UM, "nfet.min_w": _UM, "pfet.min_w": _UM, "ndiff.bottom": _UM,
+    "ndiff.max_top": _UM, "pdiff.bottom": _UM, "pdiff.max_top": _UM, "polycon.y": _UM,
+    "diff.edge_clear": _UM, "gate.pitch_contacted": _UM,
+    # sky130 rules
+    "difftap.1": _UM, "difftap.2": _UM, "difftap.3": _UM, "difftap.8": _UM, "difftap.9": _UM,
+    "difftap.10": _UM, "difftap.11": _UM, "nwell.1": _UM, "nwell.2a": _UM,
+    "poly.1a": _UM, "poly.2": _UM, "poly.4": _UM, "poly.5": _UM, "poly.7": _UM, "poly.8": _UM,
+    "licon.1": _UM, "licon.2": _UM, "licon.4": _UM, "licon.5a": _UM, "licon.5c": _UM,
+    "licon.7": _UM, "licon.8": _UM, "licon.8a": _UM, "licon.9": _UM, "licon.11": _UM,
+    "licon.14": _UM, "licon.15": _UM, "npc.1": _UM, "npc.2": _UM, "npc.4": _UM,
+    "li.1": _UM, "li.3": _UM, "li.5": _UM, "li.6": _UM2,
+    "ct.1": _UM, "ct.2": _UM, "m1.1": _UM, "m1.2": _UM, "m1.4": _UM, "m1.5": _UM, "m1.6": _UM2,
+    "via.1a": _UM, "via.4a": _UM, "m2.1": _UM, "m2.2": _UM,
+    "nsd.1": _UM, "nsd.2": _UM, "nsd.5a": _UM, "nsd.5b": _UM,
+    "psd.1": _UM, "psd.2": _UM, "psd.5a": _UM, "psd.5b": _UM,
+    "lvtn.1a": _UM, "lvtn.2": _UM, "lvtn.3a": _UM, "lvtn.3b": _UM, "lvtn.4b": _UM,
+    "lvtn.10": _UM, "lvtn.13": _UM2,
+}
+
+_LINE = re.compile(r"^(?P<key>\S+)\s+(?P<value>\S+)(?:\s+(?P<unit>[^\s#]+))?\s*(?:#.*)?$")
+
+
+class Rules(dict):
+    """A dict key -> value with attribute-free helpers for nm integers."""
+
+    path: str = ""
+
+    def nm(self, key: str) -> int:
+        """The value in database units (nm), exact on the grid."""
+        return int(round(self[key] * 1000))
+
+    def __missing__(self, key):
+        raise KeyError(f"{self.path}: rule '{key}' is not in the table")
+
+
+def load(path: str | os.PathLike | None = None) -> Rules:
+    path = Path(path or os.environ.get("UMC_RULES", DEFAULT_PATH))
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise InputError(path, 0, f"cannot read rule table ({e.strerror})")
+    rules = Rules()
+    rules.path = str(path)
+    seen: dict[str, int] = {}
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        m = _LINE.match(line)
+        if not m:
+            raise InputError(path, n, f"cannot parse line: {line!r}")
+        key, value, unit = m["key"], m["value"], m["unit"]
+        if key not in SCHEMA:
+            raise InputError(path, n, f"unknown key '{key}'")
+        if unit is None:
+            raise InputError(path, n, f"missing unit for '{key}' (expected {SCHEMA[key]})")
+        if unit != SCHEMA[key]:
+            raise InputError(path, n, f"unit '{unit}' for '{key}', expected '{SCHEMA[key]}'")
+        try:
+            v = float(value)
+        except ValueError:
+            raise InputError(path, n, f"value '{value}' of '{key}' is not a number")
+        if key in seen:
+            raise InputError(path, n, f"duplicate key '{key}' (first on line {seen[key]})")
+        if unit == _N:
+            if v != int(v):
+                raise InputError(path, n, f"count '{value}' of '{key}' is not a whole number")
+            v = int(v)
+        seen[key] = n
+        rules[key] = v
+    missing = sorted(set(SCHEMA) - set(rules))
+    if missing:
+        raise InputError(path, 0, f"missing keys: {', '.join(missing)}")
+    _consistency(rules, path, seen)
+    return rules
+
+
+def _consistency(r: Rules, path, seen):
+    """Relations the table must keep (the row is 9 met1 pitches, all on grid)."""
+    def bad(key, what):
+        raise InputError(path, seen[key], what)
+    h = r["row.met1_tracks"] * r["met1.track_pitch"]
+    if abs(h - r["site.height"]) > 1e-9:
+        bad("site.height", f"site.height {r['site.height']} != row.met1_tracks x met1.track_pitch = {h:.3f}")
+    g = r["grid"]
+    for k, v in r.items():
+        if SCHEMA[k] == _UM and k not in ("grid", "dbu"):
+            if abs(v / g - round(v / g)) > 1e-6:
+                bad(k, f"'{k}' = {v} is not on the {g} um grid")
