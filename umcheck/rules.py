@@ -43,12 +43,16 @@ SCHEMA: dict[str, str] = {
     "licon.7": _UM, "licon.8": _UM, "licon.8a": _UM, "licon.9": _UM, "licon.11": _UM,
     "licon.14": _UM, "licon.15": _UM, "npc.1": _UM, "npc.2": _UM, "npc.4": _UM,
     "li.1": _UM, "li.3": _UM, "li.5": _UM, "li.6": _UM2,
-    "ct.1": _UM, "ct.2": _UM, "m1.1": _UM, "m1.2": _UM, "m1.4": _UM, "m1.5": _UM, "m1.6": _UM2,
+    "ct.1": _UM, "ct.2": _UM, "ct.4": _UM, "m1.1": _UM, "m1.2": _UM, "m1.4": _UM, "m1.5": _UM, "m1.6": _UM2,
     "via.1a": _UM, "via.4a": _UM, "m2.1": _UM, "m2.2": _UM,
     "nsd.1": _UM, "nsd.2": _UM, "nsd.5a": _UM, "nsd.5b": _UM,
     "psd.1": _UM, "psd.2": _UM, "psd.5a": _UM, "psd.5b": _UM,
     "lvtn.1a": _UM, "lvtn.2": _UM, "lvtn.3a": _UM, "lvtn.3b": _UM, "lvtn.4b": _UM,
     "lvtn.10": _UM, "lvtn.13": _UM2,
+    # flow: sign-off simulation criteria (flow/sim.py)
+    "sim.tt.vdd": "V", "sim.tt.temp": "C", "sim.ss.vdd": "V", "sim.ss.temp": "C",
+    "sim.high_min": "ratio", "sim.low_max": "ratio", "sim.tie_high_min": "ratio",
+    "sim.tie_load": "uA", "sim.load": "fF", "sim.period": "ns", "sim.slew": "ns",
 }
 
 _LINE = re.compile(r"^(?P<key>\S+)\s+(?P<value>\S+)(?:\s+(?P<unit>[^\s#]+))?\s*(?:#.*)?$")

@@ -1,0 +1,1 @@
+"""Generators of the umc cells (klayout.db, no PCells)."""

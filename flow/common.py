@@ -1,0 +1,99 @@
+"""Paths, cell list, tool runner shared by the sign-off steps."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from umcheck.errors import InputError
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+GDS_DIR = BUILD / "gds"
+OUT = BUILD / "signoff"
+SCHEM_DIR = REPO / "schematics"
+VERILOG_DIR = REPO / "verilog"
+MAGIC_TCL = Path(__file__).resolve().parent / "magic"
+
+CELLS = [
+    "umc_inv_1", "umc_inv_2", "umc_inv_4", "umc_buf_2", "umc_buf_4", "umc_clkinv_pair",
+    "umc_conb_1", "umc_tap_1", "umc_fill_1", "umc_fill_2", "umc_fill_4",
+]
+TAP_CELL = "umc_tap_1"
+POWER = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def pdk() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError("$PDK_ROOT", 0, "PDK_ROOT is not set")
+    p = Path(root) / "sky130A"
+    if not p.is_dir():
+        raise InputError(p, 0, "sky130A kit not found")
+    return p
+
+
+def magicrc() -> Path:
+    return pdk() / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def tool(name: str) -> str:
+    p = shutil.which(name)
+    if not p:
+        raise InputError(name, 0, f"tool '{name}' not found on PATH")
+    return p
+
+
+def need_file(path: Path, what: str) -> Path:
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, 0, f"missing {what}")
+    return path
+
+
+def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 600) -> str:
+    """Run a tool, write stdout+stderr to log, return the text."""
+    r = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True, timeout=timeout)
+    log.write_text(r.stdout)
+    return r.stdout
+
+
+def magic(script: Path, cwd: Path, log: Path, timeout: int = 600) -> str:
+    return run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+               cwd, log, timeout)
+
+
+def template(name: str, **subs) -> str:
+    """A Magic Tcl template from flow/magic with @KEY@ fields substituted."""
+    text = (MAGIC_TCL / name).read_text()
+    for k, v in subs.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise InputError(MAGIC_TCL / name, 0, f"unfilled template fields {left}")
+    return text
+
+
+_PORT = re.compile(r"^\s*(input|output|inout)\b([^;]*);", re.M)
+
+
+def verilog_ports(cell: str, vdir: Path | None = None) -> tuple[list[str], list[str]]:
+    """(inputs, outputs) of the cell's Verilog model, in declaration order, power pins left out."""
+    path = need_file(Path(vdir or VERILOG_DIR) / f"{cell}.v", "Verilog model")
+    text = path.read_text()
+    text = re.sub(r"`ifdef\s+USE_POWER_PINS.*?`endif", "", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    ins, outs = [], []
+    for kind, names in _PORT.findall(text):
+        names = re.sub(r"\b(wire|reg)\b", "", names)
+        for n in (x.strip() for x in names.split(",")):
+            if n:
+                (ins if kind == "input" else outs).append(n)
+    return ins, outs
+
+
+def cell_gds(cell: str, gds_dir: Path | None = None) -> Path:
+    return need_file(Path(gds_dir or GDS_DIR) / f"{cell}.gds", f"GDS of {cell} (run python3 cells/build.py)")

@@ -1,0 +1,205 @@
+"""Parasitic (R+C) extraction and ngspice simulation of the extracted cell against its
+Verilog model, at the tt and ss corners of the rule table (sim.* rows).
+
+* logic cells: every input vector (from flow.vref, walked twice) in one transient with
+  PWL inputs, a sim.load capacitor on every output; at the end of each vector period an
+  output must be >= sim.high_min*VDD for 1 and <= sim.low_max*VDD for 0.
+* tie cells (outputs, no inputs): DC; unloaded HI >= sim.tie_high_min*VDD and
+  LO <= (1 - sim.tie_high_min)*VDD; HI sourcing / LO sinking sim.tie_load keeps
+  HI >= sim.high_min*VDD, LO <= sim.low_max*VDD.
+* no ports: the tap cell must tie VPB to VPWR and VNB to VGND (and VPWR != VGND) in the
+  extracted connectivity; other cells (fills) must extract no devices.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+from umcheck import rules as rules_mod
+
+from . import netlist, vref
+from .common import POWER, TAP_CELL, magic, pdk, run, template, tool
+from .extnet import ExtNets
+
+CORNERS = ("tt", "ss")
+
+
+def pex(gds: Path, top: str, work: Path) -> tuple[Path, Path]:
+    """R+C extraction; returns (netlist, .ext file)."""
+    gds, work = Path(gds).resolve(), Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / f"{top}.pex.spice"
+    out.unlink(missing_ok=True)
+    tcl = work / "extract_pex.tcl"
+    tcl.write_text(template("extract_pex.tcl", GDS=gds, TOP=top, OUT=out, WORK=work))
+    log = magic(tcl, work, work / "extract_pex.log")
+    if not out.is_file():
+        raise RuntimeError(f"{tcl}: Magic wrote no PEX netlist\n{log[-800:]}")
+    return out, work / f"{top}.ext"
+
+
+def _corner(r, corner):
+    return r[f"sim.{corner}.vdd"], r[f"sim.{corner}.temp"]
+
+
+def _header(pexnet: Path, corner: str, temp: float) -> list[str]:
+    lib = pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
+    return [f"* sign-off simulation, corner {corner}", f".lib {lib} {corner}",
+            f".include {pexnet}", ".option scale=1e-6", f".temp {temp}"]
+
+
+def _supplies(vdd: float) -> list[str]:
+    return [f"Vvpwr VPWR 0 {vdd}", f"Vvpb VPB 0 {vdd}", "Vvgnd VGND 0 0", "Vvnb VNB 0 0"]
+
+
+def _inst(name, top, ports, rename=None):
+    rename = rename or {}
+    return f"{name} " + " ".join(rename.get(p, p) for p in ports) + f" {top}"
+
+
+def _ngspice(deck: Path) -> dict[str, float]:
+    work = deck.parent
+    shutil.copy(pdk() / "libs.tech" / "combined" / "spinit", work / ".spiceinit")
+    log = deck.with_suffix(".log")
+    out = run([tool("ngspice"), "-b", str(deck)], work, log)
+    vals = {}
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    if "sim_done" not in vals:
+        raise RuntimeError(f"{log}: ngspice did not finish\n{out[-1000:]}")
+    return vals
+
+
+def sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r):
+    vdd, temp = _corner(r, corner)
+    T, sl = r["sim.period"], r["sim.slew"]
+    missing = [p for p in ins + outs + list(POWER) if p not in ports]
+    if missing:
+        return False, f"extracted subckt lacks ports {missing}", {}
+    L = _header(pexnet, corner, temp) + _supplies(vdd)
+    for j, pin in enumerate(ins):
+        pts = [(0.0, vecs[0][j])]
+        for k in range(1, len(vecs)):
+            if vecs[k][j] != vecs[k - 1][j]:
+                pts += [(k * T, vecs[k - 1][j]), (k * T + sl, vecs[k][j])]
+        pwl = " ".join(f"{t:.4f}n {v * vdd:.3f}" for t, v in pts)
+        L.append(f"Vin_{pin} {pin} 0 PWL({pwl})")
+    for o in outs:
+        L.append(f"Cload_{o} {o} 0 {r['sim.load']}f")
+    L.append(_inst("Xdut", top, ports))
+    L += [".control", f"tran 2p {len(vecs) * T:.4f}n"]
+    for k in range(len(vecs)):
+        ts = (k + 1) * T - 0.01
+        for o in outs:
+            L.append(f"meas tran s_{o}_{k} find v({o}) at={ts:.4f}n")
+    # 50 % crossings after each input edge (delays; skew between outputs)
+    for k in range(1, len(vecs)):
+        for o in outs:
+            if exp[k][outs.index(o)] != exp[k - 1][outs.index(o)]:
+                L.append(f"meas tran x_{o}_{k} when v({o})={vdd / 2:.4f} cross=1 td={k * T:.4f}n")
+    L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
+    deck = Path(work) / f"{top}.{corner}.sp"
+    deck.write_text("\n".join(L) + "\n")
+    vals = _ngspice(deck)
+    hi, lo = r["sim.high_min"] * vdd, r["sim.low_max"] * vdd
+    bad, info = [], {}
+    for k, v in enumerate(vecs):
+        for o, e in zip(outs, exp[k]):
+            key = f"s_{o}_{k}".lower()
+            if key not in vals:
+                bad.append(f"{o}@{k} not measured")
+                continue
+            got = vals[key]
+            if (e == 1 and got < hi) or (e == 0 and got > lo):
+                bad.append(f"vec {''.join(map(str, v))}: {o}={got:.3f} V, expected {e}")
+    delays = []
+    edges = {}
+    for k in range(1, len(vecs)):
+        for o in outs:
+            key = f"x_{o}_{k}".lower()
+            if key in vals:
+                d = vals[key] - k * T * 1e-9
+                delays.append(d)
+                edges.setdefault(k, {})[o] = vals[key]
+    if delays:
+        info["tpd_max_ps"] = max(delays) * 1e12
+    if len(outs) == 2:
+        sk = [abs(e[outs[0]] - e[outs[1]]) for e in edges.values() if len(e) == 2]
+        if sk:
+            info["skew_max_ps"] = max(sk) * 1e12
+    return not bad, "; ".join(bad[:4]) or f"{len(vecs)} vectors ok", info
+
+
+def sim_tie(top, ports, outs, exp, pexnet, corner, work, r):
+    vdd, temp = _corner(r, corner)
+    missing = [p for p in outs + list(POWER) if p not in ports]
+    if missing:
+        return False, f"extracted subckt lacks ports {missing}", {}
+    L = _header(pexnet, corner, temp) + _supplies(vdd)
+    L.append(_inst("Xu", top, ports, {o: f"u_{o}" for o in outs}))
+    L.append(_inst("Xl", top, ports, {o: f"l_{o}" for o in outs}))
+    iload = r["sim.tie_load"]
+    for o, e in zip(outs, exp[0]):
+        # a 1 sources the current into ground, a 0 sinks it from VPWR
+        L.append(f"Il_{o} l_{o} 0 {iload}u" if e else f"Il_{o} VPWR l_{o} {iload}u")
+    L += [".control", "op"]
+    for o in outs:
+        L += [f"let u_{o}_v = v(u_{o})", f"print u_{o}_v", f"let l_{o}_v = v(l_{o})", f"print l_{o}_v"]
+    L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
+    deck = Path(work) / f"{top}.{corner}.sp"
+    deck.write_text("\n".join(L) + "\n")
+    vals = _ngspice(deck)
+    th = r["sim.tie_high_min"]
+    bad, info = [], {}
+    for o, e in zip(outs, exp[0]):
+        u, l = vals.get(f"u_{o}_v".lower()), vals.get(f"l_{o}_v".lower())
+        if u is None or l is None:
+            bad.append(f"{o} not measured")
+            continue
+        info[f"{o}_V"] = u
+        info[f"{o}_loaded_V"] = l
+        if e and (u < th * vdd or l < r["sim.high_min"] * vdd):
+            bad.append(f"{o}={u:.4f} V, loaded {l:.4f} V (need >= {th * vdd:.3f} / {r['sim.high_min'] * vdd:.3f})")
+        if not e and (u > (1 - th) * vdd or l > r["sim.low_max"] * vdd):
+            bad.append(f"{o}={u:.4f} V, loaded {l:.4f} V (need <= {(1 - th) * vdd:.3f} / {r['sim.low_max'] * vdd:.3f})")
+    msg = ", ".join(f"{o}={info.get(o + '_V', float('nan')):.3f}/{info.get(o + '_loaded_V', float('nan')):.3f}V"
+                    for o in outs)
+    return not bad, "; ".join(bad) or f"DC ok ({msg} unloaded/loaded)", info
+
+
+def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=None,
+               top: str | None = None) -> tuple[bool, str, dict]:
+    """PEX + simulation of one cell at every corner. `model` names the Verilog module
+    (default: the cell); `top` the layout cell (default: the cell)."""
+    r = rules_mod.load()
+    top = top or cell
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    ins, outs, vecs, exp = vref.expected(model or cell, work, vdir)
+    pexnet, ext = pex(gds, top, work)
+    sub = netlist.subckt(pexnet, top)
+    ports = sub["ports"]
+    ndev = sum(1 for d in sub["devices"] if d[0][0] in "xXmM")
+    if not outs:
+        nets = ExtNets(ext)
+        if (model or cell) == TAP_CELL:
+            bad = [f"{a} not tied to {b}" for a, b in (("VPB", "VPWR"), ("VNB", "VGND"))
+                   if not nets.same(a, b)]
+            if nets.same("VPWR", "VGND"):
+                bad.append("VPWR shorted to VGND")
+            return not bad, "; ".join(bad) or "VPB=VPWR, VNB=VGND in extraction", {}
+        if ndev:
+            return False, f"{ndev} devices extracted from a cell without logic", {}
+        return True, "no devices", {}
+    info, msgs, ok = {}, [], True
+    for corner in CORNERS:
+        if ins:
+            good, msg, inf = sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r)
+        else:
+            good, msg, inf = sim_tie(top, ports, outs, exp, pexnet, corner, work, r)
+        ok &= good
+        info[corner] = inf
+        extra = "".join(f" {k}={v:.1f}" for k, v in inf.items() if k.endswith("_ps"))
+        msgs.append(f"{corner}: {msg}{extra}")
+    return ok, " | ".join(msgs), info

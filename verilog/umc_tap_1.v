@@ -1,0 +1,15 @@
+// umc_tap_1: well tap: nwell to VPWR, substrate to VGND; no logic
+// Behavioural model of the umc leaf cell; the sign-off simulation uses it as the reference.
+// Timing arcs below exist for SDF back-annotation; values are filled from Liberty later.
+`timescale 1ns / 1ps
+`celldefine
+module umc_tap_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
