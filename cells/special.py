@@ -66,6 +66,7 @@ def conb(ly, t: Template, name="umc_conb_1") -> Cell:
     c.diffusion("n", xs_n - half - enc, xd_n + half + enc, wn)
     c.diffusion("p", xd_p - half - enc, xs_p + half + enc, wp)
     c.gate(xg_n, wn, None)
+    c.rect("poly", xg_n - n("fet.length") // 2, n("ndiff.bottom"), xg_n + n("fet.length") // 2, t.pad_y1)
     c.poly_contact(xg_n, li=False)
     c.gate(xg_p, None, wp)
     c.poly_contact(xg_p, li=False)

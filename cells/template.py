@@ -65,7 +65,8 @@ class Cell:
         self.cell = layout.create_cell(name)
         self.regions: dict[str, db.Region] = {}
         self.labels: list[tuple[str, str, int, int]] = []
-        self.pins: list[tuple[str, str]] = []   # (net, layer) whose li1 polygon is the pin
+        self.pins: list[tuple[str, int, int]] = []   # (net, x, y): the li1 polygon there is the pin
+        self.pin_shapes: dict[str, list] = {}
 
     # -- drawing primitives ------------------------------------------------------
     def rect(self, layer: str, x0, y0, x1, y1):
@@ -233,7 +234,14 @@ class Cell:
             hit = [p for p in li_merged.each() if p.inside(db.Point(x, y))]
             if len(hit) != 1:
                 raise ValueError(f"{self.name}: pin {net} at ({x},{y}) is not on one li1 shape")
-            self.regions.setdefault("li1.pin", db.Region()).insert(hit[0])
+            # Magic makes a port only from a pin rectangle under the label:
+            # give the pin layer the li1 polygon cut into rectangles.
+            pin = self.pin_shapes.setdefault(net, [])
+            pin += [b.bbox() for b in hit[0].decompose_trapezoids(db.Polygon.TD_htrapezoids)]
+        li_pin = ly.layer(*LAYERS["li1.pin"])
+        for net, boxes in self.pin_shapes.items():
+            for b in boxes:
+                c.shapes(li_pin).insert(b)
         for name, reg in self.regions.items():
             li = ly.layer(*LAYERS[name])
             c.shapes(li).insert(reg.merged())

@@ -21,6 +21,7 @@ from umcheck import rules as rules_mod
 from . import netlist, vref
 from .common import POWER, TAP_CELL, magic, pdk, run, template, tool
 from .extnet import ExtNets
+from .lvs import extract
 
 CORNERS = ("tt", "ss")
 
@@ -177,11 +178,11 @@ def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     ins, outs, vecs, exp = vref.expected(model or cell, work, vdir)
-    pexnet, ext = pex(gds, top, work)
-    sub = netlist.subckt(pexnet, top)
-    ports = sub["ports"]
-    ndev = sum(1 for d in sub["devices"] if d[0][0] in "xXmM")
     if not outs:
+        # no signal outputs: connectivity extraction only (Magic's extresist has nothing to do)
+        lvsnet = extract(gds, top, work)
+        ext = lvsnet.parent / f"{top}.ext"
+        ndev = len(netlist.subckt(lvsnet, top)["devices"])
         nets = ExtNets(ext)
         if (model or cell) == TAP_CELL:
             bad = [f"{a} not tied to {b}" for a, b in (("VPB", "VPWR"), ("VNB", "VGND"))
@@ -192,6 +193,8 @@ def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=
         if ndev:
             return False, f"{ndev} devices extracted from a cell without logic", {}
         return True, "no devices", {}
+    pexnet, ext = pex(gds, top, work)
+    ports = netlist.subckt(pexnet, top)["ports"]
     info, msgs, ok = {}, [], True
     for corner in CORNERS:
         if ins:

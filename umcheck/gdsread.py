@@ -105,8 +105,8 @@ class CellGeom:
         return t
 
     def boundary(self):
-        """The prBoundary box (235/4, else 236/0), or None."""
-        for nm in ("prbnd", "bnd236"):
+        """The prBoundary box (235/4, else 236/0, else areaid.standardc 81/4), or None."""
+        for nm in ("prbnd", "bnd236", "areaid_sc"):
             r = self.region(nm)
             if not r.is_empty():
                 return r.bbox(), nm

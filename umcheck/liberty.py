@@ -59,6 +59,9 @@ def parse(path) -> dict:
                     pin["clock"] = v == "true"
     if stack:
         raise InputError(path, text.count("\n") + 1, "unexpected end of Liberty (unclosed '{')")
+    for c in cells.values():
+        for k in [k for k, v in c.items() if v["direction"] == "internal"]:
+            del c[k]
     if not cells:
         raise InputError(path, 0, "no cell groups found in Liberty")
     return cells

@@ -21,7 +21,12 @@ def run(ctx):
         else:
             out.append(Finding(NAME, n, "site.size", None, "no SIZE", "SIZE w BY h", "LEF macro has no SIZE"))
         if b is not None:
-            sizes.append((f"GDS boundary {'235/4' if src == 'prbnd' else '236/0'}", (b.width(), b.height())))
+            lname = {"prbnd": "235/4", "bnd236": "236/0", "areaid_sc": "81/4"}[src]
+            sizes.append((f"GDS boundary {lname}", (b.width(), b.height())))
+            if src == "areaid_sc":
+                out.append(Finding(NAME, n, "site.boundary", (b.left, b.bottom, b.right, b.top),
+                                   "no 235/4 or 236/0: areaid.standardc 81/4 used", "prBoundary 235/4",
+                                   "GDS cell has no prBoundary", info=not ctx.ours))
             if b.left != 0 or b.bottom != 0:
                 out.append(Finding(NAME, n, "site.origin", (b.left, b.bottom, b.right, b.top),
                                    f"boundary lower-left ({um(b.left)},{um(b.bottom)})", "(0.000,0.000)",

@@ -1,0 +1,2 @@
+NAME="abut"
+def run(ctx): return []

@@ -1,0 +1,2 @@
+NAME="pins"
+def run(ctx): return []

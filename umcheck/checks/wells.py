@@ -1,0 +1,2 @@
+NAME="wells"
+def run(ctx): return []
