@@ -4,8 +4,8 @@ Verilog model, at the tt and ss corners of the rule table (sim.* rows).
 * logic cells: every input vector (from flow.vref, walked twice) in one transient with
   PWL inputs, a sim.load capacitor on every output; at the end of each vector period an
   output must be >= sim.high_min*VDD for 1 and <= sim.low_max*VDD for 0.
-* tie cells (outputs, no inputs): DC; unloaded HI >= sim.tie_high_min*VDD and
-  LO <= (1 - sim.tie_high_min)*VDD; HI sourcing / LO sinking sim.tie_load keeps
+* tie cells (outputs, no inputs): supply ramped from 0 V, outputs read after it settles; unloaded HI >= sim.tie_high_min*VDD and
+  LO <= (1 - sim.tie_high_min)*VDD; HI sourcing / LO sinking sim.tie_load (resistor loads) keeps
   HI >= sim.high_min*VDD, LO <= sim.low_max*VDD.
 * no ports: the tap cell must tie VPB to VPWR and VNB to VGND (and VPWR != VGND) in the
   extracted connectivity; other cells (fills) must extract no devices.
@@ -137,16 +137,26 @@ def sim_tie(top, ports, outs, exp, pexnet, corner, work, r):
     missing = [p for p in outs + list(POWER) if p not in ports]
     if missing:
         return False, f"extracted subckt lacks ports {missing}", {}
-    L = _header(pexnet, corner, temp) + _supplies(vdd)
+    # A tie cell may be bistable (cross-coupled pair): the supply ramps from 0 V so the
+    # state it powers up in is what is read. Once settled, a current source on the loaded
+    # instance ramps to sim.tie_load (HI sources it to ground, LO sinks it from VPWR).
+    ramp, settle, hold = 10.0, 10.0, 30.0
+    L = _header(pexnet, corner, temp)
+    L += [f"Vvpwr VPWR 0 PWL(0 0 {ramp}n {vdd})", f"Vvpb VPB 0 PWL(0 0 {ramp}n {vdd})",
+          "Vvgnd VGND 0 0", "Vvnb VNB 0 0"]
     L.append(_inst("Xu", top, ports, {o: f"u_{o}" for o in outs}))
     L.append(_inst("Xl", top, ports, {o: f"l_{o}" for o in outs}))
     iload = r["sim.tie_load"]
+    t1, t2 = ramp + settle, ramp + settle + 1.0
+    pwl = f"PWL(0 0 {t1}n 0 {t2}n {iload}u)"
     for o, e in zip(outs, exp[0]):
-        # a 1 sources the current into ground, a 0 sinks it from VPWR
-        L.append(f"Il_{o} l_{o} 0 {iload}u" if e else f"Il_{o} VPWR l_{o} {iload}u")
-    L += [".control", "op"]
+        # ngspice: a positive current flows out of the first node, through the source, into the second
+        L.append(f"Il_{o} l_{o} 0 {pwl}" if e else f"Il_{o} VPWR l_{o} {pwl}")
+    ramp = ramp + settle   # end time below = ramp + hold
+    L += [".control", f"tran 10p {ramp + hold}n"]
     for o in outs:
-        L += [f"let u_{o}_v = v(u_{o})", f"print u_{o}_v", f"let l_{o}_v = v(l_{o})", f"print l_{o}_v"]
+        for p in ("u", "l"):
+            L += [f"meas tran {p}_{o}_v find v({p}_{o}) at={ramp + hold - 0.01}n"]
     L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
     deck = Path(work) / f"{top}.{corner}.sp"
     deck.write_text("\n".join(L) + "\n")

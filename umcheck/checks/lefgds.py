@@ -138,7 +138,7 @@ def _cell(ctx, n):
     lib_pins = None
     if ctx.liberty is not None:
         lib_pins = ctx.liberty.get(n)
-        if lib_pins is None:
+        if lib_pins is None and any(not is_power(p) for p in m.pins.values()):
             F("lef.liberty", None, "cell not in Liberty", "a Liberty cell", "LEF macro missing from Liberty")
     for p in m.pins.values():
         use = p.use.upper()
@@ -157,9 +157,9 @@ def _cell(ctx, n):
         _diff(F, "lef.liberty", "Liberty", lef_sig, lp - set(POWER_NAMES))
     if ctx.verilog is not None:
         vp = ctx.verilog.get(n)
-        if vp is None:
+        if vp is None and any(not is_power(p) for p in m.pins.values()):
             F("lef.verilog", None, "module not in Verilog", "a Verilog module", "LEF macro missing from Verilog")
-        else:
+        elif vp is not None:
             vs = set(vp)
             if vs & set(POWER_NAMES):
                 _diff(F, "lef.verilog", "Verilog", set(m.pins), vs)
