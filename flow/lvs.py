@@ -39,6 +39,17 @@ def lvs(gds: Path, top: str, schematic: Path, work: Path) -> tuple[bool, str]:
     ext_ports = ExtNets(ext.parent / f"{top}.ext").ports
     sc = netlist.subckt(schematic, top)
     reasons = []
+    nets = ExtNets(ext.parent / f"{top}.ext")
+    if not ex["devices"] and not sc["devices"] and "has no elements" in text:
+        # netgen does not compare cells without devices ("Not checked"): compare here —
+        # no devices either side, same ports, VPWR and VGND apart.
+        if sorted(set(ext_ports)) != sorted(set(sc["ports"])):
+            reasons.append(f"layout ports {sorted(set(ext_ports))} != schematic {sorted(set(sc['ports']))}")
+        if nets.same("VPWR", "VGND"):
+            reasons.append("VPWR shorted to VGND")
+        if reasons:
+            return False, "; ".join(reasons)
+        return True, "no devices either side, ports equal (netgen cannot compare empty cells)"
     if "Circuits match uniquely." not in text:
         reasons.append("circuits do not match")
     if "Property errors were found" in text:

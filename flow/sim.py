@@ -113,7 +113,7 @@ def sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r):
                 continue
             got = vals[key]
             if (e == 1 and got < hi) or (e == 0 and got > lo):
-                bad.append(f"vec {''.join(map(str, v))}: {o}={got:.3f} V, expected {e}")
+                bad.append(f"vector {k} ({','.join(f'{i}={b}' for i, b in zip(ins, v))}): {o}={got:.3f} V, expected {e}")
     delays = []
     edges = {}
     for k in range(1, len(vecs)):
@@ -176,7 +176,7 @@ def sim_tie(top, ports, outs, exp, pexnet, corner, work, r):
             bad.append(f"{o}={u:.4f} V, loaded {l:.4f} V (need <= {(1 - th) * vdd:.3f} / {r['sim.low_max'] * vdd:.3f})")
     msg = ", ".join(f"{o}={info.get(o + '_V', float('nan')):.3f}/{info.get(o + '_loaded_V', float('nan')):.3f}V"
                     for o in outs)
-    return not bad, "; ".join(bad) or f"DC ok ({msg} unloaded/loaded)", info
+    return not bad, "; ".join(bad) or f"tie ok ({msg} unloaded/loaded)", info
 
 
 def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=None,

@@ -16,3 +16,33 @@ def umc_gds(tmp_path_factory):
     subprocess.run([sys.executable, str(ROOT / "cells" / "build.py"), "--out", str(out)],
                    check=True, capture_output=True)
     return out / "umc.gds"
+
+
+# ---- per-file time table, written at the end of the session (CI prints it)
+_times: dict = {}
+
+
+def pytest_runtest_logreport(report):
+    f = report.nodeid.split("::")[0]
+    _times[f] = _times.get(f, 0.0) + report.duration
+
+
+def pytest_sessionfinish(session, exitstatus):
+    import os
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        # each worker writes its part; the controller merges
+        out = ROOT / "build" / f"test_times.{os.environ['PYTEST_XDIST_WORKER']}"
+        out.parent.mkdir(exist_ok=True)
+        out.write_text("".join(f"{k}\t{v}\n" for k, v in _times.items()))
+        return
+    merged = dict(_times)
+    for p in (ROOT / "build").glob("test_times.gw*"):
+        for line in p.read_text().splitlines():
+            k, v = line.split("\t")
+            merged[k] = merged.get(k, 0.0) + float(v)
+        p.unlink()
+    lines = [f"{k:40s} {v:6.0f} s  (summed test time)" for k, v in sorted(merged.items(), key=lambda kv: -kv[1])]
+    (ROOT / "build").mkdir(exist_ok=True)
+    (ROOT / "build" / "test_times.txt").write_text("\n".join(lines) + "\n")
+    if exitstatus == 5:
+        session.exitstatus = 1  # no tests collected is a failure

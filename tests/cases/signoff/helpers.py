@@ -1,0 +1,40 @@
+"""Shared by tests/test_signoff_*.py: good cell GDS files and broken copies in a tmp dir."""
+from __future__ import annotations
+
+import importlib.util
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[3]
+GDS = REPO / "build" / "gds"
+
+_spec = importlib.util.spec_from_file_location("break_cell", Path(__file__).with_name("break_cell.py"))
+break_cell = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(break_cell)
+
+
+def good_gds() -> Path:
+    """build/gds, built by cells/build.py when missing."""
+    if not (GDS / "umc_inv_1.gds").is_file():
+        subprocess.run([sys.executable, "cells/build.py"], cwd=REPO, check=True)
+    return GDS
+
+
+def broken_dir(tmp: Path, kind: str, cell: str, **kw) -> tuple[Path, str]:
+    """A GDS folder holding the broken `cell` and a good tap cell. Returns (dir, what)."""
+    src = good_gds()
+    d = Path(tmp) / kind
+    d.mkdir(parents=True, exist_ok=True)
+    what = break_cell.make(kind, src / f"{cell}.gds", d / f"{cell}.gds", **kw)
+    if cell != "umc_tap_1":
+        shutil.copy(src / "umc_tap_1.gds", d / "umc_tap_1.gds")
+    return d, what
+
+
+def signoff(gds_dir: Path, out: Path, cells, steps) -> tuple[int, str]:
+    r = subprocess.run([sys.executable, "-m", "flow.signoff", "--cells", *cells, "--steps", steps,
+                        "--gds-dir", str(gds_dir), "--out", str(out)],
+                       cwd=REPO, capture_output=True, text=True, timeout=600)
+    return r.returncode, r.stdout + r.stderr
