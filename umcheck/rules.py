@@ -53,6 +53,12 @@ SCHEMA: dict[str, str] = {
     "sim.tt.vdd": "V", "sim.tt.temp": "C", "sim.ss.vdd": "V", "sim.ss.temp": "C",
     "sim.high_min": "ratio", "sim.low_max": "ratio", "sim.tie_high_min": "ratio",
     "sim.tie_load": "uA", "sim.load": "fF", "sim.period": "ns", "sim.slew": "ns",
+    # kitxor: no copy of a kit cell (umcheck/kitxor.py)
+    "kitxor.min_diff": "ratio",
+    # char: Liberty characterization (char/)
+    "char.slew_min": "ns", "char.slew_max": "ns", "char.grid_n": "count", "char.load_min": "fF",
+    "char.max_transition": "ns", "char.probe_load": "fF", "char.settle": "ns", "char.tstep": "ps",
+    "char.leak_settle": "ns", "char.check_tol": "ratio", "char.test_tol": "ratio",
 }
 
 _LINE = re.compile(r"^(?P<key>\S+)\s+(?P<value>\S+)(?:\s+(?P<unit>[^\s#]+))?\s*(?:#.*)?$")
