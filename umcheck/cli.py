@@ -54,7 +54,10 @@ def run_check(a) -> int:
         raise InputError(a.lef, 0, "LEF holds no MACRO")
     G = gdsread.Gds(a.gds)
     lib = liberty.parse(a.lib) if a.lib else None
-    ver = verilog_ports.parse(a.verilog) if a.verilog else None
+    ver = None
+    for v in (a.verilog or []):
+        for f in v.split(","):
+            ver = {**(ver or {}), **verilog_ports.parse(f)}
     tl = lefmod.parse(a.tlef) if a.tlef else None
     cells = None
     if a.cells:
@@ -98,7 +101,7 @@ def main(argv=None):
     c.add_argument("--lef", required=True)
     c.add_argument("--gds", required=True)
     c.add_argument("--lib")
-    c.add_argument("--verilog")
+    c.add_argument("--verilog", action="append", help="Verilog file(s); repeat or comma-separate")
     c.add_argument("--rules")
     c.add_argument("--only", help=f"comma list of {','.join(CHECKS)}")
     c.add_argument("--out", help="write findings.txt, umcheck.json, umcheck.lyrdb here")

@@ -1,6 +1,6 @@
 """Proof that no cell of ours is a copy of a kit cell.
 
-Each of our cells (umc_*) is XORed on diff 65/20, poly 66/20, li1 67/20 and met1 68/20
+Each of our cells (umc_*) is XORed on diff 65/20, tap 65/44, poly 66/20, li1 67/20 and met1 68/20
 against kit cells of sky130_fd_sc_hd and sky130_fd_sc_hs, read at run time from $PDK_ROOT and
 $FLOW_HOME (never copied).  Both cells are aligned on the lower-left corner of their boundary
 (prBoundary 235/4, else 236/0, else the cell bbox) and ours is tried in R0, MX, MY and R180.

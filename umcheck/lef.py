@@ -178,7 +178,7 @@ def parse(path) -> Library:
             t2, _ = s.peek()
             if t2 == "LIBRARY":
                 s.next()
-                break
+                continue
             s.err(n, f"unexpected END {t2}")
         elif t in ("VERSION", "NAMESCASESENSITIVE", "BUSBITCHARS", "DIVIDERCHAR", "MANUFACTURINGGRID",
                    "NOWIREEXTENSIONATPIN", "USEMINSPACING", "CLEARANCEMEASURE", "FIXEDMASK",

@@ -175,6 +175,20 @@ def _worker(chunk):
 
 # ---- driver --------------------------------------------------------------------------------
 
+def _stripe_band(regs_counts, d):
+    """Full-width horizontal stripes (boxes from the window's inner end to the seam) of the
+    most used profile: y-bands continued across x."""
+    reg = max(regs_counts, key=lambda rc: rc[1])[0]
+    band = db.Region()
+    for poly in reg.each():
+        if poly.is_box():
+            b = poly.bbox()
+            if b.left <= -2 * d and b.right >= 0:
+                band.insert(db.Box(-BIG, b.bottom, BIG, b.top))
+    band.merge()
+    return band
+
+
 def run(ctx):
     r = ctx.r
     t0 = time.time()
@@ -200,73 +214,72 @@ def run(ctx):
     if skipped:
         ctx.notes.append(f"abut: {len(skipped)} multi-height/size-less cell(s) not paired: "
                          + ", ".join(skipped[:4]) + (" ..." if len(skipped) > 4 else ""))
-    edges = {}         # cell -> {'R': {layer: pid}, 'L': {...}}
     orients = {}
     site_y = "Y" in (ctx.site_symmetry or ("Y",))
+    # rf[layer][pid] = [(cell, orient)] whose right-facing edge has that profile; lf likewise
+    rf = {L[0]: {} for L in LAYERS}
+    lf = {L[0]: {} for L in LAYERS}
     pr = Progress("abut profiles", len(cells), ctx.progress)
     for n in cells:
         pr.step()
         geo = ctx.geom(n)
         W = ctx.size(n)[0]
-        e = {"R": {}, "L": {}}
+        orients[n] = ["N", "FN"] if ("Y" in ctx.macro(n).symmetry and site_y) else ["N"]
         for lay, gl, *_ in LAYERS:
             reg = _layer_region(geo, gl)
             d = dmax[lay]
-            right = (reg & db.Region(db.Box(W - 2 * d, -BIG, W + d, BIG))).moved(-W, 0)
-            left = (reg & db.Region(db.Box(-d, -BIG, 2 * d, BIG))).transformed(MIRROR)
-            e["R"][lay] = prof.add(lay, right)
-            e["L"][lay] = prof.add(lay, left)
-        edges[n] = e
-        orients[n] = ["N", "FN"] if ("Y" in ctx.macro(n).symmetry and site_y) else ["N"]
+            right = prof.add(lay, (reg & db.Region(db.Box(W - 2 * d, -BIG, W + d, BIG))).moved(-W, 0))
+            left = prof.add(lay, (reg & db.Region(db.Box(-d, -BIG, 2 * d, BIG))).transformed(MIRROR))
+            for o in orients[n]:
+                rf[lay].setdefault(right if o == "N" else left, []).append((n, o))
+                lf[lay].setdefault(left if o == "N" else right, []).append((n, o))
         out.extend(_rails(ctx, n, geo, W, rw))
     pr.done()
-    # which edge of a cell faces right (toward its right neighbour) in each orientation
-    facing_right = {"N": "R", "FN": "L"}
-    facing_left = {"N": "L", "FN": "R"}
-    # distinct (edge-profile-tuple) classes of cells to avoid pairing identical cells twice
-    # tasks per layer
-    tasks = set()
-    right_sets = {}
-    left_sets = {}
-    for n in cells:
-        for o in orients[n]:
-            right_sets.setdefault(tuple(edges[n][facing_right[o]][L[0]] for L in LAYERS), []).append((n, o))
-            left_sets.setdefault(tuple(edges[n][facing_left[o]][L[0]] for L in LAYERS), []).append((n, o))
-    li = {L[0]: k for k, L in enumerate(LAYERS)}
-    reach = prof.reach
-    pairs_by_task = {}
-    for rk in right_sets:
-        for lk in left_sets:
-            for lay, k in li.items():
-                pa, pb = rk[k], lk[k]
-                ra, rb = reach[pa], reach[pb]
-                if ra is None or rb is None:
-                    continue
-                w, s = rules[lay]
-                if -rb - ra >= s:
-                    continue
-                t = ("same", lay, pa, pb)
-                tasks.add(t)
-                pairs_by_task.setdefault(t, []).append((rk, lk))
-            for a, b, rule in CROSS:
-                pa, pb = rk[li[a]], lk[li[b]]
-                ra, rb = reach[pa], reach[pb]
-                if ra is None or rb is None:
-                    continue
-                lim = crossv[(a, b)]
-                if -rb - ra >= max(lim, 1):
-                    continue
-                t = ("cross", (a, b), pa, pb)
-                tasks.add(t)
-                pairs_by_task.setdefault(t, []).append((rk, lk))
-    tasks = sorted(tasks, key=str)
+    # Plan: per layer, the stripes of the most used profile (rails, wells, implants) are
+    # the same in every cell.  Each profile is checked against a neighbour that is only
+    # those stripes; two profiles against each other only when what they have besides the
+    # stripes (the residue) comes within reach of the seam from both sides.  A pair (a, b)
+    # is the x-mirror of (b, a), so pairs are unordered.
+    tasks = []
+    plain = {}
+    reachmap = {}
+    for lay, gl, wr, sr, _c in LAYERS:
+        ids = sorted(set(rf[lay]) | set(lf[lay]))
+        d = dmax[lay]
+        band = _stripe_band([(prof.reg[p], len(rf[lay].get(p, [])) + len(lf[lay].get(p, []))) for p in ids], d)
+        plain_reg = band & db.Region(db.Box(-2 * d, -BIG, d, BIG))
+        pl = prof.add(lay, plain_reg)
+        plain[lay] = pl
+        reach = {}
+        for p in ids:
+            res = prof.reg[p] - band
+            reach[p] = None if res.is_empty() else res.bbox().right
+        reachmap[lay] = reach
+        w, sp = rules[lay]
+        live = [p for p in ids if reach[p] is not None]
+        for p in live:
+            tasks.append(("same", lay, p, pl))
+        for i, pa in enumerate(live):
+            for pb in live[i:]:
+                if -reach[pa] - reach[pb] < sp:
+                    tasks.append(("same", lay, pa, pb))
+    for a, b, rule in CROSS:
+        if (b, a, rule) in [(x, y, z) for x, y, z in CROSS if (x, y) < (a, b)]:
+            pass
+        lim = crossv[(a, b)]
+        la = [p for p in set(rf[a]) | set(lf[a]) if prof.reach[p] is not None]
+        lb = [p for p in set(rf[b]) | set(lf[b]) if prof.reach[p] is not None]
+        for pa in la:
+            for pb in lb:
+                if -prof.reach[pa] - prof.reach[pb] < max(lim, 1):
+                    tasks.append(("cross", (a, b), pa, pb))
     _G.clear()
     _G.update(reg=prof.reg, layer=prof.layer, rules=rules, names=names, conductor=cond,
               cross=crossr, crossval=crossv, rails=rails, selfc={})
     results = {}
     jobs = max(1, min(ctx.jobs, os.cpu_count() or 1))
     pr = Progress("abut profile pairs", len(tasks), ctx.progress)
-    if jobs > 1 and len(tasks) > 2000:
+    if jobs > 1 and len(tasks) > 3000:
         import multiprocessing as mp
         chunks = [tasks[i:i + 200] for i in range(0, len(tasks), 200)]
         with mp.get_context("fork").Pool(jobs) as pool:
@@ -279,39 +292,56 @@ def run(ctx):
             results[t] = _check_pair(t)
             pr.step()
     pr.done()
-    npairs = sum(len(right_sets[rk]) * len(left_sets[lk]) for rk in right_sets for lk in left_sets)
+    nseams = sum(len(orients[a]) for a in cells) ** 2
     ctx.abut_stats = {"cells": len(cells), "profiles": len(prof.reg), "profile_pairs": len(tasks),
-                      "cell_pairs": len(cells) ** 2, "seams": npairs, "seconds": time.time() - t0}
-    ctx.notes.append(f"abut: {len(cells)} cells, {npairs} seams (ordered pairs x N/FN orientations), "
+                      "seams": nseams, "seconds": time.time() - t0}
+    ctx.notes.append(f"abut: {len(cells)} cells, {nseams} seams (ordered pairs x N/FN orientations), "
                      f"{len(prof.reg)} distinct edge profiles, {len(tasks)} profile pairs checked, "
                      f"rail width {um(rw)}; FS/S rows are the y-mirror of these seams")
     for t in tasks:
         res = results[t]
         if not res:
             continue
-        seams = [(a, b) for rk, lk in pairs_by_task[t] for a in right_sets[rk] for b in left_sets[lk]]
-        lefts = sorted({a[0] for a, b in seams})
-        rights = sorted({b[0] for a, b in seams})
+        kind, lay, pa, pb = t
+        la, lb = (lay, lay) if kind == "same" else lay
+        # seams with A's right-facing profile pa and B's left-facing pb, or mirrored
+        seams, flip = [], False
+        A_ = rf[la].get(pa, [])
+        B_ = lf[lb].get(pb, []) if pb != plain.get(lb) else [("(any plain neighbour)", "N")]
+        if A_ and B_:
+            seams = [(x, y) for x in A_[:40] for y in B_[:40]]
+        elif kind == "same":
+            A_ = rf[lb].get(pb, []) if pb != plain.get(lb) else [("(any plain neighbour)", "N")]
+            B_ = lf[la].get(pa, [])
+            seams = [(x, y) for x in A_[:40] for y in B_[:40]]
+            flip = True
+        if not seams:
+            continue
+        lefts = sorted({a[0] for a, b in seams if not a[0].startswith("(")})
+        rights = sorted({b[0] for a, b in seams if not b[0].startswith("(")})
         seen = set()
         for rule, meas, req, (x1, y1, x2, y2) in res:
             if (rule, meas) in seen:
                 continue
             seen.add((rule, meas))
             (a, oa), (b, ob) = seams[0]
-            Wa = ctx.size(a)[0]
+            if flip:
+                x1, x2 = -x2, -x1
+            Wa = ctx.size(a)[0] if not a.startswith("(") else 0
             blame = _blame(lefts, rights)
             out.append(Finding(NAME, f"{a}({oa}) | {b}({ob})", rule, (x1 + Wa, y1, x2 + Wa, y2), meas, req,
-                               f"across the seam; {len(seams)} seam(s) like this; cells: {blame}",
-                               extra={"seams": len(seams), "left_cells": lefts[:50], "right_cells": rights[:50],
-                                      "suspect": blame}))
-    vert = _vertical(ctx, cells, orients, rules, names, cond, dmax, rails)
-    out.extend(vert)
+                               f"across the seam; cells: {blame}",
+                               extra={"left_cells": lefts[:50], "right_cells": rights[:50], "suspect": blame}))
+    out.extend(_vertical(ctx, cells, orients, rules, names, cond, dmax, rails))
     return out
 
 
 def _blame(lefts, rights):
     """Name the cell(s) a seam class points to: the smaller side of the class."""
-    side = lefts if len(lefts) <= len(rights) else rights
+    if not lefts or not rights:
+        side = lefts or rights
+    else:
+        side = lefts if len(lefts) <= len(rights) else rights
     return ",".join(side[:6]) + (f" (+{len(side) - 6})" if len(side) > 6 else "")
 
 
@@ -382,11 +412,19 @@ def _vertical(ctx, cells, orients, rules, names, cond, dmax, rails):
         sid = prof.add(lay, common)
         d.setdefault(sid, [])
         w, sp = rules[lay]
+        band = db.Region()
+        for poly in common.each():      # the stripes, continued by the neighbours' own
+            b = poly.bbox()
+            band.insert(db.Box(-BIG, b.bottom, BIG, b.top))
+        band.merge()
         reach = {}
         for p in ids:
-            res = prof.reg[p] - common
+            res = prof.reg[p] - band
             reach[p] = None if res.is_empty() else res.bbox().top
         live = [p for p in ids if reach[p] is not None]
+        if os.environ.get("UMCHECK_DEBUG"):
+            import collections
+            print(edge, lay, len(ids), len(live), "common", common.area(), collections.Counter(reach[p] for p in live).most_common(4), file=sys.stderr)
         for p in live:
             tasks.append((edge, lay, p, sid))
         for i, pa in enumerate(live):
