@@ -13,6 +13,7 @@ Verilog model, at the tt and ss corners of the rule table (sim.* rows).
 from __future__ import annotations
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 import shutil
 from pathlib import Path
 
@@ -206,11 +207,15 @@ def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=
     pexnet, ext = pex(gds, top, work)
     ports = netlist.subckt(pexnet, top)["ports"]
     info, msgs, ok = {}, [], True
-    for corner in CORNERS:
+
+    def one(corner):
         if ins:
-            good, msg, inf = sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r)
-        else:
-            good, msg, inf = sim_tie(top, ports, outs, exp, pexnet, corner, work, r)
+            return sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r)
+        return sim_tie(top, ports, outs, exp, pexnet, corner, work, r)
+
+    with ThreadPoolExecutor(len(CORNERS)) as tp:     # one ngspice process per corner, together
+        results = list(tp.map(one, CORNERS))
+    for corner, (good, msg, inf) in zip(CORNERS, results):
         ok &= good
         info[corner] = inf
         extra = "".join(f" {k}={v:.1f}" for k, v in inf.items() if k.endswith("_ps"))

@@ -9,7 +9,7 @@ from conftest import ROOT
 from umcheck import layoutrules
 
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "layoutrules"))
-import plant  # noqa: E402
+import plant_layout  # noqa: E402,F401
 
 
 def test_library_is_clean(umc_gds):
@@ -28,7 +28,7 @@ def test_library_is_clean(umc_gds):
 ])
 def test_planted_fault_is_caught(umc_gds, tmp_path, cell, fault, rule):
     out = tmp_path / f"{cell}_{fault}.gds"
-    subprocess.run([sys.executable, str(ROOT / "tests/cases/layoutrules/plant.py"),
+    subprocess.run([sys.executable, str(ROOT / "tests/cases/layoutrules/plant_layout.py"),
                     str(umc_gds), cell, fault, str(out)], check=True)
     per = layoutrules.run(str(out), cells=[cell])
     rules = {f.rule for f in per[cell]}

@@ -31,7 +31,8 @@ def plant(ly, cell, fault):
         _replace(ly, cell, "lvtn", lv - db.Region(db.Box(-10**6, 1000, 10**6, 10**6)))
     elif fault == "endcap":         # poly cut 0.05 shorter at the bottom of the nfet gates
         poly = _region(ly, cell, "poly")
-        _replace(ly, cell, "poly", poly - db.Region(db.Box(-10**6, -10**6, 10**6, 190)))
+        bottom = min(p.bbox().bottom for p in _region(ly, cell, "diff").each())
+        _replace(ly, cell, "poly", poly - db.Region(db.Box(-10**6, -10**6, 10**6, bottom - 80)))
     elif fault == "licon_gate":     # a diffusion licon moved 0.03 toward its gate
         lic = _region(ly, cell, "licon")
         diff = _region(ly, cell, "diff")

@@ -1,0 +1,7 @@
+# umc_block: combinational today (no flops; the PDL cells take their clock from clk/clkb).
+# A virtual clock times the input -> output paths.
+create_clock -name vclk -period 5.0
+set_input_delay 0.5 -clock vclk [all_inputs]
+set_output_delay 0.5 -clock vclk [all_outputs]
+set_load 0.005 [all_outputs]
+set_input_transition 0.1 [all_inputs]

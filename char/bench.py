@@ -1,0 +1,260 @@
+"""ngspice benches on the Magic R+C extracted netlist of a cell.
+
+Two ngspice sessions per cell and corner, each loading the models once:
+
+probe  one transient at the middle slew of the grid with, for every arc and every candidate
+       side-input vector, a DUT at char.load_min and one at char.probe_load; plus, on the
+       same circuit, one static DUT per input vector for leakage (supply ramped from 0 V so a
+       bistable tie cell powers up as it would; current averaged over the last quarter of
+       char.leak_settle). Gives the worst side vector of each arc (largest delay at the probe
+       load) and max_capacitance (linear fit of the worst 20-80 output transition between the
+       two loads, solved for char.max_transition).
+grid   one DUT per (arc, load) with its own supply and an ammeter on its input; the input
+       slew is changed with `alter` (one transient per slew). Per DUT and input edge:
+       50-50 delay, 20-80 output transition, supply energy, input charge.
+
+Conventions (as the kit's Liberty): internal energy = energy drawn from VPWR+VPB during the
+edge window minus 1/2 C_load VDD^2 (so a falling output gives a negative value); pin
+capacitance = input charge of the edge / VDD at the smallest load and middle slew.
+"""
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from flow import netlist
+from flow.common import POWER, pdk, tool
+
+from .cells import Arc, Cell
+
+SLEW_FULL = 1 / 0.6                 # 0-100 ramp per 20-80 slew
+
+
+def corner_of(name: str) -> tuple[str, float, float]:
+    """'tt_025C_1v80' -> ('tt', 25.0, 1.80); 'ff_n40C_1v95' -> ('ff', -40.0, 1.95)."""
+    m = re.fullmatch(r"([a-z]{2})_(n?)(\d+)C_(\d+)v(\d+)", name)
+    if not m:
+        raise ValueError(f"corner '{name}' is not <process>_<[n]temp>C_<V>v<mV>")
+    temp = float(m[3]) * (-1 if m[2] else 1)
+    return m[1], temp, float(f"{m[4]}.{m[5]}")
+
+
+def grid(r) -> list[float]:
+    n, a, b = r["char.grid_n"], r["char.slew_min"], r["char.slew_max"]
+    return [a * (b / a) ** (i / (n - 1)) for i in range(n)]
+
+
+def load_grid(r, cmax_pf: float) -> list[float]:
+    """Loads in pF, geometric from char.load_min to cmax."""
+    n, a = r["char.grid_n"], r["char.load_min"] * 1e-3
+    return [a * (cmax_pf / a) ** (i / (n - 1)) for i in range(n)]
+
+
+def model_file() -> Path:
+    return pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+class Deck:
+    def __init__(self, cell: Cell, pexnet: Path, corner: str, r):
+        self.cell, self.r = cell, r
+        self.proc, self.temp, self.vdd = corner_of(corner)
+        self.ports = netlist.subckt(pexnet, cell.name)["ports"]
+        miss = [p for p in cell.ins + cell.outs + list(POWER) if p not in self.ports]
+        if miss:
+            raise RuntimeError(f"{pexnet}: extracted {cell.name} lacks ports {miss}")
+        self.L = [f"* umc characterization of {cell.name}, corner {corner}",
+                  f".lib {model_file()} {self.proc}", f".include {pexnet}",
+                  ".option scale=1e-6", f".temp {self.temp}"]
+        self.n = 0
+
+    def dut(self, conn: dict, supply: str) -> str:
+        """A DUT with its own supply source; conn maps signal pins to nodes."""
+        k = self.n
+        self.n += 1
+        m = {"VPWR": f"vd{k}", "VPB": f"vd{k}", "VGND": "0", "VNB": "0"}
+        m.update({p: conn.get(p, f"o{k}_{p}") for p in self.cell.ins + self.cell.outs})
+        for p in self.cell.ins:
+            v = m[p]
+            if v in (0, 1):
+                m[p] = f"vd{k}" if v else "0"
+        self.L.append(f"Vd{k} vd{k} 0 {supply}")
+        self.L.append(f"X{k} " + " ".join(m[p] for p in self.ports) + f" {self.cell.name}")
+        return str(k)
+
+
+def _pulse(vdd, td, ramp, hold):
+    return f"PULSE(0 {vdd} {td}n {ramp}n {ramp}n {hold}n {4 * (ramp + hold) + 10}n)"
+
+
+def run_ngspice(deck: Path, lines: list[str], timeout=3000) -> dict[str, float]:
+    deck.write_text("\n".join(lines) + "\n")
+    shutil.copy(pdk() / "libs.tech" / "combined" / "spinit", deck.parent / ".spiceinit")
+    p = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True,
+                       text=True, timeout=timeout)
+    out = p.stdout + p.stderr
+    deck.with_suffix(".log").write_text(out)
+    vals = {}
+    for m in re.finditer(r"^RES (\S+) (\S+)", out, re.M):
+        try:
+            vals[m[1]] = float(m[2])
+        except ValueError:
+            pass
+    if "RES done 1" not in out:
+        raise RuntimeError(f"{deck}: ngspice did not finish (see {deck.with_suffix('.log')})")
+    return vals
+
+
+def _edge_meas(L, tag, k, inp_node, out_node, in_rise, out_rise, t0, t1, vdd):
+    """Measurements of one input edge of DUT k (window t0..t1 ns)."""
+    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    ie = "rise=1" if in_rise else "fall=1"
+    oe = "rise=1" if out_rise else "fall=1"
+    L.append(f"meas tran {tag}d trig v({inp_node}) val={h} {ie} targ v({out_node}) val={h} {oe}")
+    a, b = (lo, hi) if out_rise else (hi, lo)
+    L.append(f"meas tran {tag}t trig v({out_node}) val={a} {oe} targ v({out_node}) val={b} {oe}")
+    L.append(f"meas tran {tag}e integ i(vd{k}) from={t0}n to={t1}n")
+    L.append(f"meas tran {tag}q integ i(va{k}) from={t0}n to={t1}n")
+    for s in "dteq":
+        L.append(f'echo "RES {tag}{s} $&{tag}{s}"')
+
+
+def _arc_duts(D: Deck, arc: Arc, side: dict, load_pf: float, src: str) -> str:
+    k = str(D.n)
+    conn = {p: v for p, v in side.items()}
+    conn[arc.inp] = f"a{k}"
+    conn[arc.out] = f"y{k}"
+    D.dut(conn, D.vdd)
+    D.L.append(f"Va{k} {src} a{k} 0")
+    D.L.append(f"Cl{k} y{k} 0 {load_pf * 1e3:.6g}f")
+    return k
+
+
+def _timing(r, slew_ns):
+    ramp = slew_ns * SLEW_FULL
+    td = 0.1
+    hold = ramp + r["char.settle"]
+    return ramp, td, hold
+
+
+def _meas_both(D: Deck, L, k, arc, prefix, td, ramp, hold):
+    pos = arc.sense == "positive_unate"
+    t0, t1 = td, td + ramp + hold
+    _edge_meas(L, f"{prefix}r", k, f"a{k}", f"y{k}", True, pos, t0, t1, D.vdd)
+    t0, t1 = td + ramp + hold, td + 2 * ramp + 2 * hold
+    _edge_meas(L, f"{prefix}f", k, f"a{k}", f"y{k}", False, not pos, t0, t1, D.vdd)
+
+
+def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
+    """Worst side vector per arc, max_capacitance per output (pF), leakage per state (nW)."""
+    D = Deck(cell, pexnet, corner, r)
+    slews = grid(r)
+    slew = slews[len(slews) // 2]
+    ramp, td, hold = _timing(r, slew)
+    loads = (r["char.load_min"] * 1e-3, r["char.probe_load"] * 1e-3)
+    D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp, hold)}")
+    plan = []
+    for ai, arc in enumerate(cell.arcs):
+        for si, side in enumerate(arc.sides):
+            for li, c in enumerate(loads):
+                plan.append((ai, si, li, _arc_duts(D, arc, side, c, "src")))
+    leak = []
+    ls = r["char.leak_settle"]
+    for vi, v in enumerate(cell.vecs):
+        k = D.dut(dict(zip(cell.ins, v)), f"PWL(0 0 1n {D.vdd})")
+        leak.append((vi, k))
+    stop = max(td + 2 * ramp + 2 * hold if plan else 0, ls)
+    L = D.L + [".control", f"tran {r['char.tstep']}p {stop}n"]
+    for ai, si, li, k in plan:
+        _meas_both(D, L, k, cell.arcs[ai], f"p{k}", td, ramp, hold)
+    for vi, k in leak:
+        L.append(f"meas tran l{k} avg i(vd{k}) from={0.75 * ls}n to={ls}n")
+        L.append(f'echo "RES l{k} $&l{k}"')
+    L += ['echo "RES done 1"', "quit", ".endc", ".end"]
+    vals = run_ngspice(Path(work) / f"probe_{corner}.sp", L)
+
+    def get(name):
+        if name not in vals:
+            raise RuntimeError(f"{work}/probe_{corner}.log: {cell.name}: measurement {name} missing")
+        return vals[name]
+    res = {"leak": [], "side": [], "cmax": {}}
+    for vi, k in leak:
+        res["leak"].append(-get(f"l{k}") * D.vdd * 1e9)          # nW
+    worst_t = {o: [] for o in cell.outs}
+    for ai, arc in enumerate(cell.arcs):
+        best, bd = 0, -1.0
+        tr = {}
+        for a2, si, li, k in plan:
+            if a2 != ai:
+                continue
+            d = get(f"p{k}rd") + get(f"p{k}fd")
+            t = max(get(f"p{k}rt"), get(f"p{k}ft"))
+            tr.setdefault(li, []).append(t)
+            if li == 1 and d > bd:
+                best, bd = si, d
+        res["side"].append(best)
+        worst_t[arc.out].append((max(tr[0]), max(tr[1])))
+    lim = r["char.max_transition"] * 1e-9
+    for o, pts in worst_t.items():
+        if not pts:
+            continue
+        t0, t1 = max(p[0] for p in pts), max(p[1] for p in pts)
+        slope = (t1 - t0) / (loads[1] - loads[0])
+        res["cmax"][o] = loads[0] + (lim - t0) / slope
+    return res
+
+
+def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[int],
+              cmax: dict) -> dict:
+    """Tables per arc index: {'loads': [...], 'slews': [...], key: [[...]]} with keys
+    d_r/d_f (delay of the rising / falling output), t_r/t_f, e_r/e_f (pJ) and pin charge
+    caps q_rise/q_fall (pF, input rising / falling)."""
+    D = Deck(cell, pexnet, corner, r)
+    slews = grid(r)
+    ramp0, td, hold0 = _timing(r, slews[0])
+    D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp0, hold0)}")
+    duts = []
+    for ai, arc in enumerate(cell.arcs):
+        loads = load_grid(r, cmax[arc.out])
+        side = arc.sides[sides[ai]]
+        for li, c in enumerate(loads):
+            duts.append((ai, li, c, _arc_duts(D, arc, side, c, "src")))
+    L = D.L + [".control"]
+    for s, slew in enumerate(slews):
+        ramp, td, hold = _timing(r, slew)
+        L.append(f"alter @vin[pulse] = [ 0 {D.vdd} {td}n {ramp}n {ramp}n {hold}n {4 * (ramp + hold) + 10}n ]")
+        L.append(f"tran {r['char.tstep']}p {td + 2 * ramp + 2 * hold}n")
+        for ai, li, c, k in duts:
+            _meas_both(D, L, k, cell.arcs[ai], f"s{s}k{k}", td, ramp, hold)
+    L += ['echo "RES done 1"', "quit", ".endc", ".end"]
+    vals = run_ngspice(Path(work) / f"grid_{corner}.sp", L)
+    V = D.vdd
+    out = []
+    for ai, arc in enumerate(cell.arcs):
+        loads = load_grid(r, cmax[arc.out])
+        T = {"slews": slews, "loads": loads, "side": arc.sides[sides[ai]]}
+        for key in ("d_r", "d_f", "t_r", "t_f", "e_r", "e_f"):
+            T[key] = [[math.nan] * len(loads) for _ in slews]
+        pos = arc.sense == "positive_unate"
+        for s in range(len(slews)):
+            for a2, li, c, k in duts:
+                if a2 != ai:
+                    continue
+                for edge in "rf":
+                    tag = f"s{s}k{k}{edge}"
+                    need = [tag + x for x in "dteq"]
+                    miss = [x for x in need if x not in vals]
+                    if miss:
+                        raise RuntimeError(f"{work}/grid_{corner}.log: {cell.name} {arc.inp}->{arc.out}: "
+                                           f"measurement {miss[0]} missing (slew {slews[s]} ns, load {c} pF)")
+                    orise = (edge == "r") == pos
+                    o = "r" if orise else "f"
+                    T["d_" + o][s][li] = vals[tag + "d"] * 1e9
+                    T["t_" + o][s][li] = vals[tag + "t"] * 1e9
+                    T["e_" + o][s][li] = -vals[tag + "e"] * V * 1e12 - 0.5 * c * V * V
+                    if li == 0 and s == len(slews) // 2:
+                        T["q_rise" if edge == "r" else "q_fall"] = abs(vals[tag + "q"]) / V * 1e12
+        out.append(T)
+    return out

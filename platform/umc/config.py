@@ -1,0 +1,90 @@
+"""The umc OpenROAD platform: where the library views are, and the platform settings.
+
+Nothing of $FLOW_HOME or of the kit is copied into the repo: the tech LEF is produced at
+run time from $PDK_ROOT (platform/umc/techlef.py), the RC table is sourced from the
+installed sky130hs platform, tracks are written from rules/umc.rules.
+Set UMC_VIEWS=/dir to take umc.lef, umc_site.lef, umc__<corner>.lib, umc.cdl from another
+folder (development stand-ins under build/ only)."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent.parent
+HERE = Path(__file__).resolve().parent
+
+PLATFORM = "umc"
+SITE = "umc_site"
+TAP_CELL = "umc_tap_1"
+FILL_CELLS = ["umc_fill_4", "umc_fill_2", "umc_fill_1"]
+TIEHI = ("umc_conb_1", "HI")
+TIELO = ("umc_conb_1", "LO")
+MIN_BUF = ("umc_buf_2", "A", "X")
+CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+POWER_NET, GROUND_NET = "VPWR", "VGND"
+# routing layers of the signal router (li1 is used inside cells and for pin access)
+MIN_ROUTE_LAYER, MAX_ROUTE_LAYER = "met1", "met4"
+PIN_HOR_LAYER, PIN_VER_LAYER = "met3", "met2"
+
+
+def views_dir() -> Path | None:
+    v = os.environ.get("UMC_VIEWS")
+    return Path(v).resolve() if v else None
+
+
+def _view(rel: str, alt: str) -> Path:
+    d = views_dir()
+    return (d / alt) if d else (REPO / rel)
+
+
+def cell_lef() -> Path:
+    return _view("lef/umc.lef", "umc.lef")
+
+
+def site_lef() -> Path:
+    return _view("lef/umc_site.lef", "umc_site.lef")
+
+
+def liberty(corner: str) -> Path:
+    name = CORNERS.get(corner, corner)
+    return _view(f"lib/umc__{name}.lib", f"umc__{name}.lib")
+
+
+def cdl() -> Path:
+    return _view("cdl/umc.cdl", "umc.cdl")
+
+
+def gds() -> Path:
+    return REPO / "build" / "gds" / "umc.gds"
+
+
+def verilog_models() -> list[Path]:
+    return sorted((REPO / "verilog").glob("umc_*.v"))
+
+
+def pdk() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("$PDK_ROOT is not set")
+    return Path(root) / "sky130A"
+
+
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def kit_tlef() -> Path:
+    return pdk() / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+
+
+def set_rc_tcl() -> Path:
+    """Layer RC of the installed sky130hs platform (same metal stack), sourced at run time."""
+    return flow_home() / "platforms" / "sky130hs" / "setRC.tcl"
+
+
+def layer_map() -> Path:
+    return HERE / "umc.map"
+
+
+def pdn_tcl() -> Path:
+    return HERE / "pdn.tcl"

@@ -1,0 +1,56 @@
+"""Simulation step: the extracted cell must reproduce its Verilog model."""
+from __future__ import annotations
+
+import shutil
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "signoff"))
+import helpers  # noqa: E402
+
+from flow import sim, vref  # noqa: E402
+
+VDIR = helpers.REPO / "verilog"
+
+
+def test_verilog_reference_enumerates_all_vectors(tmp_path):
+    ins, outs, vecs, exp = vref.expected("umc_clkinv_pair", tmp_path)
+    assert ins == ["A"] and sorted(outs) == ["CLK", "CLKB"]
+    assert {v for v in vecs} == {(0,), (1,)}
+    for v, e in zip(vecs, exp):
+        assert dict(zip(outs, e)) == {"CLK": v[0], "CLKB": 1 - v[0]}
+    assert vref.expected("umc_conb_1", tmp_path)[3] == [(1, 0)]
+
+
+def test_cut_output_fails(tmp_path):
+    d, what = helpers.broken_dir(tmp_path, "cut_out", "umc_inv_1")
+    ok, msg, _ = sim.check_cell("umc_inv_1", d / "umc_inv_1.gds", tmp_path / "w")
+    assert not ok, (what, msg)
+    assert "A=1): Y=" in msg and "expected 0" in msg
+
+
+def test_wrong_verilog_model_fails(tmp_path):
+    # the good inverter layout against a model that says buffer: the model is the reference
+    v = tmp_path / "v"
+    v.mkdir()
+    text = (VDIR / "umc_inv_1.v").read_text().replace("not (Y, A);", "buf (Y, A);")
+    assert "buf (Y, A);" in text
+    (v / "umc_inv_1.v").write_text(text)
+    ok, msg, _ = sim.check_cell("umc_inv_1", helpers.good_gds() / "umc_inv_1.gds", tmp_path / "w", vdir=v)
+    assert not ok and "expected" in msg, msg
+
+
+def test_tap_tie_checked(tmp_path):
+    # the fill cell has no well ties: checked as a tap it must fail
+    gds = helpers.good_gds()
+    d = tmp_path / "g"
+    d.mkdir()
+    shutil.copy(gds / "umc_fill_1.gds", d / "umc_fill_1.gds")
+    ok, msg, _ = sim.check_cell("umc_fill_1", d / "umc_fill_1.gds", tmp_path / "w", model="umc_tap_1")
+    assert not ok and "not tied" in msg, msg
+
+
+def test_fill_with_devices_fails(tmp_path):
+    ok, msg, _ = sim.check_cell("umc_fill_1", helpers.good_gds() / "umc_inv_1.gds", tmp_path / "w",
+                                model="umc_fill_1", top="umc_inv_1")
+    assert not ok and "devices" in msg, msg
