@@ -34,6 +34,11 @@ foreach inst [[ord::get_db_block] getInsts] {
 }
 set util [env UMC_UTIL]
 set side [expr {sqrt($area / $util)}]
+# room for the I/O pins (every 2nd met2 column on 2 sides, every 2nd met3 track on 2),
+# with 20 % to spare
+set npins [llength [get_ports *]]
+set pin_side [expr {1.2 * $npins / (2.0 / (2 * 0.48) + 2.0 / (2 * 0.74)) - 2 * [env UMC_MARGIN_SITES] * 0.48}]
+if {$pin_side > $side} { set side $pin_side }
 set nx [expr {int(ceil($side / $sw))}]
 set ny [expr {int(ceil($side / $sh))}]
 if {$ny % 2} { incr ny }

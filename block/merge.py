@@ -10,12 +10,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+PIN_TO_DRAWING = (67, 68, 69, 70, 71, 72)   # li1, met1..met5 (GDS layer numbers, TOOLS.md)
+
 
 def merge(def_path: Path, lefs: list[Path], cells_gds: Path, layer_map: Path, top: str,
           out: Path, macros: list[str]) -> Path:
     opt = db.LoadLayoutOptions()
     cfg = opt.lefdef_config
-    cfg.map_file = str(layer_map)
+    cfg.map_file = str(Path(layer_map).resolve())
     cfg.read_lef_with_def = False
     cfg.lef_files = [str(p) for p in lefs]
     cfg.macro_resolution_mode = 2          # never draw LEF geometry for macros: GDS only
@@ -47,6 +49,13 @@ def merge(def_path: Path, lefs: list[Path], cells_gds: Path, layer_map: Path, to
         raise RuntimeError(f"{def_path}: cells that are neither LEF macros nor vias: {unknown}")
     if empty:
         raise RuntimeError(f"{def_path}: cells without geometry after merge: {empty}")
+    # DEF pin shapes land on the pin purpose (x/16) only: draw them on the metal too, or
+    # the kit deck sees a short route stub at each I/O pin (m3.6 area) instead of the pin
+    top = tops[0]
+    for layer in PIN_TO_DRAWING:
+        pin = ly.find_layer(layer, 16)
+        if pin is not None:
+            top.shapes(ly.layer(layer, 20)).insert(top.shapes(pin))
     ly.cleanup()
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp.gds")

@@ -91,19 +91,26 @@ class Ctx:
 
 # ---------------------------------------------------------------- views
 def stage_views(c: Ctx):
-    views = c.out / "views"
-    views.mkdir(parents=True, exist_ok=True)
+    # every input is checked before anything is written (no partial output on bad input)
     c.sc_lef = need(P.cell_lef(), "cell LEF (umcheck lef --gds build/gds/umc.gds --out lef/umc.lef)")
-    c.tech_lef = TECHLEF.write(need(P.kit_tlef(), "kit tech LEF"), need(P.site_lef(), "SITE LEF"),
-                               views / "umc_tech.lef")
-    c.tracks = TECHLEF.tracks_tcl(c.rules, views / "tracks.tcl")
+    kit = need(P.kit_tlef(), "kit tech LEF")
+    site = need(P.site_lef(), "SITE LEF")
     c.libs = {k: need(P.liberty(k), f"Liberty {v} (python3 -m char.run)") for k, v in P.CORNERS.items()}
     c.cdl = need(P.cdl(), "CDL (cdl/umc.cdl)")
-    c.gds = need(P.gds(), "cell GDS (python3 cells/build.py --out build/gds)")
+    c.gds = need(c.gds_arg or P.gds(), "cell GDS (python3 cells/build.py --out build/gds)")
+    need(P.set_rc_tcl(), "RC table of the sky130hs platform")
+    for t in ("yosys", "openroad", "magic", "netgen", "klayout", "sta", "iverilog", "vvp"):
+        tool(t)
     c.models = P.verilog_models()
-    c.results["views"] = {"lef": str(c.sc_lef), "libs": {k: str(v) for k, v in c.libs.items()},
-                          "cdl": str(c.cdl), "standin": P.views_dir() is not None}
     c.cells = re.findall(r"^MACRO\s+(\S+)", c.sc_lef.read_text(), flags=re.M)
+    if not c.cells:
+        raise InputError(c.sc_lef, 0, "no MACRO")
+    views = c.out / "views"
+    views.mkdir(parents=True, exist_ok=True)
+    c.tech_lef = TECHLEF.write(kit, site, views / "umc_tech.lef")
+    c.tracks = TECHLEF.tracks_tcl(c.rules, views / "tracks.tcl")
+    c.results["views"] = {"lef": str(c.sc_lef), "libs": {k: str(v) for k, v in c.libs.items()},
+                          "cdl": str(c.cdl), "standin": sorted(set(P.STANDINS))}
 
 
 # ---------------------------------------------------------------- synth
@@ -172,10 +179,10 @@ def stage_pnr(c: Ctx):
         "UMC_LIBS": " ".join(str(c.libs[k]) for k in ("tt",)),
         "UMC_NETLIST": str(c.netlist), "UMC_SDC": str(SDC), "UMC_SETRC": str(need(P.set_rc_tcl(), "setRC.tcl")),
         "UMC_SITE": P.SITE, "UMC_UTIL": str(c.util), "UMC_DENSITY": str(min(0.9, c.util + 0.15)),
-        "UMC_MARGIN_SITES": "10", "UMC_MARGIN_ROWS": "2",
+        "UMC_MARGIN_SITES": str(P.MARGIN_SITES), "UMC_MARGIN_ROWS": str(P.MARGIN_ROWS),
         "UMC_TRACKS": str(c.tracks), "UMC_TAP_PITCH": str(r["tap.pitch"]), "UMC_TAP_CELL": P.TAP_CELL,
         "UMC_PDN": str(P.pdn_tcl()), "UMC_RAIL_W": str(r["rail.met1_width"]),
-        "UMC_STRAP_PITCH": "27.84", "UMC_STRAP_OFFSET": "6.72",
+        "UMC_STRAP_PITCH": str(P.STRAP_PITCH), "UMC_STRAP_OFFSET": str(P.STRAP_OFFSET),
         "UMC_PIN_HOR": P.PIN_HOR_LAYER, "UMC_PIN_VER": P.PIN_VER_LAYER,
         "UMC_MIN_LAYER": P.MIN_ROUTE_LAYER, "UMC_MAX_LAYER": P.MAX_ROUTE_LAYER,
         "UMC_TIES": " ".join(f"{a}/{b}" for a, b in (P.TIEHI, P.TIELO)),
@@ -291,11 +298,12 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=str(REPO / "build" / "block"))
     ap.add_argument("--cores", type=int, default=0, help="threads (default: nproc)")
     ap.add_argument("--util", type=float, default=0.5, help="core utilisation target")
+    ap.add_argument("--gds", default=None, help="our cells' GDS (default build/gds/umc.gds)")
     ap.add_argument("--stop-after", choices=["synth", "pnr", "merge"], default=None)
     a = ap.parse_args(argv)
     out = Path(a.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
     c = Ctx(out, a.cores or nproc(), a.util)
+    c.gds_arg = Path(a.gds).resolve() if a.gds else None
     t_all = time.time()
 
     def timed(name, fn):
@@ -347,7 +355,7 @@ def report(c: Ctx, total: float):
                      f"route violations {pr.get('route_violations')}")
     v = c.results.get("views", {})
     if v.get("standin"):
-        lines.append(f"WARNING: development stand-in views from $UMC_VIEWS={P.views_dir()}")
+        lines.append(f"WARNING: development stand-in views used: {', '.join(v['standin'])}")
     for k in ("magic_drc", "klayout_drc"):
         if k in c.results:
             lines.append(f"{k}: {c.results[k]['errors']} errors")
@@ -355,6 +363,9 @@ def report(c: Ctx, total: float):
         lines.append(f"lvs: {'match' if c.results['lvs']['match'] else 'MISMATCH'} ({c.results['lvs']['detail']})")
     for corner, s in c.results.get("sta", {}).items():
         lines.append(f"sta {corner}: worst slack {s['slack']} ns, arrival {s['arrival']} ns: {s['path']}")
+    for corner, s in c.results.get("sta", {}).items():
+        lines.append(f"---- worst path at {corner} ({s['report']})")
+        lines.append(s["text"].rstrip())
     if "sim" in c.results:
         s = c.results["sim"]
         lines.append(f"sim: {s['vectors']} vectors, {s['mismatches']} mismatches")

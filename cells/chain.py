@@ -21,7 +21,7 @@ from .template import Cell, Template
 class Stage:
     out: str          # output net (a pin name or an internal net)
     fingers: int = 1
-    wn: float = 0.65
+    wn: float = 0.63
     wp: float = 1.0
     pin: bool = True  # output is a pin
 

@@ -13,11 +13,11 @@ def tap(ly, t: Template, name="umc_tap_1") -> Cell:
     half = t.half
     enc = n("licon.7")
     # p+ tap: psdm.5b above the boundary, difftap.11 below the nwell
-    p0 = n("psd.5b") + n("licon.7")
+    p0 = n("implant.edge_gap") + n("psd.5b")
     p1 = n("nwell.bottom") - n("difftap.11")
     # n+ tap: difftap.10 inside the nwell, nsd.5b below the top boundary
     q0 = max(n("nwell.bottom") + n("difftap.10"), c.implant_split("tap") + n("nsd.5b"))
-    q1 = t.h - n("nsd.5b") - n("licon.7")
+    q1 = t.h - n("implant.edge_gap") - n("nsd.5b")
     pitch = t.lic + n("licon.2")
     for (y0, y1, rail) in ((p0, p1, 0), (q0, q1, t.h)):
         c.rect("tap", x - half, y0, x + half, y1)

@@ -104,10 +104,13 @@ class Cell:
         self.rect("pwell.pin", 0, 0, w, nb)
         self.label("pwell.label", "VNB", w // 2, nb // 2)
         # implants: full width, ending on the cell boundary so flipped rows butt
+        # implants and lvtn stop implant.edge_gap inside the row edges: rows sharing a rail
+        # then keep nsd.2 / lvtn.2 between them whatever cells (or taps) face each other.
         sp = self.implant_split(kind)
+        g = n("implant.edge_gap")
         lo, hi = ("psdm", "nsdm") if kind == "tap" else ("nsdm", "psdm")
-        self.rect(lo, 0, 0, w, sp)
-        self.rect(hi, 0, sp, w, h)
+        self.rect(lo, 0, g, w, sp)
+        self.rect(hi, 0, sp, w, h - g)
         if kind != "tap":
             self.rect("lvtn", 0, n("lvtn.bottom"), w, n("lvtn.top"))
 

@@ -20,6 +20,7 @@ capacitance = input charge of the edge / VDD at the smallest load and middle sle
 from __future__ import annotations
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -91,9 +92,13 @@ def _pulse(vdd, td, ramp, hold):
 
 def run_ngspice(deck: Path, lines: list[str], timeout=3000) -> dict[str, float]:
     deck.write_text("\n".join(lines) + "\n")
-    shutil.copy(pdk() / "libs.tech" / "combined" / "spinit", deck.parent / ".spiceinit")
+    # the kit's spinit, plus one OpenMP thread per ngspice (its default is 2): parallelism
+    # comes from -j (cells at once), so -j N uses N cores
+    kit = (pdk() / "libs.tech" / "combined" / "spinit").read_text()
+    (deck.parent / ".spiceinit").write_text(kit + "\n* umc char: one thread per session\nset num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True,
-                       text=True, timeout=timeout)
+                       text=True, timeout=timeout, env=env)
     out = p.stdout + p.stderr
     deck.with_suffix(".log").write_text(out)
     vals = {}
@@ -166,7 +171,7 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
         k = D.dut(dict(zip(cell.ins, v)), f"PWL(0 0 1n {D.vdd})")
         leak.append((vi, k))
     stop = max(td + 2 * ramp + 2 * hold if plan else 0, ls)
-    L = D.L + [".control", f"tran {r['char.tstep']}p {stop}n"]
+    L = D.L + [".control", f"tran {r['char.tstep']:g}p {stop}n"]
     for ai, si, li, k in plan:
         _meas_both(D, L, k, cell.arcs[ai], f"p{k}", td, ramp, hold)
     for vi, k in leak:
@@ -225,7 +230,7 @@ def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[
     for s, slew in enumerate(slews):
         ramp, td, hold = _timing(r, slew)
         L.append(f"alter @vin[pulse] = [ 0 {D.vdd} {td}n {ramp}n {ramp}n {hold}n {4 * (ramp + hold) + 10}n ]")
-        L.append(f"tran {r['char.tstep']}p {td + 2 * ramp + 2 * hold}n")
+        L.append(f"tran {r['char.tstep']:g}p {td + 2 * ramp + 2 * hold}n")
         for ai, li, c, k in duts:
             _meas_both(D, L, k, cell.arcs[ai], f"s{s}k{k}", td, ramp, hold)
     L += ['echo "RES done 1"', "quit", ".endc", ".end"]

@@ -53,10 +53,11 @@ def need_file(path: Path, what: str) -> Path:
     return path
 
 
-def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 600) -> str:
+def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 600, env: dict | None = None) -> str:
     """Run a tool, write stdout+stderr to log, return the text."""
+    full = dict(os.environ, **env) if env else None
     r = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, timeout=timeout)
+                       text=True, timeout=timeout, env=full)
     log.write_text(r.stdout)
     return r.stdout
 

@@ -115,11 +115,14 @@ def main(argv=None) -> int:
         tasks = prepare(cells, steps, a.gds_dir, out)
     except InputError as e:
         print(str(e), file=sys.stderr)
-        if out.is_dir() and out == OUT.resolve():
-            shutil.rmtree(out / "structures", ignore_errors=True)
+        shutil.rmtree(out / "structures", ignore_errors=True)   # no partial output
         return 2
     prep = time.time() - t0
+    out.mkdir(parents=True, exist_ok=True)
     print(f"[prep] structures and inputs ready in {prep:.1f}s ({len(cells)} cells, {a.j} workers)")
+    info = out / "structures" / f"{ARRAY}.txt"
+    if "drc" in steps or "kdrc" in steps:
+        print(f"[prep] {ARRAY}: " + ", ".join(info.read_text().split("\n")).strip(", "))
     summary, results = [("prep", True, 0, 0, prep)], []
     with ProcessPoolExecutor(max_workers=max(1, a.j)) as pool:
         for s in steps:

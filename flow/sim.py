@@ -64,7 +64,8 @@ def _ngspice(deck: Path) -> dict[str, float]:
     work = deck.parent
     shutil.copy(pdk() / "libs.tech" / "combined" / "spinit", work / ".spiceinit")
     log = deck.with_suffix(".log")
-    out = run([tool("ngspice"), "-b", str(deck)], work, log)
+    # one thread each: the driver already runs one ngspice per worker (OpenMP would oversubscribe)
+    out = run([tool("ngspice"), "-b", str(deck)], work, log, env={"OMP_NUM_THREADS": "1"})
     vals = {}
     for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", out, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
@@ -206,6 +207,10 @@ def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=
         return True, "no devices", {}
     pexnet, ext = pex(gds, top, work)
     ports = netlist.subckt(pexnet, top)["ports"]
+    elems = [l.split()[0][0].upper() for l in pexnet.read_text().splitlines() if l and l[0] in "RrCc"]
+    nr, nc = elems.count("R"), elems.count("C")
+    if not nr or not nc:   # the point of this step is the parasitic netlist
+        return False, f"PEX netlist has {nr} resistors, {nc} capacitors ({pexnet})", {}
     info, msgs, ok = {}, [], True
 
     def one(corner):
@@ -220,4 +225,4 @@ def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=
         info[corner] = inf
         extra = "".join(f" {k}={v:.1f}" for k, v in inf.items() if k.endswith("_ps"))
         msgs.append(f"{corner}: {msg}{extra}")
-    return ok, " | ".join(msgs), info
+    return ok, f"[pex {nr}R {nc}C] " + " | ".join(msgs), info

@@ -1,7 +1,7 @@
-* umc_inv_2: inverter, 2 finger(s) of nfet_01v8_lvt W=0.65 and pfet_01v8 W=1.0 (L=0.15)
+* umc_inv_2: inverter, 2 finger(s) of nfet_01v8_lvt W=0.63 and pfet_01v8 W=1.0 (L=0.15)
 .subckt umc_inv_2 A VGND VNB VPB VPWR Y
-XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XN1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
 XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XN2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XN2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
 XP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 .ends

@@ -28,7 +28,7 @@ SCHEMA: dict[str, str] = {
     # rails
     "rail.met1_width": _UM, "rail.li1_width": _UM, "rail.mcon_pitch": _UM,
     # wells, implants, markers, taps
-    "nwell.bottom": _UM, "nwell.ext_top": _UM, "nwell.ext_side": _UM, "implant.split": _UM,
+    "nwell.bottom": _UM, "nwell.ext_top": _UM, "nwell.ext_side": _UM, "implant.split": _UM, "implant.edge_gap": _UM,
     "lvtn.bottom": _UM, "lvtn.top": _UM, "npc.bottom": _UM, "npc.top": _UM,
     "tap.pitch": _UM, "tap.max_distance": _UM,
     # template device region

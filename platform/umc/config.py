@@ -3,8 +3,9 @@
 Nothing of $FLOW_HOME or of the kit is copied into the repo: the tech LEF is produced at
 run time from $PDK_ROOT (platform/umc/techlef.py), the RC table is sourced from the
 installed sky130hs platform, tracks are written from rules/umc.rules.
-Set UMC_VIEWS=/dir to take umc.lef, umc_site.lef, umc__<corner>.lib, umc.cdl from another
-folder (development stand-ins under build/ only)."""
+A view missing from the repo is taken from $UMC_VIEWS/<name> if that is set (development
+stand-ins under build/ only, never committed); the real view wins as soon as it exists, and
+the flow reports every stand-in it used."""
 from __future__ import annotations
 
 import os
@@ -23,8 +24,12 @@ MIN_BUF = ("umc_buf_2", "A", "X")
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 POWER_NET, GROUND_NET = "VPWR", "VGND"
 # routing layers of the signal router (li1 is used inside cells and for pin access)
-MIN_ROUTE_LAYER, MAX_ROUTE_LAYER = "met1", "met4"
+MIN_ROUTE_LAYER, MAX_ROUTE_LAYER = "met1", "met3"
 PIN_HOR_LAYER, PIN_VER_LAYER = "met3", "met2"
+# met4 power straps joining the met1 followpins (um; multiples of the 0.48 column grid)
+STRAP_PITCH, STRAP_OFFSET = 27.84, 6.72
+# floorplan margin between core and die: sites left/right, rows top/bottom
+MARGIN_SITES, MARGIN_ROWS = 10, 2
 
 
 def views_dir() -> Path | None:
@@ -32,9 +37,16 @@ def views_dir() -> Path | None:
     return Path(v).resolve() if v else None
 
 
+STANDINS: list[str] = []
+
+
 def _view(rel: str, alt: str) -> Path:
+    real = REPO / rel
     d = views_dir()
-    return (d / alt) if d else (REPO / rel)
+    if real.is_file() or not d:
+        return real
+    STANDINS.append(str(d / alt))
+    return d / alt
 
 
 def cell_lef() -> Path:

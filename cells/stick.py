@@ -1,0 +1,336 @@
+"""Stick compiler: a cell described as columns of one nfet row and one pfet row.
+
+A spec is a list of columns, left to right:
+  G(net, wn, wp)        a gate: poly over the nfet row (width wn, None = no nfet) and the
+                        pfet row (wp, None = no pfet) driven by `net`
+  C(nnet, pnet)         a diffusion node in each row: a net name puts a licon there, '-' is
+                        diffusion without a contact, None breaks the diffusion
+Nets VGND / VPWR on a contact tie it to the rail with a li1 stub.  Every gate gets a poly
+pad with a licon, in the contact band (met1 track 1.295) or above the pfets (top track)
+when the band is crowded; the router then joins contacts, pads and pins with li1
+(met1 through mcon only where li1 cannot pass).
+
+Vertical plan: nfet licons on the first met1 track above ndiff.bottom, pfet licons on
+the tracks inside the pfet diffusion, pads on the band track (polycon.y) -- all on met1
+track rows, so every li1 wire of a pin is reachable by an mcon on a track.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .route import Net, RouteError, Router
+from .template import Cell, Template
+
+
+@dataclass
+class G:
+    net: str
+    wn: float | None = 0.63
+    wp: float | None = 1.0
+    pad: str | None = None     # "band" or "top" to force the pad row
+
+
+@dataclass
+class C:
+    n: str | None
+    p: str | None
+
+
+def _rows(t: Template):
+    n = t.r.nm
+    pitch, off = n("met1.track_pitch"), n("met1.track_offset")
+    # the first and last tracks run under the rails
+    return [off + k * pitch for k in range(1, n("site.height") // pitch - 1)]
+
+
+def _round_up(v: int, step: int) -> int:
+    return -(-v // step) * step
+
+
+def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: int = 0) -> Cell:
+    """snap: move a gate driven by a pin right by up to this many nm onto a li1 track column."""
+    n = t.r.nm
+    hw = t.half
+    enc = n("licon.5a")
+    c2g = hw + n("licon.11") + n("fet.length") // 2
+    g2g = n("fet.length") + n("poly.2")
+    gap = n("difftap.3")
+    edge = n("diff.edge_clear")
+    rows = _rows(t)
+    band = t.pc_y0 + hw
+    if band not in rows:
+        raise ValueError("polycon.y is not on a met1 track")
+
+    # ---- x placement ---------------------------------------------------------------------
+    def kind(col, row):
+        if isinstance(col, G):
+            return "G" if (col.wn if row == "n" else col.wp) is not None else "N"
+        v = col.n if row == "n" else col.p
+        return "N" if v is None else ("D" if v == "-" else "C")
+
+    def need(a, b, row):
+        ka, kb = kind(a, row), kind(b, row)
+        pair = ka + kb
+        table = {"CG": c2g, "GC": c2g, "GD": g2g / 2, "DG": g2g / 2, "GG": g2g, "CC": 2 * hw + n("licon.2"),
+                 "CD": hw + enc, "DC": hw + enc, "DD": 0}
+        if pair in table:
+            return table[pair]
+        return 0
+
+    # pads: in the band, or on the top track when the pfets leave room (licon.9); two pads
+    # of different nets need a pad width + poly.2 between them, a pad and a neighbour's gate
+    # half a pad + half a gate + poly.2.
+    pw = [c.wp for c in spec if isinstance(c, G) and c.wp]
+    p_top = n("pdiff.bottom") + int(round(max(pw) * 1000)) if pw else n("pdiff.bottom")
+    top_row = rows[-1]
+    top_ok = top_row - hw - n("licon.9") >= p_top
+    pad_pad = 2 * t.pad_hw + n("poly.2")
+    pad_gate = t.pad_hw + n("fet.length") // 2 + n("poly.2")
+    xs = []
+    last = {}            # pad row -> (x, net) of the last pad in it
+    last_gate = None     # (x, net)
+    last_vpwr = None     # x of the last VPWR contact (its li1 stub crosses the top track)
+    x = None
+    for i, col in enumerate(spec):
+        if i == 0:
+            if not isinstance(col, C):
+                raise ValueError(f"{name}: the first column must be a contact")
+            x = edge + enc + hw
+        else:
+            prev = spec[i - 1]
+            d = max(need(prev, col, "n"), need(prev, col, "p"))
+            if isinstance(prev, G) and isinstance(col, G):
+                d = max(d, g2g)
+            x = xs[-1] + d
+        if isinstance(col, G):
+            if snap and col.net in pins:
+                x = max(x, _round_up(x - t.col_off, t.col_pitch) + t.col_off if
+                        _round_up(x - t.col_off, t.col_pitch) + t.col_off - x <= snap else x)
+
+            def x_for(row):
+                xx = x
+                if row in last and last[row][1] != col.net:
+                    xx = max(xx, last[row][0] + pad_pad)
+                if last_gate and last_gate[1] != col.net:
+                    xx = max(xx, last_gate[0] + pad_gate)
+                return xx
+            stub = 2 * hw + n("li.3")          # a top pad's li1 beside a VPWR stub
+            top_x = max(x_for("top"), last_vpwr + stub) if last_vpwr is not None else x_for("top")
+            options = [("band", x_for("band"))] + ([("top", top_x)] if top_ok else [])
+            if col.pad:
+                options = [o for o in options if o[0] == col.pad]
+                if not options:
+                    raise ValueError(f"{name}: no top pad row above pfets of W {max(pw)}")
+            row, x = min(options, key=lambda o: (o[1], o[0] != "band"))
+            col.pad_row = row
+            last[row] = (x, col.net)
+            last_gate = (x, col.net)
+        elif col.p == "VPWR":
+            if "top" in last:
+                x = max(x, last["top"][0] + 2 * hw + n("li.3"))
+            last_vpwr = x
+        xs.append(x)
+    # diffusion breaks: the gap between the last diffusion before a break and the next one
+    for row in ("n", "p"):
+        last_end = None
+        i = 0
+        while i < len(spec):
+            k = kind(spec[i], row)
+            if k == "N":
+                i += 1
+                continue
+            start = xs[i] - (hw + enc if k == "C" else n("fet.length") // 2 + n("poly.7"))
+            if last_end is not None and start - last_end < gap and kind(spec[i - 1], row) == "N":
+                shift = gap - (start - last_end)
+                xs[i:] = [v + shift for v in xs[i:]]
+            j = i
+            while j + 1 < len(spec) and kind(spec[j + 1], row) != "N":
+                j += 1
+            k2 = kind(spec[j], row)
+            last_end = xs[j] + (hw + enc if k2 == "C" else n("fet.length") // 2 + n("poly.7"))
+            i = j + 1
+    xs = [((v + 2) // 5) * 5 for v in xs]
+    right = max(xs[i] + (hw + enc) for i, c in enumerate(spec) if isinstance(c, C))
+    sites = -(-(right + edge) // t.site_w)
+    cell = Cell(ly, name, sites, t)
+    cell.frame("logic")
+    cell.npc_stripe()
+
+    # ---- diffusion, gates -------------------------------------------------------------------
+    widths = {"n": [c.wn for c in spec if isinstance(c, G) and c.wn], "p": [c.wp for c in spec if isinstance(c, G) and c.wp]}
+    for row in ("n", "p"):
+        i = 0
+        while i < len(spec):
+            if kind(spec[i], row) == "N":
+                i += 1
+                continue
+            j = i
+            while j + 1 < len(spec) and kind(spec[j + 1], row) != "N":
+                j += 1
+            ws = [getattr(spec[k], "wn" if row == "n" else "wp") for k in range(i, j + 1) if isinstance(spec[k], G)]
+            ws = [w for w in ws if w is not None]
+            if not ws:
+                raise ValueError(f"{name}: diffusion without a gate at column {i}")
+            w = max(ws)
+            if len(set(ws)) > 1:
+                raise ValueError(f"{name}: one diffusion strip must have one width")
+            x0 = xs[i] - (hw + enc if kind(spec[i], row) == "C" else n("fet.length") // 2 + n("poly.7"))
+            x1 = xs[j] + (hw + enc if kind(spec[j], row) == "C" else n("fet.length") // 2 + n("poly.7"))
+            cell.diffusion(row, x0, x1, w)
+            i = j + 1
+    fl = n("fet.length") // 2
+    for i, col in enumerate(spec):
+        if not isinstance(col, G):
+            continue
+        x = xs[i]
+        cell.gate(x, col.wn, col.wp, through=True)
+        where = col.pad_row
+        yc = band if where == "band" else top_row
+        pad = db.Box(x - t.pad_hw, yc - hw - n("licon.8a"), x + t.pad_hw, yc + hw + n("licon.8a"))
+        pr = db.Region(pad)
+        if where == "top":
+            pr.insert(db.Box(x - fl, p_top, x + fl, pad.top))
+        elif col.wn is None:        # pfet only: poly down to the band pad
+            pr.insert(db.Box(x - fl, pad.bottom, x + fl, n("pdiff.bottom")))
+        elif col.wp is None:        # nfet only: poly up to the band pad
+            pr.insert(db.Box(x - fl, n("ndiff.bottom"), x + fl, pad.top))
+        cell.regions.setdefault("poly", db.Region()).insert(pr)
+        cell.rect("licon1", x - hw, yc - hw, x + hw, yc + hw)
+        col.pad_xy = (x, yc)
+    if any(isinstance(c, G) and c.pad_row == "top" for c in spec):
+        # npc over the top pads: one full-width stripe like the band's (npc.2 between pads)
+        cell.rect("npc", 0, top_row - hw - n("licon.15"), cell.w, top_row + hw + n("licon.15"))
+    # ---- contacts -----------------------------------------------------------------------------
+    n_rows = [y for y in rows if y - hw - enc >= n("ndiff.bottom") and y - hw >= t.li_lo]
+    pre: dict[str, list] = {}
+    terms: dict[str, list] = {}
+    licons = []          # (net, x, y_low, y_high) of every licon column, for li.5
+    for i, col in enumerate(spec):
+        if not isinstance(col, C):
+            continue
+        x = xs[i]
+        for row, net in (("n", col.n), ("p", col.p)):
+            if net is None or net == "-":
+                continue
+            if row == "n":
+                wmin = min(widths["n"]) if widths["n"] else 0.42
+                top = n("ndiff.bottom") + int(round(wmin * 1000))
+                ys = [y for y in n_rows if y + hw + enc <= top][:1]
+            else:
+                wmin = min(widths["p"]) if widths["p"] else 0.42
+                top = n("pdiff.bottom") + int(round(wmin * 1000))
+                ys = [y for y in rows if y - hw - enc >= n("pdiff.bottom") and y + hw + enc <= top
+                      and y - hw - n("licon.9") >= band + hw]
+            if not ys:
+                raise ValueError(f"{name}: no licon row for {row} contact at x={x}")
+            for y in ys:
+                cell.rect("licon1", x - hw, y - hw, x + hw, y + hw)
+            # li1 over the licons; li.5 (extension in one direction) is settled after routing
+            box = db.Box(x - hw, min(ys) - hw, x + hw, max(ys) + hw)
+            licons.append((net, x, min(ys), max(ys)))
+            if net == "VGND":
+                box = db.Box(x - hw, 0, x + hw, box.top)
+            elif net == "VPWR":
+                box = db.Box(x - hw, box.bottom, x + hw, t.h)
+            pre.setdefault(net, []).append(box)
+            terms.setdefault(net, []).append((x, ys[0]))
+    for i, col in enumerate(spec):
+        if isinstance(col, G):
+            x, yc = col.pad_xy
+            pre.setdefault(col.net, []).append(db.Box(x - hw, yc - hw, x + hw, yc + hw))
+            licons.append((col.net, x, yc, yc))
+            terms.setdefault(col.net, []).append((x, yc))
+    # ---- route ----------------------------------------------------------------------------------
+    # lattice: the met1 track rows and the rows half way between them; the columns of the
+    # contacts, gates and li1 tracks, and a fine step between them
+    step = n("grid") * 8
+    lat_rows = sorted(set(rows) | {(a + b) // 2 for a, b in zip(rows, rows[1:])})
+    cols = set(xs) | {t.col(k) for k in range(sites)} | set(range(hw, cell.w - hw + 1, step))
+    mh = n("rail.met1_width") // 2
+    fixed_li = {"VGND": [(0, -t.rail_li_half, cell.w, t.rail_li_half)],
+                "VPWR": [(0, t.h - t.rail_li_half, cell.w, t.h + t.rail_li_half)]}
+    fixed_m1 = {"VGND": [(0, -mh, cell.w, mh)], "VPWR": [(0, t.h - mh, cell.w, t.h + mh)]}
+    r = Router(t, cell.w, lat_rows, cols, fixed_li, fixed_m1)
+    nets = [Net(k, [] if k in ("VGND", "VPWR") else terms.get(k, []),
+                [(b.left, b.bottom, b.right, b.top) for b in boxes]) for k, boxes in pre.items()]
+    nets.sort(key=lambda nn: (nn.name not in ("VGND", "VPWR"), -len(nn.terms)))
+    def li5(router, which):
+        """li.5: the li1 over every licon reaches li.5 past it in x or in y (both sides)."""
+        e = n("li.5")
+        for net, x, y0, y1 in licons:
+            if net != which:
+                continue
+            boxes = router.li.get(net, [])
+            reg = db.Region()
+            for b in boxes:
+                reg.insert(db.Box(*b))
+            reg.merge()
+            bx = db.Box(x - hw - e, y0 - hw, x + hw + e, y1 + hw)
+            by = db.Box(x - hw, y0 - hw - e, x + hw, y1 + hw + e)
+            if (db.Region(bx) - reg).is_empty() or (db.Region(by) - reg).is_empty():
+                continue
+            for b in (by, bx):
+                tb = (b.left, b.bottom, b.right, b.top)
+                if router.free(tb, net, "li"):
+                    router.li.setdefault(net, []).append(tb)
+                    break
+            else:
+                raise RouteError(f"net {net}: no room for li.5 over the licon at x={x}", net)
+
+    try:
+        r.route(nets, check=li5)
+    except RouteError as e:
+        raise ValueError(f"{name}: {e.args[0]}")
+    # pins: at least pin.min_access li1 track crossings each
+    need_acc = t.r["pin.min_access"]
+    for p in pins:
+        start = terms[p][0]
+        acc = _access(r, t, p, rows, sites)
+        cands = sorted(((t.col(k), y) for k in range(sites) for y in rows),
+                       key=lambda xy: min(abs(xy[0] - b[0]) + abs(xy[1] - b[1]) for b in terms[p]))
+        for xy in cands:
+            if len(acc) >= need_acc:
+                break
+            if xy not in acc and r.extend_to(p, xy, start):
+                acc = _access(r, t, p, rows, sites)
+        if len(acc) < need_acc:
+            raise ValueError(f"{name}: pin {p} has {len(acc)} access point(s)")
+    # ---- emit -------------------------------------------------------------------------------------
+    for net, boxes in r.li.items():
+        if net in ("VGND", "VPWR"):
+            boxes = boxes[1:]          # the rail itself is drawn by the frame
+        for b in boxes:
+            cell.rect("li1", *b)
+    for net, boxes in r.m1.items():
+        if net in ("VGND", "VPWR"):
+            boxes = boxes[1:]
+        for b in boxes:
+            cell.rect("met1", *b)
+    for net, vias in r.vias.items():
+        for x, y in vias:
+            cell.rect("mcon", x - hw, y - hw, x + hw, y + hw)
+    for p in pins:
+        x, y = sorted(_access(r, t, p, rows, sites))[0]
+        cell.pin(p, x, y)
+    cell.finish()
+    cell.router = r
+    return cell
+
+
+def _access(r: Router, t: Template, net, rows, sites):
+    """Track crossings (li1 column x met1 row) where an mcon lands fully on the net's li1."""
+    hw = t.half
+    out = set()
+    boxes = r.li.get(net, [])
+    reg = db.Region()
+    for b in boxes:
+        reg.insert(db.Box(*b))
+    reg.merge()
+    for k in range(sites):
+        x = t.col(k)
+        for y in rows:
+            if (db.Region(db.Box(x - hw, y - hw, x + hw, y + hw)) - reg).is_empty():
+                out.add((x, y))
+    return out
