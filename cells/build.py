@@ -10,11 +10,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import klayout.db as db  # noqa: E402
 
-from cells import chain, special  # noqa: E402
+from cells import chain, special, static  # noqa: E402
 from cells.template import Template, new_layout  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
-FAMILIES = [chain, special]
+FAMILIES = [chain, special, static]
+
+
+def cell_names() -> list[str]:
+    """Every cell of the library, in build order (the one list of the library)."""
+    out = []
+    for fam in FAMILIES:
+        out += fam.names()
+    return out
 
 
 def build_all(out: Path, rules_path=None) -> list[str]:

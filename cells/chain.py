@@ -149,3 +149,7 @@ CELLS = {
 
 def build(ly, t: Template):
     return [draw_chain(ly, t, name, inp, st) for name, (inp, st) in CELLS.items()]
+
+
+def names():
+    return list(CELLS)

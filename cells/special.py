@@ -90,3 +90,7 @@ def conb(ly, t: Template, name="umc_conb_1") -> Cell:
 
 def build(ly, t: Template):
     return [tap(ly, t), conb(ly, t)] + [fill(ly, t, s) for s in (1, 2, 4)]
+
+
+def names():
+    return ["umc_tap_1", "umc_conb_1", "umc_fill_1", "umc_fill_2", "umc_fill_4"]

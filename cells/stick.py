@@ -181,6 +181,7 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
             cell.diffusion(row, x0, x1, w)
             i = j + 1
     fl = n("fet.length") // 2
+    bridge = {}
     for i, col in enumerate(spec):
         if not isinstance(col, G):
             continue
@@ -196,6 +197,10 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
             pr.insert(db.Box(x - fl, pad.bottom, x + fl, n("pdiff.bottom")))
         elif col.wp is None:        # nfet only: poly up to the band pad
             pr.insert(db.Box(x - fl, n("ndiff.bottom"), x + fl, pad.top))
+        prev = bridge.get((where, col.net))
+        if prev is not None and pad.left - prev.right < n("poly.2"):
+            pr.insert(db.Box(prev.right, pad.bottom, pad.left, pad.top))   # one poly, no notch
+        bridge[(where, col.net)] = pad
         cell.regions.setdefault("poly", db.Region()).insert(pr)
         cell.rect("licon1", x - hw, yc - hw, x + hw, yc + hw)
         col.pad_xy = (x, yc)
@@ -231,15 +236,18 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
             box = db.Box(x - hw, min(ys) - hw, x + hw, max(ys) + hw)
             licons.append((net, x, min(ys), max(ys)))
             if net == "VGND":
-                box = db.Box(x - hw, 0, x + hw, box.top)
+                box = db.Box(x - hw, 0, x + hw, box.top + n("li.5"))
             elif net == "VPWR":
-                box = db.Box(x - hw, box.bottom, x + hw, t.h)
+                box = db.Box(x - hw, box.bottom - n("li.5"), x + hw, t.h)
+            else:
+                box = _li5_box(box, net, pre, n("li.5"), n("li.3"))
             pre.setdefault(net, []).append(box)
             terms.setdefault(net, []).append((x, ys[0]))
     for i, col in enumerate(spec):
         if isinstance(col, G):
             x, yc = col.pad_xy
-            pre.setdefault(col.net, []).append(db.Box(x - hw, yc - hw, x + hw, yc + hw))
+            pre.setdefault(col.net, []).append(
+                _li5_box(db.Box(x - hw, yc - hw, x + hw, yc + hw), col.net, pre, n("li.5"), n("li.3")))
             licons.append((col.net, x, yc, yc))
             terms.setdefault(col.net, []).append((x, yc))
     # ---- route ----------------------------------------------------------------------------------
@@ -267,17 +275,18 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
             for b in boxes:
                 reg.insert(db.Box(*b))
             reg.merge()
-            bx = db.Box(x - hw - e, y0 - hw, x + hw + e, y1 + hw)
-            by = db.Box(x - hw, y0 - hw - e, x + hw, y1 + hw + e)
-            if (db.Region(bx) - reg).is_empty() or (db.Region(by) - reg).is_empty():
-                continue
-            for b in (by, bx):
-                tb = (b.left, b.bottom, b.right, b.top)
-                if router.free(tb, net, "li"):
-                    router.li.setdefault(net, []).append(tb)
-                    break
-            else:
+            # the two sides of each direction; only the sides the li1 does not cover yet
+            sides = {"x": [db.Box(x - hw - e, y0 - hw, x - hw, y1 + hw), db.Box(x + hw, y0 - hw, x + hw + e, y1 + hw)],
+                     "y": [db.Box(x - hw, y0 - hw - e, x + hw, y0 - hw), db.Box(x - hw, y1 + hw, x + hw, y1 + hw + e)]}
+            best = None
+            for d, boxes in sides.items():
+                missing = [b for b in boxes if not (db.Region(b) - reg).is_empty()]
+                tb = [(b.left, b.bottom, b.right, b.top) for b in missing]
+                if all(router.free(b, net, "li") for b in tb) and (best is None or len(tb) < len(best)):
+                    best = tb
+            if best is None:
                 raise RouteError(f"net {net}: no room for li.5 over the licon at x={x}", net)
+            router.li.setdefault(net, []).extend(best)
 
     try:
         r.route(nets, check=li5)
@@ -298,16 +307,16 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
         if len(acc) < need_acc:
             raise ValueError(f"{name}: pin {p} has {len(acc)} access point(s)")
     # ---- emit -------------------------------------------------------------------------------------
-    for net, boxes in r.li.items():
-        if net in ("VGND", "VPWR"):
-            boxes = boxes[1:]          # the rail itself is drawn by the frame
-        for b in boxes:
-            cell.rect("li1", *b)
-    for net, boxes in r.m1.items():
-        if net in ("VGND", "VPWR"):
-            boxes = boxes[1:]
-        for b in boxes:
-            cell.rect("met1", *b)
+    # each net's shapes merged and closed: a gap or notch narrower than the spacing rule
+    # between two pieces of one net is filled (li.3 / m1.2 apply within a net too)
+    for layer, d, key in (("li1", r.li, "li.3"), ("met1", r.m1, "m1.2")):
+        half = n(key) // 2 + 1
+        for net, boxes in d.items():
+            reg = db.Region()
+            for b in boxes:
+                reg.insert(db.Box(*b))
+            reg = reg.merged().sized(half).sized(-half)
+            cell.regions.setdefault(layer, db.Region()).insert(reg)
     for net, vias in r.vias.items():
         for x, y in vias:
             cell.rect("mcon", x - hw, y - hw, x + hw, y + hw)
@@ -317,6 +326,21 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
     cell.finish()
     cell.router = r
     return cell
+
+
+def _li5_box(box, net, pre, e, sp):
+    """li1 over a licon column with li.5 on both sides of x (kept off the rows above and
+    below), else of y, whichever clears the other nets' shapes placed so far."""
+    others = db.Region()
+    for k, boxes in pre.items():
+        if k != net:
+            for b in boxes:
+                others.insert(b)
+    for cand in (db.Box(box.left - e, box.bottom, box.right + e, box.top),
+                 db.Box(box.left, box.bottom - e, box.right, box.top + e)):
+        if (db.Region(cand).sized(sp - 1) & others).is_empty():
+            return cand
+    return box
 
 
 def _access(r: Router, t: Template, net, rows, sites):

@@ -263,3 +263,28 @@ def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[
                         T["q_rise" if edge == "r" else "q_fall"] = abs(vals[tag + "q"]) / V * 1e12
         out.append(T)
     return out
+
+
+def point(cell: Cell, pexnet: Path, corner: str, work: Path, r, arc: Arc, side: dict,
+          slew_ns: float, load_pf: float) -> dict:
+    """One arc at one (slew, load): d_r, d_f, t_r, t_f (ns), e_r, e_f (pJ) as in the grid."""
+    D = Deck(cell, pexnet, corner, r)
+    ramp, td, hold = _timing(r, slew_ns)
+    D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp, hold)}")
+    k = _arc_duts(D, arc, side, load_pf, "src")
+    L = D.L + [".control", f"tran {r['char.tstep']:g}p {td + 2 * ramp + 2 * hold}n"]
+    _meas_both(D, L, k, arc, "x", td, ramp, hold)
+    L += ['echo "RES done 1"', "quit", ".endc", ".end"]
+    Path(work).mkdir(parents=True, exist_ok=True)
+    vals = run_ngspice(Path(work) / f"point_{corner}.sp", L)
+    pos = arc.sense == "positive_unate"
+    res = {}
+    for edge in "rf":
+        o = "r" if (edge == "r") == pos else "f"
+        for x in "dte":
+            if f"x{edge}{x}" not in vals:
+                raise RuntimeError(f"{work}/point_{corner}.log: measurement x{edge}{x} missing")
+        res["d_" + o] = vals[f"x{edge}d"] * 1e9
+        res["t_" + o] = vals[f"x{edge}t"] * 1e9
+        res["e_" + o] = -vals[f"x{edge}e"] * D.vdd * 1e12 - 0.5 * load_pf * D.vdd ** 2
+    return res

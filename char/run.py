@@ -4,7 +4,7 @@ Builds the cells from source (cells/build.py into build/char/gds), discovers the
 each with Magic R+C (flow.sim.pex), simulates on the extracted netlist with ngspice
 (char.bench) and writes lib/umc__<corner>.lib (or --out DIR). `--check` writes into
 build/char/check/ and compares with the committed lib/: same text outside numbers, every
-number within char.check_tol (relative).
+line identical (the benches are bit-reproducible with one thread per ngspice).
 """
 from __future__ import annotations
 
@@ -130,31 +130,39 @@ def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=No
     return written
 
 
-_NUM = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
-
-
-def compare(new: Path, old: Path, tol: float) -> list[str]:
-    """Differences between two Liberty files: text outside numbers must be equal, numbers
-    within tol (relative, with an absolute floor of tol x the largest value of the line)."""
+def compare(new: Path, old: Path, cells=None) -> list[str]:
+    """Differences between a rebuild and the committed Liberty. With one ngspice thread per
+    session the simulation is bit-reproducible, so every line must be equal (numbers equal
+    at the printed 6 significant digits). With `cells`, only those cells' groups."""
     if not old.is_file():
         return [f"{old}: missing (run python3 -m char.run first)"]
-    a, b = new.read_text().splitlines(), old.read_text().splitlines()
+    a, b = _groups(new.read_text()), _groups(old.read_text())
+    keys = ["header"] + list(cells) if cells else sorted(set(a) | set(b))
     bad = []
-    if len(a) != len(b):
-        return [f"{old}: {len(b)} lines, rebuild has {len(a)}"]
-    for n, (x, y) in enumerate(zip(a, b), 1):
-        if x.startswith(" * Simulator") or x == y:
+    for k in keys:
+        if k not in a or k not in b:
+            bad.append(f"{old}: cell {k} only in {'the rebuild' if k in a else 'lib/'}")
             continue
-        if _NUM.sub("#", x) != _NUM.sub("#", y):
-            bad.append(f"{old}:{n}: text differs: {y.strip()[:60]!r} vs {x.strip()[:60]!r}")
-            continue
-        nx, ny = [float(v) for v in _NUM.findall(x)], [float(v) for v in _NUM.findall(y)]
-        scale = max([abs(v) for v in ny] + [1e-30])
-        for u, v in zip(nx, ny):
-            if abs(u - v) > tol * max(abs(v), scale * 1e-3):
-                bad.append(f"{old}:{n}: {v:g} in lib/, {u:g} rebuilt (tol {tol:g})")
+        for n, (x, y) in enumerate(zip(a[k][1], b[k][1])):
+            if x != y:
+                bad.append(f"{old}:{b[k][0] + n}: lib/ {y.strip()!r} vs rebuilt {x.strip()!r}")
                 break
+        else:
+            if len(a[k][1]) != len(b[k][1]):
+                bad.append(f"{old}:{b[k][0]}: cell {k}: {len(b[k][1])} lines, rebuilt {len(a[k][1])}")
     return bad
+
+
+def _groups(text: str) -> dict:
+    """'header' and each cell -> (first line number, lines)."""
+    res, cur = {"header": (1, [])}, "header"
+    for n, line in enumerate(text.splitlines(), 1):
+        m = re.match(r'    cell \("([^"]+)"\)', line)
+        if m:
+            cur = m[1]
+            res[cur] = (n, [])
+        res[cur][1].append(line)
+    return res
 
 
 def main(argv=None):
@@ -175,11 +183,11 @@ def main(argv=None):
             written = characterize(corners, a.cells, a.jobs, out)
             bad = []
             for p in written:
-                bad += compare(p, REPO / "lib" / p.name, r["char.check_tol"])
+                bad += compare(p, REPO / "lib" / p.name, a.cells)
             for b in bad[:20]:
                 print(b)
-            print(f"check: {'OK' if not bad else f'{len(bad)} difference(s)'} "
-                  f"({len(written)} corner(s), tolerance {r['char.check_tol']:g})")
+            print(f"check: {'OK, identical' if not bad else f'{len(bad)} difference(s)'} "
+                  f"({len(written)} corner(s){', cells ' + ' '.join(a.cells) if a.cells else ''})")
             return 1 if bad else 0
         out = Path(a.out) if a.out else (WORK / "partial" if a.cells else REPO / "lib")
         characterize(corners, a.cells, a.jobs, out)

@@ -109,7 +109,7 @@ def euler_pairs(cells: list[str]) -> list[str]:
     return walk[::-1]
 
 
-def segments(walk: list[str], width, tap_w: int, pitch: int) -> list[list[str]]:
+def segments(walk: list[str], width, tap_w: int, pitch: int, lu: int = 0) -> list[list[str]]:
     """Cut the walk into runs that fit between taps (tap left edges <= pitch apart).
 
     Consecutive runs share their boundary cell so every adjacent pair of the walk
@@ -124,7 +124,14 @@ def segments(walk: list[str], width, tap_w: int, pitch: int) -> list[list[str]]:
             w += width(walk[j])
             j += 1
         if len(seg) < 2:
-            raise InputError(walk[i], 0, f"two cells do not fit between taps {pitch} nm apart")
+            # a pair wider than the tap pitch still gets its own taps on both sides; the
+            # latch-up rule (every diffusion within tap.max_distance of a tap) holds while
+            # the pair is at most twice that wide, and Magic's LU check proves it
+            if w + width(walk[i + 1]) > 2 * lu:
+                raise InputError(walk[i], 0, f"cells {walk[i]} and {walk[i + 1]} are wider than "
+                                 f"twice the latch-up distance {lu} nm")
+            seg.append(walk[i + 1])
+            j = i + 2
         segs.append(seg)
         i = j - 1
     return segs
@@ -142,7 +149,8 @@ def abutment_array(cells: list[str], tap: str, gds: dict[str, Path], out: Path,
             raise InputError(gds[n], 0, f"cell height {lib.height(n)} != tap cell height {h}")
     pitch = r.nm("tap.pitch")
     walk = euler_pairs(list(cells))
-    segs = segments(walk, lib.width, lib.width(tap), pitch)
+    lu = r.nm("tap.max_distance")
+    segs = segments(walk, lib.width, lib.width(tap), pitch, lu)
     rows = max(2, min(rows, len(segs)))          # at least one R0 and one MX row
     per_row = -(-len(segs) // rows)
     plan = [segs[i * per_row:(i + 1) * per_row] for i in range(rows)]
@@ -150,6 +158,7 @@ def abutment_array(cells: list[str], tap: str, gds: dict[str, Path], out: Path,
     top = lib.ly.create_cell("abut_array")
     pairs = set()
     max_gap = 0
+    wide_pairs = 0           # runs of one pair wider than the tap pitch (see segments)
     for ri in range(rows):
         row = plan[ri]
         flip = ri % 2 == 1
@@ -163,7 +172,11 @@ def abutment_array(cells: list[str], tap: str, gds: dict[str, Path], out: Path,
         for n in seq:
             if n == tap:
                 if last_tap is not None:
-                    max_gap = max(max_gap, x - last_tap)
+                    gap = x - last_tap
+                    if gap > pitch:
+                        wide_pairs += 1
+                    else:
+                        max_gap = max(max_gap, gap)
                 last_tap = x
             lib.place(top, n, x, ybase, flip, h)
             x += lib.width(n)
@@ -174,4 +187,4 @@ def abutment_array(cells: list[str], tap: str, gds: dict[str, Path], out: Path,
         raise AssertionError(f"tap spacing {max_gap} > {pitch}")
     lib.write_flat(top, out)
     return "abut_array", {"pairs": len(pairs), "segments": len(segs), "rows": rows,
-                          "max_tap_pitch_nm": max_gap}
+                          "max_tap_pitch_nm": max_gap, "wide_pairs": wide_pairs}

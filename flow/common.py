@@ -17,10 +17,14 @@ SCHEM_DIR = REPO / "schematics"
 VERILOG_DIR = REPO / "verilog"
 MAGIC_TCL = Path(__file__).resolve().parent / "magic"
 
-CELLS = [
-    "umc_inv_1", "umc_inv_2", "umc_inv_4", "umc_buf_2", "umc_buf_4", "umc_clkinv_pair",
-    "umc_conb_1", "umc_tap_1", "umc_fill_1", "umc_fill_2", "umc_fill_4",
-]
+def _library_cells() -> list[str]:
+    import sys
+    sys.path.insert(0, str(REPO))
+    from cells.build import cell_names
+    return cell_names()
+
+
+CELLS = _library_cells()
 TAP_CELL = "umc_tap_1"
 POWER = ("VPWR", "VGND", "VPB", "VNB")
 

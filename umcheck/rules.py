@@ -58,7 +58,7 @@ SCHEMA: dict[str, str] = {
     # char: Liberty characterization (char/)
     "char.slew_min": "ns", "char.slew_max": "ns", "char.grid_n": "count", "char.load_min": "fF",
     "char.max_transition": "ns", "char.probe_load": "fF", "char.settle": "ns", "char.tstep": "ps",
-    "char.leak_settle": "ns", "char.check_tol": "ratio", "char.test_tol": "ratio",
+    "char.leak_settle": "ns", "char.test_tol": "ratio",
 }
 
 _LINE = re.compile(r"^(?P<key>\S+)\s+(?P<value>\S+)(?:\s+(?P<unit>[^\s#]+))?\s*(?:#.*)?$")

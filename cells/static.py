@@ -1,0 +1,95 @@
+"""Static family: XOR/XNOR, parity, compare and the static 8-input twins.
+
+Each cell is a chain of CMOS stages written as stick columns (cells/stick.py) and laid
+out by the stick compiler; stages share a rail contact where they meet, else the
+diffusion breaks.  Sizes: nfet_01v8_lvt W=WN, pfet_01v8 W=WP (the pfet width that
+leaves room for poly pads above the pfets), L=0.15.
+"""
+from __future__ import annotations
+
+from .stick import C, G, compile_cell
+
+WN, WP = 0.63, 0.84
+
+
+def inv(a, y, fingers=1):
+    cols = [C("VGND", "VPWR")]
+    for k in range(fingers):
+        cols += [G(a, WN, WP), C(y, y) if k % 2 == 0 else C("VGND", "VPWR")]
+    if fingers % 2:
+        return cols
+    return cols
+
+
+def nand(ins, y):
+    """n: series stack from y to VGND; p: parallel, sources on VPWR."""
+    cols = [C("VGND", "VPWR")]
+    for k, a in enumerate(ins):
+        last = k == len(ins) - 1
+        pnet = y if k % 2 == 0 else "VPWR"
+        cols += [G(a, WN, WP), C(y if last else "-", pnet)]
+    return cols
+
+
+def nor(ins, y):
+    """p: series stack from VPWR to y; n: parallel, sources on VGND."""
+    cols = [C("VGND", "VPWR")]
+    for k, a in enumerate(ins):
+        last = k == len(ins) - 1
+        nnet = y if k % 2 == 0 else "VGND"
+        cols += [G(a, WN, WP), C(nnet, y if last else "-")]
+    return cols
+
+
+def xor2(a, b, y, p):
+    """NOR2 then AOI21: y = !(a.b + !(a+b)).  Internal nets prefixed with p."""
+    n1, q = p + "n1", p + "q"
+    return [C("VGND", "VPWR"), G(b, WN, WP, "top"), C(n1, "-"), G(a, WN, WP), C("VGND", n1),
+            C("-", None), C("-", q), G(a, WN, WP), C("-", y), G(b, WN, WP, "top"), C(y, q),
+            G(n1, WN, WP), C("VGND", "VPWR")]
+
+
+def xnor2(a, b, y, p):
+    """NAND2 then OAI21: y = !((a+b).!(a.b))."""
+    n1, q = p + "n1", p + "q"
+    return [C("VGND", "VPWR"), G(b, WN, WP, "band"), C("-", n1), G(a, WN, WP, "band"), C(n1, "VPWR"),
+            C(None, "-"), C(q, "-"), G(a, WN, WP, "band"), C(y, "-"), G(b, WN, WP, "band"), C(q, y),
+            G(n1, WN, WP), C("VGND", "VPWR")]
+
+
+def chain(*stages):
+    """Concatenate stages: a shared end/start column is merged, otherwise the diffusion
+    of each row that differs breaks."""
+    cols = list(stages[0])
+    for st in stages[1:]:
+        e, s = cols[-1], st[0]
+        if isinstance(e, C) and isinstance(s, C) and (e.n, e.p) == (s.n, s.p):
+            cols += st[1:]
+        else:
+            cols += [C(None, None)] + st
+    return cols
+
+
+CELLS = {
+    "umc_xor2_1": (lambda: xor2("A", "B", "Y", "x"), ["A", "B", "Y"]),
+    "umc_xnor2_1": (lambda: xnor2("A", "B", "Y", "x"), ["A", "B", "Y"]),
+    "umc_xor2_2": (lambda: chain(xnor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2)), ["A", "B", "Y"]),
+    "umc_xnor2_2": (lambda: chain(xor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2)), ["A", "B", "Y"]),
+    "umc_xor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
+    "umc_xnor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xnor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
+    "umc_par4": (lambda: chain(xor2("A", "B", "t1", "a"), xor2("C", "D", "t2", "b"),
+                               xor2("t1", "t2", "Y", "c")), ["A", "B", "C", "D", "Y"]),
+}
+
+
+def build(ly, t, only=None):
+    out = []
+    for name, (spec, pins) in CELLS.items():
+        if only and name not in only:
+            continue
+        out.append(compile_cell(ly, t, name, spec(), pins))
+    return out
+
+
+def names():
+    return list(CELLS)

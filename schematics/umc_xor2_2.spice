@@ -1,0 +1,21 @@
+* umc_xor2_2: Y = A ^ B, drive 2.  XNOR2 (NAND2 + OAI21 -> Yn) then an inverter of two fingers.
+* nfet_01v8_lvt W=0.63, pfet_01v8 W=0.84, L=0.15.
+.subckt umc_xor2_2 A B VGND VNB VPB VPWR Y
+* NAND2: n1 = !(A.B)
+XN1 m B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
+XN2 n1 A m VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
+XP1 n1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP2 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* OAI21: Yn = !((A + B).n1)
+XN3 Yn A q VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
+XN4 Yn B q VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
+XN5 q n1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
+XP3 x A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP4 Yn B x VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP5 Yn n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* output inverter, two fingers
+XN6 Y Yn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
+XN7 Y Yn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15
+XP6 Y Yn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XP7 Y Yn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends

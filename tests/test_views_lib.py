@@ -1,0 +1,209 @@
+"""Liberty views (lib/umc__<corner>.lib): tools read them clean, OpenSTA times a path of our
+cells, and one arc per cell re-simulated on the extracted netlist at an interpolation point
+matches the table; a damaged copy of the Liberty (one delay halved) fails that same check."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+from char import bench, cells as cells_mod, libread
+from char.run import CORNERS, compare
+from flow.sim import pex
+from umcheck import rules as rules_mod
+
+LIB = ROOT / "lib"
+DAMAGE = ROOT / "tests" / "cases" / "views" / "damage_lib.py"
+RULES = rules_mod.load()
+
+
+def lib_path(corner):
+    p = LIB / f"umc__{corner}.lib"
+    if not p.is_file():
+        pytest.fail(f"{p} missing: run python3 -m char.run --corner {corner}")
+    return p
+
+
+def sta(script: str, cwd: Path) -> str:
+    (cwd / "s.tcl").write_text(script + "\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(cwd / "s.tcl")],
+                       capture_output=True, text=True, cwd=cwd, timeout=120)
+    return r.stdout + r.stderr
+
+
+def yosys(lib: Path, tmp: Path) -> str:
+    tmpdir = tmp / "ytmp"            # fresh TMPDIR: Yosys caches parsed Liberty there
+    tmpdir.mkdir(exist_ok=True)
+    r = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
+                       env=dict(os.environ, TMPDIR=str(tmpdir)), timeout=120)
+    return r.stdout + r.stderr + (f"\nEXIT {r.returncode}" if r.returncode else "")
+
+
+def _warnings(text):
+    return [line for line in text.splitlines() if re.search(r"warning|error", line, re.I)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tools_read_clean(corner, tmp_path):
+    lib = lib_path(corner)
+    assert _warnings(sta(f"read_liberty {lib}", tmp_path)) == []
+    assert _warnings(yosys(lib, tmp_path)) == []
+
+
+def test_tools_flag_a_broken_liberty(tmp_path):
+    """The clean-read check can fail: an undefined template and a bad attribute are reported."""
+    bad = tmp_path / "bad.lib"
+    text = lib_path(CORNERS[0]).read_text()
+    text = text.replace('cell_rise ("umc_nldm_grid")', 'cell_rise ("no_such_template")', 1)
+    text = text.replace('direction : "input";', 'direction : "sideways";', 1)
+    bad.write_text(text)
+    assert _warnings(sta(f"read_liberty {bad}", tmp_path))
+    assert _warnings(yosys(bad, tmp_path))
+
+
+NETLIST = """module top (input a, output y);
+  wire n1, n2;
+  umc_inv_1 u1 (.A(a), .Y(n1));
+  umc_buf_2 u2 (.A(n1), .X(n2));
+  umc_inv_4 u3 (.A(n2), .Y(y));
+endmodule
+"""
+
+
+def _arrival(corner, lib, tmp):
+    (tmp / "top.v").write_text(NETLIST)
+    out = sta(f"""read_liberty {lib}
+read_verilog top.v
+link_design top
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [get_ports a]
+set_output_delay 0 -clock vclk [get_ports y]
+set_input_transition 0.1 [get_ports a]
+set_load 0.01 [get_ports y]
+report_checks -path_delay max -digits 5""", tmp)
+    assert _warnings(out) == [], out
+    m = re.search(r"([-\d.]+)\s+data arrival time", out)
+    assert m, out
+    return out, float(m.group(1))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_reports_a_path(corner, tmp_path):
+    out, arr = _arrival(corner, lib_path(corner), tmp_path)
+    for inst in ("u1/Y (umc_inv_1)", "u2/X (umc_buf_2)", "u3/Y (umc_inv_4)"):
+        assert inst in out, out
+    assert 0.02 < arr < 5.0
+    # the arrival follows the tables: a copy with every delay of buf_2 doubled is later
+    text = lib_path(corner).read_text()
+    i = text.index('cell ("umc_buf_2")')
+    j = text.index('\n    cell (', i + 1)
+    body = re.sub(r'(cell_(?:rise|fall) \("umc_nldm_grid"\) \{.*?values\()(.*?)(\);)',
+                  lambda m: m[1] + re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?",
+                                          lambda v: f"{2 * float(v[0]):.6g}", m[2]) + m[3],
+                  text[i:j], flags=re.S)
+    slow = tmp_path / "slow.lib"
+    slow.write_text(text[:i] + body + text[j:])
+    _, arr2 = _arrival(corner, slow, tmp_path)
+    assert arr2 > arr * 1.2
+
+
+# ---- re-simulation of one arc per cell at an interpolation point --------------------------
+
+def _pick(cell, lib):
+    """The test's arc: the first timing group of the cell's last output; the point lies at
+    30 % of the (3,4) slew interval and 30 % of the (3,4) load interval (not a grid point)."""
+    groups = libread.timing_groups(lib, cell.name)
+    out, rel, sense, t = [g for g in groups if g[0] == cell.outs[-1]][0]
+    i1, i2, _ = libread.table(t.one("cell_rise"))
+    a, b = 3, 3
+    x = i1[a] + 0.3 * (i1[a + 1] - i1[a])
+    y = i2[b] + 0.3 * (i2[b + 1] - i2[b])
+    arc = [c for c in cell.arcs if c.inp == rel and c.out == out and c.sense == sense][0]
+    return arc, t, x, y, (a, b)
+
+
+def _expect(t, x, y):
+    res = {}
+    for key, name in (("d_r", "cell_rise"), ("d_f", "cell_fall"),
+                      ("t_r", "rise_transition"), ("t_f", "fall_transition")):
+        res[key] = libread.interp(*libread.table(t.one(name)), x, y)
+    return res
+
+
+def _mismatch(sim, exp, tol):
+    return {k: (sim[k], exp[k]) for k in exp if abs(sim[k] - exp[k]) > tol * abs(exp[k])}
+
+
+@pytest.fixture(scope="module")
+def resim(umc_gds, tmp_path_factory):
+    """{(corner, cell): (arc, timing group, x, y, corner index, simulated values)}."""
+    gds_dir = Path(umc_gds).parent
+    work = tmp_path_factory.mktemp("resim")
+    names = [n for n in cells_mod.discover(gds_dir)]
+    cells = {n: cells_mod.load(n, gds_dir, work / "meta" / n) for n in names}
+    logic = [n for n in names if cells[n].kind == "logic"]
+    nets = {n: pex(gds_dir / f"{n}.gds", n, work / "pex" / n)[0] for n in logic}
+    libs = {c: libread.parse(lib_path(c)) for c in CORNERS}
+    jobs = []
+    for corner in CORNERS:
+        for n in logic:
+            arc, t, x, y, ab = _pick(cells[n], libs[corner])
+            jobs.append((corner, n, arc, t, x, y, ab))
+
+    def run(j):
+        # the characterizer's policy for an arc with several side-input vectors: the slowest
+        corner, n, arc, t, x, y, ab = j
+        sims = [bench.point(cells[n], nets[n], corner, work / corner / n / str(k), RULES, arc,
+                            side, x, y) for k, side in enumerate(arc.sides)]
+        sim = max(sims, key=lambda s: s["d_r"] + s["d_f"])
+        return (corner, n), (arc, t, x, y, ab, sim)
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
+        return dict(ex.map(run, jobs))
+
+
+def test_arcs_match_the_tables(resim):
+    tol = RULES["char.test_tol"]
+    assert resim, "no logic cells characterized"
+    bad = {}
+    for (corner, n), (arc, t, x, y, ab, sim) in resim.items():
+        m = _mismatch(sim, _expect(t, x, y), tol)
+        if m:
+            bad[(corner, n, f"{arc.inp}->{arc.out}")] = m
+    assert bad == {}
+
+
+def test_damaged_liberty_is_caught(resim, tmp_path):
+    """The same comparison on a copy with one cell_rise value halved (the grid corner next
+    to the test point, weight 0.49 in the interpolation) reports that arc."""
+    tol = RULES["char.test_tol"]
+    (corner, n), (arc, t, x, y, (a, b), sim) = sorted(resim.items())[0]
+    damaged = tmp_path / "damaged.lib"
+    subprocess.run([sys.executable, str(DAMAGE), str(lib_path(corner)), str(damaged), n, arc.out,
+                    arc.inp, arc.sense, "cell_rise", str(a), str(b)], check=True)
+    lib = libread.parse(damaged)
+    tg = [g for g in libread.timing_groups(lib, n)
+          if g[0] == arc.out and g[1] == arc.inp and g[2] == arc.sense][0][3]
+    m = _mismatch(sim, _expect(tg, x, y), tol)
+    assert "d_r" in m, m
+    assert "d_f" not in m
+
+
+def test_check_mode_compares_line_by_line(tmp_path):
+    """--check's comparison flags a one-digit change and passes an identical copy."""
+    lib = lib_path(CORNERS[0])
+    same = tmp_path / lib.name
+    same.write_text(lib.read_text())
+    assert compare(same, lib) == []
+    text = lib.read_text()
+    i = text.index("cell_fall")
+    j = text.index("values(", i) + len('values("')
+    k = j
+    while not text[k].isdigit():
+        k += 1
+    bumped = text[:k] + str((int(text[k]) + 1) % 10) + text[k + 1:]
+    same.write_text(bumped)
+    assert len(compare(same, lib)) == 1

@@ -1,0 +1,24 @@
+// umc_par4: Y = A ^ B ^ C ^ D (parity)
+// Behavioural model of the umc static cell; the sign-off simulation uses it as the reference.
+// Timing arcs below exist for SDF back-annotation; values are filled from Liberty later.
+`timescale 1ns / 1ps
+`celldefine
+module umc_par4 (Y, A, B, C, D
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A, B, C, D;
+`ifdef USE_POWER_PINS
+    inout  VPWR, VGND, VPB, VNB;
+`endif
+    assign Y = A ^ B ^ C ^ D;
+    specify
+        (A *> Y) = (0.0, 0.0);
+        (B *> Y) = (0.0, 0.0);
+        (C *> Y) = (0.0, 0.0);
+        (D *> Y) = (0.0, 0.0);
+    endspecify
+endmodule
+`endcelldefine
