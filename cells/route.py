@@ -49,10 +49,17 @@ class Router:
         self.fixed_m1 = fixed_m1 or {}
         self.reset()
 
+    BUCKET = 1000
+
     def reset(self):
-        self.li = {k: list(v) for k, v in self.fixed_li.items()}
-        self.m1 = {k: list(v) for k, v in self.fixed_m1.items()}
+        self.li = _Shapes(self.BUCKET)
+        self.m1 = _Shapes(self.BUCKET)
+        for k, v in self.fixed_li.items():
+            self.li.setdefault(k, []).extend(v)
+        for k, v in self.fixed_m1.items():
+            self.m1.setdefault(k, []).extend(v)
         self.vias: dict[str, list] = {}
+        self.window = None
 
     # ---- segment shapes ---------------------------------------------------------------------
     def li_box(self, a, b):
@@ -67,12 +74,9 @@ class Router:
 
     def free(self, box, net, layer):
         d, sp = (self.li, self.sp) if layer == "li" else (self.m1, self.m_sp)
-        for other, boxes in d.items():
-            if other == net:
-                continue
-            for b in boxes:
-                if _hit(box, b, sp):
-                    return False
+        for other, b in d.near(box[0] - sp, box[2] + sp):
+            if other != net and _hit(box, b, sp):
+                return False
         return True
 
     def _via_free(self, x, y, net):
@@ -93,6 +97,8 @@ class Router:
             cj = ci + dc
             if 0 <= cj < len(self.cols):
                 x2 = self.cols[cj]
+                if self.window and not (self.window[0] <= x2 <= self.window[1]):
+                    continue
                 box = self.li_box((x, y), (x2, y)) if layer == "li" else self.m1_box((x, y), (x2, y))
                 if self.free(box, net, layer):
                     yield (layer, cj, ri), abs(x2 - x)
@@ -216,7 +222,14 @@ class Router:
             if self._node(tgt) in tree:
                 continue
             goal = self._component(n.name, tgt) | {self._node(tgt)}
-            path = self._search(tree, goal, n.name, False) or self._search(tree, goal, n.name, True)
+            xs = [self.cols[c] for _, c, _ in tree | goal]
+            path = None
+            for margin in (1500, 4000, None):          # search near the two pieces first
+                self.window = None if margin is None else (min(xs) - margin, max(xs) + margin)
+                path = self._search(tree, goal, n.name, False) or self._search(tree, goal, n.name, True)
+                if path:
+                    break
+            self.window = None
             if path is None:
                 raise RouteError(f"net {n.name}: no route to {tgt}", n.name)
             self._commit(path, n.name)
@@ -248,3 +261,42 @@ def _touch(a, b):
 
 def _overlap(a, b):
     return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+class _Shapes(dict):
+    """net -> list of boxes, with an x-bucket index for neighbourhood queries."""
+
+    def __init__(self, bucket):
+        super().__init__()
+        self.bucket = bucket
+        self.index: dict[int, list] = {}
+
+    def setdefault(self, net, default=None):
+        if net not in self:
+            dict.__setitem__(self, net, _Boxes(self, net))
+        return dict.__getitem__(self, net)
+
+    def near(self, x0, x1):
+        seen = set()
+        for k in range(x0 // self.bucket, x1 // self.bucket + 1):
+            for item in self.index.get(k, ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    yield item
+
+
+class _Boxes(list):
+    def __init__(self, owner, net):
+        super().__init__()
+        self.owner, self.net = owner, net
+
+    def append(self, b):
+        super().append(b)
+        item = (self.net, b)
+        bk = self.owner.bucket
+        for k in range(b[0] // bk, b[2] // bk + 1):
+            self.owner.index.setdefault(k, []).append(item)
+
+    def extend(self, bs):
+        for b in bs:
+            self.append(b)

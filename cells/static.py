@@ -70,6 +70,14 @@ def chain(*stages):
     return cols
 
 
+def and8(ins, y, p):
+    """AND8: two NAND4 then NOR2."""
+    return chain(nand(ins[:4], p + "n1"), nand(ins[4:], p + "n2"), nor([p + "n1", p + "n2"], y))
+
+
+A8 = [f"A{i}" for i in range(8)]
+B8 = [f"B{i}" for i in range(8)]
+
 CELLS = {
     "umc_xor2_1": (lambda: xor2("A", "B", "Y", "x"), ["A", "B", "Y"]),
     "umc_xnor2_1": (lambda: xnor2("A", "B", "Y", "x"), ["A", "B", "Y"]),
@@ -81,13 +89,35 @@ CELLS = {
                                xor2("t1", "t2", "Y", "c")), ["A", "B", "C", "D", "Y"]),
 }
 
+# Static twins of the dynamic cells: specs written, the in-cell router does not finish
+# them yet (see issue 5 notes); they join CELLS when they route clean.
+PENDING = {
+    "umc_and8_1": (lambda: and8(A8, "Y", "a"), A8 + ["Y"]),
+    "umc_nand8_1": (lambda: chain(and8(A8, "z", "a"), inv("z", "Y")), A8 + ["Y"]),
+    "umc_nor8_1": (lambda: chain(nor(A8[0:2], "o0"), nor(A8[2:4], "o1"), nor(A8[4:6], "o2"),
+                                 nor(A8[6:8], "o3"), nand(["o0", "o1", "o2", "o3"], "z"), inv("z", "Y")),
+                   A8 + ["Y"]),
+    "umc_eq8_1": (lambda: chain(*[xnor2(f"A{i}", f"B{i}", f"e{i}", f"x{i}") for i in range(8)],
+                                and8([f"e{i}" for i in range(8)], "Y", "a")),
+                  A8 + B8 + ["Y"]),
+    "umc_cmp2": (lambda: chain(inv("B1", "b1n"), nand(["A1", "b1n"], "g1n"),
+                               xnor2("A1", "B1", "e1", "x"), xnor2("A0", "B0", "e0", "y"),
+                               inv("B0", "b0n"), nand(["e1", "A0", "b0n"], "g0n"),
+                               nand(["g1n", "g0n"], "GT"), nand(["e1", "e0"], "eqn"), inv("eqn", "EQ")),
+                 ["A1", "A0", "B1", "B0", "GT", "EQ"]),
+}
+
+
+# cells whose input gates sit in stacks: move each pin's gate onto a li1 track column
+SNAP = {k: 480 for k in ("umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2")}
+
 
 def build(ly, t, only=None):
     out = []
-    for name, (spec, pins) in CELLS.items():
+    for name, (spec, pins) in {**CELLS, **(PENDING if only else {})}.items():
         if only and name not in only:
             continue
-        out.append(compile_cell(ly, t, name, spec(), pins))
+        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0)))
     return out
 
 

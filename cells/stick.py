@@ -16,6 +16,7 @@ track rows, so every li1 wire of a pin is reachable by an mcon on a track.
 """
 from __future__ import annotations
 
+import os
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -289,8 +290,11 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
             router.li.setdefault(net, []).extend(best)
 
     try:
-        r.route(nets, check=li5)
+        r.route(nets, check=li5, tries=int(os.environ.get("UMC_ROUTE_TRIES", "40")))
     except RouteError as e:
+        if os.environ.get("UMC_ROUTE_DEBUG"):        # keep the partial layout to look at
+            _emit(cell, r, n, hw)
+            cell.finish()
         raise ValueError(f"{name}: {e.args[0]}")
     # pins: at least pin.min_access li1 track crossings each
     need_acc = t.r["pin.min_access"]
@@ -307,8 +311,19 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
         if len(acc) < need_acc:
             raise ValueError(f"{name}: pin {p} has {len(acc)} access point(s)")
     # ---- emit -------------------------------------------------------------------------------------
-    # each net's shapes merged and closed: a gap or notch narrower than the spacing rule
-    # between two pieces of one net is filled (li.3 / m1.2 apply within a net too)
+    _emit(cell, r, n, hw)
+    for p in pins:
+        x, y = sorted(_access(r, t, p, rows, sites))[0]
+        cell.pin(p, x, y)
+    cell.finish()
+    cell.router = r
+    return cell
+
+
+def _emit(cell, r, n, hw):
+    """Draw the routed li1, met1 and mcons.  Each net's shapes are merged and closed: a gap
+    or notch narrower than the spacing rule between two pieces of one net is filled
+    (li.3 / m1.2 apply within a net too)."""
     for layer, d, key in (("li1", r.li, "li.3"), ("met1", r.m1, "m1.2")):
         half = n(key) // 2 + 1
         for net, boxes in d.items():
@@ -320,12 +335,6 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
     for net, vias in r.vias.items():
         for x, y in vias:
             cell.rect("mcon", x - hw, y - hw, x + hw, y + hw)
-    for p in pins:
-        x, y = sorted(_access(r, t, p, rows, sites))[0]
-        cell.pin(p, x, y)
-    cell.finish()
-    cell.router = r
-    return cell
 
 
 def _li5_box(box, net, pre, e, sp):

@@ -70,6 +70,14 @@ class Deck:
                   f".lib {model_file()} {self.proc}", f".include {pexnet}",
                   ".option scale=1e-6", f".temp {self.temp}"]
         self.n = 0
+        self.saves: list[str] = []
+
+    def control(self) -> list[str]:
+        """Start of the .control block: keep only the measured vectors (memory, speed)."""
+        L = [".control"]
+        for i in range(0, len(self.saves), 20):
+            L.append("save " + " ".join(self.saves[i:i + 20]))
+        return L
 
     def dut(self, conn: dict, supply: str) -> str:
         """A DUT with its own supply source; conn maps signal pins to nodes."""
@@ -82,6 +90,7 @@ class Deck:
             if v in (0, 1):
                 m[p] = f"vd{k}" if v else "0"
         self.L.append(f"Vd{k} vd{k} 0 {supply}")
+        self.saves.append(f"vd{k}#branch")
         self.L.append(f"X{k} " + " ".join(m[p] for p in self.ports) + f" {self.cell.name}")
         return str(k)
 
@@ -133,6 +142,7 @@ def _arc_duts(D: Deck, arc: Arc, side: dict, load_pf: float, src: str) -> str:
     conn[arc.out] = f"y{k}"
     D.dut(conn, D.vdd)
     D.L.append(f"Va{k} {src} a{k} 0")
+    D.saves += [f"a{k}", f"y{k}", f"va{k}#branch"]
     D.L.append(f"Cl{k} y{k} 0 {load_pf * 1e3:.6g}f")
     return k
 
@@ -171,7 +181,7 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
         k = D.dut(dict(zip(cell.ins, v)), f"PWL(0 0 1n {D.vdd})")
         leak.append((vi, k))
     stop = max(td + 2 * ramp + 2 * hold if plan else 0, ls)
-    L = D.L + [".control", f"tran {r['char.tstep']:g}p {stop}n"]
+    L = D.L + D.control() + [f"tran {r['char.tstep']:g}p {stop}n"]
     for ai, si, li, k in plan:
         _meas_both(D, L, k, cell.arcs[ai], f"p{k}", td, ramp, hold)
     for vi, k in leak:
@@ -226,7 +236,7 @@ def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[
         side = arc.sides[sides[ai]]
         for li, c in enumerate(loads):
             duts.append((ai, li, c, _arc_duts(D, arc, side, c, "src")))
-    L = D.L + [".control"]
+    L = D.L + D.control()
     for s, slew in enumerate(slews):
         ramp, td, hold = _timing(r, slew)
         L.append(f"alter @vin[pulse] = [ 0 {D.vdd} {td}n {ramp}n {ramp}n {hold}n {4 * (ramp + hold) + 10}n ]")
@@ -272,7 +282,7 @@ def point(cell: Cell, pexnet: Path, corner: str, work: Path, r, arc: Arc, side: 
     ramp, td, hold = _timing(r, slew_ns)
     D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp, hold)}")
     k = _arc_duts(D, arc, side, load_pf, "src")
-    L = D.L + [".control", f"tran {r['char.tstep']:g}p {td + 2 * ramp + 2 * hold}n"]
+    L = D.L + D.control() + [f"tran {r['char.tstep']:g}p {td + 2 * ramp + 2 * hold}n"]
     _meas_both(D, L, k, arc, "x", td, ramp, hold)
     L += ['echo "RES done 1"', "quit", ".endc", ".end"]
     Path(work).mkdir(parents=True, exist_ok=True)

@@ -88,7 +88,8 @@ def build_gds(out: Path):
     p = subprocess.run([sys.executable, str(REPO / "cells" / "build.py"), "--out", str(out)],
                        capture_output=True, text=True)
     if p.returncode:
-        raise RuntimeError(f"cells/build.py failed:\n{p.stderr[-2000:]}")
+        last = (p.stderr.strip().splitlines() or ["?"])[-1]
+        raise RuntimeError(f"cells/build.py failed: {last}")
 
 
 def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=None, log=print):
@@ -173,6 +174,7 @@ def main(argv=None):
                     "build/char/partial/ unless --out is given; --check compares them only)")
     ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel jobs (default nproc)")
     ap.add_argument("--out", default=None, help="output folder (default lib/)")
+    ap.add_argument("--gds", default=None, help="use the <cell>.gds of this folder instead of building")
     ap.add_argument("--check", action="store_true", help="rebuild into build/char/check and compare with lib/")
     a = ap.parse_args(argv)
     corners = a.corner or list(CORNERS)
@@ -180,7 +182,7 @@ def main(argv=None):
         r = rules_mod.load()
         if a.check:
             out = WORK / "check"
-            written = characterize(corners, a.cells, a.jobs, out)
+            written = characterize(corners, a.cells, a.jobs, out, a.gds)
             bad = []
             for p in written:
                 bad += compare(p, REPO / "lib" / p.name, a.cells)
@@ -190,7 +192,7 @@ def main(argv=None):
                   f"({len(written)} corner(s){', cells ' + ' '.join(a.cells) if a.cells else ''})")
             return 1 if bad else 0
         out = Path(a.out) if a.out else (WORK / "partial" if a.cells else REPO / "lib")
-        characterize(corners, a.cells, a.jobs, out)
+        characterize(corners, a.cells, a.jobs, out, a.gds)
     except InputError as e:
         print(e, file=sys.stderr)
         return 2

@@ -33,7 +33,7 @@ def test_wrong_device_model_fails(tmp_path):
 
 def test_property_error_fails(tmp_path):
     # a schematic with the right devices but another nfet W: "match uniquely" + property error
-    text = (SCHEM / "umc_inv_1.spice").read_text().replace("w=0.65", "w=0.42")
+    text = (SCHEM / "umc_inv_1.spice").read_text().replace("w=0.63", "w=0.42")
     assert "w=0.42" in text
     sch = tmp_path / "umc_inv_1.spice"
     sch.write_text(text)
