@@ -5,7 +5,7 @@ NPROC   := $(shell nproc)
 GDS     := build/gds/umc.gds
 REPORTS := build/reports
 
-.PHONY: all install cells drc lvs sim layout-rules signoff check lef lib lib-check block test bench-check clean
+.PHONY: all install cells drc lvs sim layout-rules signoff check lef lib lib-check block kitxor test bench-check clean
 
 all: install signoff check
 
@@ -29,15 +29,21 @@ signoff: cells layout-rules
 	$(PY) -m flow.signoff -j $(NPROC)
 
 check: cells
-	umcheck check --lef lef/umc.lef --gds $(GDS) --lib lib/umc__tt_025C_1v80.lib --out $(REPORTS)/umcheck
+	umcheck check --lef lef/umc.lef --tlef lef/umc_site.lef --gds $(GDS) --lib lib/umc__tt_025C_1v80.lib --out $(REPORTS)/umcheck
 
 lef: cells
-	umcheck lef --gds $(GDS) --out lef/umc.lef
+	umcheck lef --gds $(GDS) --out lef/umc.lef --site-lef lef/umc_site.lef --lib lib/umc__tt_025C_1v80.lib
 
 lib: cells
 	$(PY) -m char.run --corner tt_025C_1v80 -j $(NPROC)
 	$(PY) -m char.run --corner ss_100C_1v60 -j $(NPROC)
 	$(PY) -m char.run --corner ff_n40C_1v95 -j $(NPROC)
+
+block: cells
+	$(PY) -m block.run
+
+kitxor: cells
+	$(PY) -m umcheck.kitxor --gds $(GDS)
 
 bench-check:
 	$(PY) -m umcheck.bench

@@ -85,6 +85,8 @@ CELLS = {
     "umc_xnor2_2": (lambda: chain(xor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2)), ["A", "B", "Y"]),
     "umc_xor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
     "umc_xnor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xnor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
+    "umc_nand2_1": (lambda: nand(["A", "B"], "Y"), ["A", "B", "Y"]),
+    "umc_nor2_1": (lambda: nor(["A", "B"], "Y"), ["A", "B", "Y"]),
     "umc_par4": (lambda: chain(xor2("A", "B", "t1", "a"), xor2("C", "D", "t2", "b"),
                                xor2("t1", "t2", "Y", "c")), ["A", "B", "C", "D", "Y"]),
 }
@@ -109,7 +111,7 @@ PENDING = {
 
 
 # cells whose input gates sit in stacks: move each pin's gate onto a li1 track column
-SNAP = {k: 480 for k in ("umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2")}
+SNAP = {k: 480 for k in ("umc_nand2_1", "umc_nor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2")}
 
 
 def build(ly, t, only=None):

@@ -162,31 +162,42 @@ def _meas_both(D: Deck, L, k, arc, prefix, td, ramp, hold):
     _edge_meas(L, f"{prefix}f", k, f"a{k}", f"y{k}", False, not pos, t0, t1, D.vdd)
 
 
+def _screen(sides: list, n: int) -> list[int]:
+    """Indices of at most n side vectors, spread evenly over the list."""
+    if len(sides) <= n:
+        return list(range(len(sides)))
+    return sorted({round(i * (len(sides) - 1) / (n - 1)) for i in range(n)})
+
+
 def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
-    """Worst side vector per arc, max_capacitance per output (pF), leakage per state (nW)."""
+    """Worst side vector per arc, max_capacitance per output (pF), leakage per state (nW),
+    and per arc linear fits of delay and transition against load (to size the grid runs)."""
     D = Deck(cell, pexnet, corner, r)
     slews = grid(r)
     slew = slews[len(slews) // 2]
-    ramp, td, hold = _timing(r, slew)
-    loads = (r["char.load_min"] * 1e-3, r["char.probe_load"] * 1e-3)
+    ramp, td, _ = _timing(r, slew)
+    hold = ramp + r["char.settle"]
+    loads = (r["char.probe_load"] * 1e-3 / 4, r["char.probe_load"] * 1e-3)
     D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp, hold)}")
     plan = []
     for ai, arc in enumerate(cell.arcs):
-        for si, side in enumerate(arc.sides):
+        for si in _screen(arc.sides, r["char.max_sides"]):
             for li, c in enumerate(loads):
-                plan.append((ai, si, li, _arc_duts(D, arc, side, c, "src")))
+                plan.append((ai, si, li, _arc_duts(D, arc, arc.sides[si], c, "src")))
     leak = []
     ls = r["char.leak_settle"]
     for vi, v in enumerate(cell.vecs):
         k = D.dut(dict(zip(cell.ins, v)), f"PWL(0 0 1n {D.vdd})")
         leak.append((vi, k))
-    stop = max(td + 2 * ramp + 2 * hold if plan else 0, ls)
-    L = D.L + D.control() + [f"tran {r['char.tstep']:g}p {stop}n"]
-    for ai, si, li, k in plan:
-        _meas_both(D, L, k, cell.arcs[ai], f"p{k}", td, ramp, hold)
+    # leakage: its own coarse transient (static after the supply ramp); then the edges
+    L = D.L + D.control() + [f"tran {ls / 200:g}n {ls}n"]
     for vi, k in leak:
         L.append(f"meas tran l{k} avg i(vd{k}) from={0.75 * ls}n to={ls}n")
         L.append(f'echo "RES l{k} $&l{k}"')
+    if plan:
+        L.append(f"tran {r['char.probe_step']:g}p {td + 2 * ramp + 2 * hold}n")
+        for ai, si, li, k in plan:
+            _meas_both(D, L, k, cell.arcs[ai], f"p{k}", td, ramp, hold)
     L += ['echo "RES done 1"', "quit", ".endc", ".end"]
     vals = run_ngspice(Path(work) / f"probe_{corner}.sp", L)
 
@@ -194,78 +205,94 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
         if name not in vals:
             raise RuntimeError(f"{work}/probe_{corner}.log: {cell.name}: measurement {name} missing")
         return vals[name]
-    res = {"leak": [], "side": [], "cmax": {}}
+    res = {"leak": [], "side": [], "cmax": {}, "fit": []}
     for vi, k in leak:
         res["leak"].append(-get(f"l{k}") * D.vdd * 1e9)          # nW
     worst_t = {o: [] for o in cell.outs}
     for ai, arc in enumerate(cell.arcs):
         best, bd = 0, -1.0
-        tr = {}
         for a2, si, li, k in plan:
-            if a2 != ai:
-                continue
-            d = get(f"p{k}rd") + get(f"p{k}fd")
-            t = max(get(f"p{k}rt"), get(f"p{k}ft"))
-            tr.setdefault(li, []).append(t)
-            if li == 1 and d > bd:
-                best, bd = si, d
+            if a2 == ai and li == 1:
+                d = get(f"p{k}rd") + get(f"p{k}fd")
+                if d > bd:
+                    best, bd = si, d
         res["side"].append(best)
-        worst_t[arc.out].append((max(tr[0]), max(tr[1])))
-    lim = r["char.max_transition"] * 1e-9
-    for o, pts in worst_t.items():
-        if not pts:
-            continue
-        t0, t1 = max(p[0] for p in pts), max(p[1] for p in pts)
-        slope = (t1 - t0) / (loads[1] - loads[0])
-        res["cmax"][o] = loads[0] + (lim - t0) / slope
+        m = {li: k for a2, si, li, k in plan if a2 == ai and si == best}
+        d = [max(get(f"p{m[li]}rd"), get(f"p{m[li]}fd")) * 1e9 for li in (0, 1)]
+        t = [max(get(f"p{m[li]}rt"), get(f"p{m[li]}ft")) * 1e9 for li in (0, 1)]
+        def lin(v):       # (value at 0 pF, slope per pF) of the line through the two loads
+            b = (v[1] - v[0]) / (loads[1] - loads[0])
+            return v[0] - b * loads[0], b
+        res["fit"].append({"d": lin(d), "t": lin(t)})
+        worst_t[arc.out].append(lin(t))
+    lim = r["char.max_transition"]
+    for o, fits in worst_t.items():
+        if fits:
+            # the worst arc's line reaches the limit first
+            res["cmax"][o] = min((lim - a) / b for a, b in fits)
     return res
 
 
+def _est(fit, c):
+    a, b = fit
+    return a + b * c
+
+
 def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[int],
-              cmax: dict) -> dict:
+              cmax: dict, fits: list) -> dict:
     """Tables per arc index: {'loads': [...], 'slews': [...], key: [[...]]} with keys
     d_r/d_f (delay of the rising / falling output), t_r/t_f, e_r/e_f (pJ) and pin charge
-    caps q_rise/q_fall (pF, input rising / falling)."""
+    caps q_rise/q_fall (pF, input rising / falling).
+
+    One DUT per arc; one transient per (slew, load) point with the loads altered. The step
+    resolves the fastest edge expected at that point (estimated output transition or input
+    ramp, whichever is shorter, / char.steps_per_edge, at least char.tstep); the window
+    after each input ramp is the estimated delay + char.settle_trans x transition."""
     D = Deck(cell, pexnet, corner, r)
     slews = grid(r)
     ramp0, td, hold0 = _timing(r, slews[0])
     D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp0, hold0)}")
     duts = []
+    grids = []
     for ai, arc in enumerate(cell.arcs):
-        loads = load_grid(r, cmax[arc.out])
-        side = arc.sides[sides[ai]]
-        for li, c in enumerate(loads):
-            duts.append((ai, li, c, _arc_duts(D, arc, side, c, "src")))
+        grids.append(load_grid(r, cmax[arc.out]))
+        duts.append(_arc_duts(D, arc, arc.sides[sides[ai]], grids[-1][0], "src"))
     L = D.L + D.control()
+    n = len(grids[0]) if grids else 0
     for s, slew in enumerate(slews):
-        ramp, td, hold = _timing(r, slew)
-        L.append(f"alter @vin[pulse] = [ 0 {D.vdd} {td}n {ramp}n {ramp}n {hold}n {4 * (ramp + hold) + 10}n ]")
-        L.append(f"tran {r['char.tstep']:g}p {td + 2 * ramp + 2 * hold}n")
-        for ai, li, c, k in duts:
-            _meas_both(D, L, k, cell.arcs[ai], f"s{s}k{k}", td, ramp, hold)
+        ramp, td, _ = _timing(r, slew)
+        for li in range(n):
+            t_fast = min([ramp] + [max(_est(f["t"], g[li]), 1e-3) for f, g in zip(fits, grids)])
+            settle = max(_est(f["d"], g[li]) + r["char.settle_trans"] * _est(f["t"], g[li])
+                         for f, g in zip(fits, grids))
+            hold = ramp + max(settle, 0.05)
+            step = max(r["char.tstep"], t_fast * 1e3 / r["char.steps_per_edge"])
+            for ai, k in enumerate(duts):
+                L.append(f"alter cl{k} = {grids[ai][li] * 1e-12:.6g}")
+            L.append(f"alter @vin[pulse] = [ 0 {D.vdd} {td}n {ramp}n {ramp}n {hold:.5g}n {4 * (ramp + hold) + 10:.5g}n ]")
+            L.append(f"tran {step:.4g}p {td + 2 * ramp + 2 * hold:.5g}n")
+            for ai, k in enumerate(duts):
+                _meas_both(D, L, k, cell.arcs[ai], f"s{s}l{li}k{k}", td, ramp, hold)
     L += ['echo "RES done 1"', "quit", ".endc", ".end"]
     vals = run_ngspice(Path(work) / f"grid_{corner}.sp", L)
     V = D.vdd
     out = []
     for ai, arc in enumerate(cell.arcs):
-        loads = load_grid(r, cmax[arc.out])
+        loads = grids[ai]
+        k = duts[ai]
         T = {"slews": slews, "loads": loads, "side": arc.sides[sides[ai]]}
         for key in ("d_r", "d_f", "t_r", "t_f", "e_r", "e_f"):
             T[key] = [[math.nan] * len(loads) for _ in slews]
         pos = arc.sense == "positive_unate"
         for s in range(len(slews)):
-            for a2, li, c, k in duts:
-                if a2 != ai:
-                    continue
+            for li, c in enumerate(loads):
                 for edge in "rf":
-                    tag = f"s{s}k{k}{edge}"
-                    need = [tag + x for x in "dteq"]
-                    miss = [x for x in need if x not in vals]
+                    tag = f"s{s}l{li}k{k}{edge}"
+                    miss = [tag + x for x in "dteq" if tag + x not in vals]
                     if miss:
                         raise RuntimeError(f"{work}/grid_{corner}.log: {cell.name} {arc.inp}->{arc.out}: "
                                            f"measurement {miss[0]} missing (slew {slews[s]} ns, load {c} pF)")
-                    orise = (edge == "r") == pos
-                    o = "r" if orise else "f"
+                    o = "r" if (edge == "r") == pos else "f"
                     T["d_" + o][s][li] = vals[tag + "d"] * 1e9
                     T["t_" + o][s][li] = vals[tag + "t"] * 1e9
                     T["e_" + o][s][li] = -vals[tag + "e"] * V * 1e12 - 0.5 * c * V * V

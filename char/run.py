@@ -76,7 +76,7 @@ def _task_char(name, gds_dir, corner, pexnet):
     pr = bench.probe(cell, Path(pexnet), corner, work, r)
     res = {"leak": pr["leak"], "cmax": pr["cmax"], "pincap": {}, "tables": []}
     if cell.kind == "logic":
-        tabs = bench.char_grid(cell, Path(pexnet), corner, work, r, pr["side"], pr["cmax"])
+        tabs = bench.char_grid(cell, Path(pexnet), corner, work, r, pr["side"], pr["cmax"], pr["fit"])
         res["tables"] = tabs
         for arc, T in zip(cell.arcs, tabs):
             old = res["pincap"].get(arc.inp, (0.0, 0.0))

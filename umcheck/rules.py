@@ -59,6 +59,8 @@ SCHEMA: dict[str, str] = {
     "char.slew_min": "ns", "char.slew_max": "ns", "char.grid_n": "count", "char.load_min": "fF",
     "char.max_transition": "ns", "char.probe_load": "fF", "char.settle": "ns", "char.tstep": "ps",
     "char.leak_settle": "ns", "char.test_tol": "ratio",
+    "char.probe_step": "ps", "char.max_sides": "count", "char.steps_per_edge": "count",
+    "char.settle_trans": "ratio",
 }
 
 _LINE = re.compile(r"^(?P<key>\S+)\s+(?P<value>\S+)(?:\s+(?P<unit>[^\s#]+))?\s*(?:#.*)?$")

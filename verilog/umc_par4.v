@@ -15,10 +15,10 @@ module umc_par4 (Y, A, B, C, D
 `endif
     assign Y = A ^ B ^ C ^ D;
     specify
-        (A *> Y) = (0.0, 0.0);
-        (B *> Y) = (0.0, 0.0);
-        (C *> Y) = (0.0, 0.0);
-        (D *> Y) = (0.0, 0.0);
+        (A => Y) = (0.0, 0.0);
+        (B => Y) = (0.0, 0.0);
+        (C => Y) = (0.0, 0.0);
+        (D => Y) = (0.0, 0.0);
     endspecify
 endmodule
 `endcelldefine

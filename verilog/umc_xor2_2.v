@@ -15,8 +15,8 @@ module umc_xor2_2 (Y, A, B
 `endif
     assign Y = A ^ B;
     specify
-        (A *> Y) = (0.0, 0.0);
-        (B *> Y) = (0.0, 0.0);
+        (A => Y) = (0.0, 0.0);
+        (B => Y) = (0.0, 0.0);
     endspecify
 endmodule
 `endcelldefine

@@ -15,9 +15,9 @@ module umc_xor3_1 (Y, A, B, C
 `endif
     assign Y = A ^ B ^ C;
     specify
-        (A *> Y) = (0.0, 0.0);
-        (B *> Y) = (0.0, 0.0);
-        (C *> Y) = (0.0, 0.0);
+        (A => Y) = (0.0, 0.0);
+        (B => Y) = (0.0, 0.0);
+        (C => Y) = (0.0, 0.0);
     endspecify
 endmodule
 `endcelldefine
