@@ -51,7 +51,7 @@ bench-check:
 install:
 	$(PY) -m pip install -q -e '.[test]'
 
-test: install
+test: install cells
 	$(PY) -m pytest -q -n $(NPROC) --dist loadfile tests
 
 clean:

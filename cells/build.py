@@ -42,7 +42,9 @@ def build_all(out: Path, rules_path=None) -> list[str]:
         src = ly.cell(name)
         dst = one.create_cell(name)
         dst.copy_tree(src)
-        one.write(str(out / f"{name}.gds"))
+        tmp1 = out / f"{name}.tmp.gds"
+        one.write(str(tmp1))
+        os.replace(tmp1, out / f"{name}.gds")
     return names
 
 

@@ -1,4 +1,4 @@
-"""Cells without a chain: umc_tap_1, umc_fill_*, umc_conb_1."""
+"""Cells without devices: umc_tap_1 and umc_fill_*."""
 from __future__ import annotations
 
 from .template import Cell, Template
@@ -44,53 +44,9 @@ def fill(ly, t: Template, sites: int) -> Cell:
     return c
 
 
-def conb(ly, t: Template, name="umc_conb_1") -> Cell:
-    """Tie cell: HI and LO from a cross-coupled pair.
-
-    nfet: S=VGND, G=HI, D=LO.   pfet: S=VPWR, G=LO, D=HI.
-    The only stable state is HI=1, LO=0 (off-device leakage pulls the floating
-    state into it).  4 sites; HI and LO reach their gates with li1 only.
-    """
-    n = t.r.nm
-    half = t.half
-    enc = n("licon.5a")
-    c2g = half + n("licon.11") + n("fet.length") // 2
-    wn, wp = 0.42, 0.42
-    c = Cell(ly, name, 4, t)
-    c.frame("logic")
-    c.npc_stripe()
-    xs_n = n("diff.edge_clear") + enc + half         # nfet source
-    xg_n, xd_n = t.col(1), t.col(2)                  # nfet gate (HI), drain (LO)
-    xg_p = t.col(2)                                  # pfet gate (LO), pad above LO column
-    xd_p, xs_p = xg_p - c2g, xg_p + c2g              # pfet drain (HI), source
-    c.diffusion("n", xs_n - half - enc, xd_n + half + enc, wn)
-    c.diffusion("p", xd_p - half - enc, xs_p + half + enc, wp)
-    c.gate(xg_n, wn, None)
-    c.rect("poly", xg_n - n("fet.length") // 2, n("ndiff.bottom"), xg_n + n("fet.length") // 2, t.pad_y1)
-    c.poly_contact(xg_n, li=False)
-    c.gate(xg_p, None, wp)
-    c.poly_contact(xg_p, li=False)
-    c.rect("poly", xg_p - n("fet.length") // 2, t.pad_y0, xg_p + n("fet.length") // 2,
-           n("pdiff.bottom"))
-    c.contact_stack("n", xs_n, wn, to_rail=True)
-    c.contact_stack("p", xs_p, wp, to_rail=True)
-    lo = c.contact_stack("n", xd_n, wn, to_rail=False)
-    c.rect("li1", lo[0], lo[1], lo[2], t.pad_y1)               # LO up to the pfet gate pad
-    hi = c.contact_stack("p", xd_p, wp, to_rail=False)
-    hy0 = t.pad_y1 + n("li.3")                                 # HI jog clears LO by li.3
-    if hi[1] < hy0:
-        raise ValueError(f"{name}: pfet drain li1 too low for the HI jog")
-    c.rect("li1", xg_n - half, hy0, hi[2], max(hi[3], hy0 + n("li.1")))
-    c.rect("li1", xg_n - half, t.pad_y0, xg_n + half, t.li_hi - 2 * n("li.3"))
-    c.pin("HI", xg_n, t.h // 2)
-    c.pin("LO", xd_n, n("ndiff.bottom") + 200)
-    c.finish()
-    return c
-
-
 def build(ly, t: Template):
-    return [tap(ly, t), conb(ly, t)] + [fill(ly, t, s) for s in (1, 2, 4)]
+    return [tap(ly, t)] + [fill(ly, t, s) for s in (1, 2, 4)]
 
 
 def names():
-    return ["umc_tap_1", "umc_conb_1", "umc_fill_1", "umc_fill_2", "umc_fill_4"]
+    return ["umc_tap_1", "umc_fill_1", "umc_fill_2", "umc_fill_4"]

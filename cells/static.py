@@ -78,7 +78,16 @@ def and8(ins, y, p):
 A8 = [f"A{i}" for i in range(8)]
 B8 = [f"B{i}" for i in range(8)]
 
+def conb():
+    """Tie cell.  HI: pfet from VPWR, its gate on x, which a diode-connected nfet holds a
+    threshold above VGND; LO: nfet to VGND, its gate on y, which a diode-connected pfet
+    holds a threshold below VPWR.  No feedback, so one state only, whatever the load."""
+    return [C("VGND", "VPWR"), G("x", 0.42, 0.57), C("x", "HI"), C(None, None),
+            C("LO", "y"), G("y", 0.42, 0.57), C("VGND", "VPWR")]
+
+
 CELLS = {
+    "umc_conb_1": (conb, ["HI", "LO"]),
     "umc_xor2_1": (lambda: xor2("A", "B", "Y", "x"), ["A", "B", "Y"]),
     "umc_xnor2_1": (lambda: xnor2("A", "B", "Y", "x"), ["A", "B", "Y"]),
     "umc_xor2_2": (lambda: chain(xnor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2)), ["A", "B", "Y"]),

@@ -209,7 +209,10 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
         # npc over the top pads: one full-width stripe like the band's (npc.2 between pads)
         cell.rect("npc", 0, top_row - hw - n("licon.15"), cell.w, top_row + hw + n("licon.15"))
     # ---- contacts -----------------------------------------------------------------------------
-    n_rows = [y for y in rows if y - hw - enc >= n("ndiff.bottom") and y - hw >= t.li_lo]
+    # licons of a contact column: licon.5c (0.06) above and below, since the diffusion
+    # ends only licon.5a past an end contact in x
+    enc_y = n("licon.5c")
+    n_rows = [y for y in rows if y - hw - enc_y >= n("ndiff.bottom") and y - hw >= t.li_lo]
     pre: dict[str, list] = {}
     terms: dict[str, list] = {}
     licons = []          # (net, x, y_low, y_high) of every licon column, for li.5
@@ -223,11 +226,11 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
             if row == "n":
                 wmin = min(widths["n"]) if widths["n"] else 0.42
                 top = n("ndiff.bottom") + int(round(wmin * 1000))
-                ys = [y for y in n_rows if y + hw + enc <= top][:1]
+                ys = [y for y in n_rows if y + hw + enc_y <= top][:1]
             else:
                 wmin = min(widths["p"]) if widths["p"] else 0.42
                 top = n("pdiff.bottom") + int(round(wmin * 1000))
-                ys = [y for y in rows if y - hw - enc >= n("pdiff.bottom") and y + hw + enc <= top
+                ys = [y for y in rows if y - hw - enc_y >= n("pdiff.bottom") and y + hw + enc_y <= top
                       and y - hw - n("licon.9") >= band + hw]
             if not ys:
                 raise ValueError(f"{name}: no licon row for {row} contact at x={x}")
