@@ -10,11 +10,17 @@ sys.path.insert(0, str(ROOT))
 
 
 @pytest.fixture(scope="session")
-def umc_gds(tmp_path_factory):
-    """Our library built from source into a temporary folder (never the committed tree)."""
-    out = tmp_path_factory.mktemp("gds")
-    subprocess.run([sys.executable, str(ROOT / "cells" / "build.py"), "--out", str(out)],
-                   check=True, capture_output=True)
+def umc_gds():
+    """Our library built from source into build/gds (`make test` builds it first; built here
+    under a lock when missing, so parallel workers build it once)."""
+    import fcntl
+    out = ROOT / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    with open(ROOT / "build" / ".gds.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (out / "umc.gds").exists():
+            subprocess.run([sys.executable, str(ROOT / "cells" / "build.py"), "--out", str(out)],
+                           check=True, capture_output=True)
     return out / "umc.gds"
 
 

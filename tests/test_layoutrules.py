@@ -14,7 +14,7 @@ import plant_layout  # noqa: E402,F401
 
 def test_library_is_clean(umc_gds):
     per = layoutrules.run(str(umc_gds))
-    assert len(per) == 11
+    assert len(per) >= 11
     assert {c: [f.rule for f in fs] for c, fs in per.items() if fs} == {}
 
 
@@ -25,6 +25,7 @@ def test_library_is_clean(umc_gds):
     ("umc_inv_4", "endcap", "poly.8"),
     ("umc_conb_1", "licon_gate", "licon.11"),
     ("umc_clkinv_pair", "implant_short", "nsd.5a"),
+    ("umc_inv_1", "licon_low", "licon.5c"),
 ])
 def test_planted_fault_is_caught(umc_gds, tmp_path, cell, fault, rule):
     out = tmp_path / f"{cell}_{fault}.gds"

@@ -51,6 +51,13 @@ def plant(ly, cell, fault):
         top = max(b.top for b in (p.bbox() for p in diff.each()) if b.top < 1300)
         ns = _region(ly, cell, "nsdm")
         _replace(ly, cell, "nsdm", ns - db.Region(db.Box(-10**6, top + 50, 10**6, 1300)))
+    elif fault == "licon_low":      # the lowest licon of the first contact 0.015 lower: 0.045 < licon.5c
+        lic = _region(ly, cell, "licon")
+        diff = _region(ly, cell, "diff")
+        first = min((p.bbox() for p in lic.interacting(diff).each()), key=lambda b: (b.left, b.bottom))
+        lic -= db.Region(first)
+        lic.insert(first.moved(0, -15))
+        _replace(ly, cell, "licon", lic)
     else:
         raise SystemExit(f"unknown fault {fault}")
 

@@ -17,8 +17,12 @@ _spec.loader.exec_module(break_cell)
 
 def good_gds() -> Path:
     """build/gds, built by cells/build.py when missing."""
-    if not (GDS / "umc_inv_1.gds").is_file():
-        subprocess.run([sys.executable, "cells/build.py"], cwd=REPO, check=True)
+    import fcntl
+    GDS.mkdir(parents=True, exist_ok=True)
+    with open(REPO / "build" / ".gds.lock", "w") as lock:      # one build for all workers
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (GDS / "umc.gds").is_file():
+            subprocess.run([sys.executable, "cells/build.py"], cwd=REPO, check=True)
     return GDS
 
 
