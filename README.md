@@ -1,32 +1,83 @@
 # umc + umcheck
 
 `umc` is an open standard-cell library for SKY130 (sky130A), drawn from source with
-klayout.db (no PCells, no kit cell copied): rows 3.33 um high (nine 0.37 um met1 pitches) on
-our own 0.48 um SITE `umc_site`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__nfet_01v8_lvt`.
+klayout.db (no PCells, no kit cell copied, traced or renamed): rows 3.33 um high (nine
+0.37 um met1 pitches) on our own 0.48 um SITE `umc_site`, devices
+`sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__nfet_01v8_lvt` only.
 `umcheck` is the Python package that checks what DRC decks and netgen miss: the contract
-between a cell library and the router. Both read one plain-text rule table, `rules/umc.rules`.
+between a cell library and the router (abutment, grid, sites, pin access, wells and taps,
+LEF against GDS). Both read one plain-text rule table, `rules/umc.rules`.
 
-## Set-up: two commands (fresh machine with the tools of `../shared/TOOLS.md` and `$PDK_ROOT`)
+## Set-up: two commands
+
+On a machine with the tools of `../shared/TOOLS.md` (magic, netgen, ngspice, klayout,
+openroad, sta, yosys, iverilog) and `$PDK_ROOT` (sky130A):
 
 ```sh
-make            # installs the package (pip -e .[test]), builds every cell and signs it off, runs umcheck
-make test       # installs the package and runs the test suite (this is what .ci/run calls)
+make            # installs the package (pip -e .[test]), builds every cell, signs it off, runs umcheck
+make test       # installs the package, builds the cells, runs the whole test suite (.ci/run calls this)
 ```
 
-No package stood in for another: `klayout`, `pytest` and `pytest-xdist` come from PyPI.
+Python packages come from PyPI only: `klayout` (imported as `klayout.db`), `pytest`,
+`pytest-xdist`. No package stood in for another.
+
+## The library today
+
+| family | cells | generator |
+|---|---|---|
+| inverter chain | umc_inv_1, umc_inv_2, umc_inv_4, umc_buf_2, umc_buf_4, umc_clkinv_pair | `cells/chain.py` |
+| physical | umc_tap_1 (WELLTAP), umc_fill_1/2/4 (SPACER) | `cells/special.py` |
+| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1, umc_xnor2_1, umc_xor2_2, umc_xnor2_2, umc_xor3_1, umc_xnor3_1, umc_par4 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
+
+Every cell is rebuilt from source by `cells/build.py` (GDS is never committed) and passes,
+in CI: Magic DRC `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) with zero
+errors on the cell between tap cells and on an abutment array of every ordered pair with
+flipped rows sharing rails; our own layout rules (`umcheck/layoutrules.py`, the rows the
+decks miss: licon.5a/5c/7/11/14/15, npc.4, poly.8, nsd/psd.5a/5b, lvtn.4b, device policy);
+netgen LVS against a hand-written schematic (`schematics/`); and ngspice on the
+Magic-extracted R+C netlist at tt and ss reproducing the Verilog model over all input
+vectors with full swing.
 
 ## Where things land
 
 | what | where |
 |---|---|
 | rule table (every figure) | `rules/umc.rules`, parsed only by `umcheck/rules.py` |
-| cell generators | `cells/` (`template.py` shared; `chain.py` inv/buf/clkinv family; `special.py` tap, fill, conb) |
+| cell template | `cells/template.py` (rails, wells, implants, markers, devices, pins) |
 | hand-written schematics (LVS source) | `schematics/<cell>.spice` |
 | GDS (never committed) | `build/gds/umc.gds`, `build/gds/<cell>.gds` |
-| sign-off reports | `build/signoff/` (Magic/KLayout DRC, LVS, extracted simulation), `build/reports/` |
+| sign-off (Magic/KLayout DRC, LVS, extracted sim) | `flow/`, reports in `build/signoff/` (summary.txt, *.rpt, .lyrdb) |
 | our own layout-rule checks | `umcheck/layoutrules.py` -> `build/reports/layout_rules.{txt,lyrdb}` |
+| umcheck (checker) | `umcheck/` (`umcheck check`, `umcheck lef`), reports in `build/reports/umcheck/` |
+| views | `lef/umc.lef`, `lef/umc_site.lef`, `lib/umc__<corner>.lib`, `verilog/`, `cdl/umc.cdl`, `docs/datasheets/` |
+| characterization | `char/` (`python3 -m char.run --corner ...`) |
+| P&R platform and block | `platform/umc/`, `block/` (`python3 -m block.run`, our own openroad Tcl, not ORFS) |
+| damage table (CI proves itself) | `flow/damage.py` -> `build/damage/damage.txt` |
+| no kit copy | `umcheck/kitxor.py` (XOR against hd and hs, read at run time) |
 
 ## Make targets
 
 `make cells`, `make layout-rules`, `make drc`, `make lvs`, `make sim`, `make signoff`,
-`make check` (umcheck on our library), `make lef`, `make lib`, `make test`, `make bench-check`.
+`make check` (umcheck on our library), `make lef`, `make lib`, `make block`, `make kitxor`,
+`make test`, `make bench-check`.
+
+## umcheck
+
+```sh
+umcheck check --lef lef/umc.lef --tlef lef/umc_site.lef --gds build/gds/umc.gds \
+        [--lib lib/umc__tt_025C_1v80.lib] [--verilog v1.v,v2.v] [--only abut,pins] [--out DIR]
+umcheck lef --gds build/gds/umc.gds --out lef/umc.lef --site-lef lef/umc_site.lef [--lib L]
+```
+
+Output: a text table per check, a summary line, `findings.txt`, `umcheck.json` and
+`umcheck.lyrdb` (open over the GDS in KLayout). Exit 0 only when nothing is found.
+
+Benchmark (`make bench-check`): the kit's whole sky130_fd_sc_hd (430 cells, every ordered
+pair in N and FN, flipped rows sharing rails): **12.6 s wall on 2 jobs, 58,850 seams/s,
+peak RSS 164 MB** (target < 60 s). It reports 585 findings on hd, mostly pins with one track
+crossing (our minimum is 2) and 22 npc notches across abutments.
+
+## Measured figures
+
+See the closing notes of the issues for the latest measurements; the CI prints a per-stage
+time table (`.ci/run`).
