@@ -22,7 +22,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -179,11 +178,10 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
     hold = ramp + r["char.settle"]
     loads = (r["char.probe_load"] * 1e-3 / 4, r["char.probe_load"] * 1e-3)
     D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp, hold)}")
-    plan = []
+    plan = []        # one DUT per screened side vector, run at both probe loads (alter)
     for ai, arc in enumerate(cell.arcs):
         for si in _screen(arc.sides, r["char.max_sides"]):
-            for li, c in enumerate(loads):
-                plan.append((ai, si, li, _arc_duts(D, arc, arc.sides[si], c, "src")))
+            plan.append((ai, si, _arc_duts(D, arc, arc.sides[si], loads[1], "src")))
     leak = []
     ls = r["char.leak_settle"]
     for vi, v in enumerate(cell.vecs):
@@ -194,10 +192,14 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
     for vi, k in leak:
         L.append(f"meas tran l{k} avg i(vd{k}) from={0.75 * ls}n to={ls}n")
         L.append(f'echo "RES l{k} $&l{k}"')
-    if plan:
+    for li in (1, 0):
+        if not plan:
+            break
+        for ai, si, k in plan:
+            L.append(f"alter cl{k} = {loads[li] * 1e-12:.6g}")
         L.append(f"tran {r['char.probe_step']:g}p {td + 2 * ramp + 2 * hold}n")
-        for ai, si, li, k in plan:
-            _meas_both(D, L, k, cell.arcs[ai], f"p{k}", td, ramp, hold)
+        for ai, si, k in plan:
+            _meas_both(D, L, k, cell.arcs[ai], f"p{li}k{k}", td, ramp, hold)
     L += ['echo "RES done 1"', "quit", ".endc", ".end"]
     vals = run_ngspice(Path(work) / f"probe_{corner}.sp", L)
 
@@ -210,16 +212,18 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
         res["leak"].append(-get(f"l{k}") * D.vdd * 1e9)          # nW
     worst_t = {o: [] for o in cell.outs}
     for ai, arc in enumerate(cell.arcs):
-        best, bd = 0, -1.0
-        for a2, si, li, k in plan:
-            if a2 == ai and li == 1:
-                d = get(f"p{k}rd") + get(f"p{k}fd")
-                if d > bd:
-                    best, bd = si, d
-        res["side"].append(best)
-        m = {li: k for a2, si, li, k in plan if a2 == ai and si == best}
-        d = [max(get(f"p{m[li]}rd"), get(f"p{m[li]}fd")) * 1e9 for li in (0, 1)]
-        t = [max(get(f"p{m[li]}rt"), get(f"p{m[li]}ft")) * 1e9 for li in (0, 1)]
+        # the slowest side vector at each probe load (they can differ: internal stages
+        # dominate at small loads, the output stage at large ones); the grid runs both and
+        # keeps the worst value per point
+        best = []
+        for li in (0, 1):
+            cand = [(get(f"p{li}k{k}rd") + get(f"p{li}k{k}fd"), si) for a2, si, k in plan if a2 == ai]
+            best.append(max(cand)[1])
+        res["side"].append(sorted(set(best)))
+        k = [k for a2, si, k in plan if a2 == ai and si == best[1]][0]
+        d = [max(get(f"p{li}k{k}rd"), get(f"p{li}k{k}fd")) * 1e9 for li in (0, 1)]
+        t = [max(get(f"p{li}k{k}rt"), get(f"p{li}k{k}ft")) * 1e9 for li in (0, 1)]
+
         def lin(v):       # (value at 0 pF, slope per pF) of the line through the two loads
             b = (v[1] - v[0]) / (loads[1] - loads[0])
             return v[0] - b * loads[0], b
@@ -252,11 +256,12 @@ def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[
     slews = grid(r)
     ramp0, td, hold0 = _timing(r, slews[0])
     D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp0, hold0)}")
-    duts = []
+    duts = []        # (arc index, side index, dut)
     grids = []
     for ai, arc in enumerate(cell.arcs):
         grids.append(load_grid(r, cmax[arc.out]))
-        duts.append(_arc_duts(D, arc, arc.sides[sides[ai]], grids[-1][0], "src"))
+        for si in sides[ai]:
+            duts.append((ai, si, _arc_duts(D, arc, arc.sides[si], grids[-1][0], "src")))
     L = D.L + D.control()
     n = len(grids[0]) if grids else 0
     for s, slew in enumerate(slews):
@@ -267,11 +272,11 @@ def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[
                          for f, g in zip(fits, grids))
             hold = ramp + max(settle, 0.05)
             step = max(r["char.tstep"], t_fast * 1e3 / r["char.steps_per_edge"])
-            for ai, k in enumerate(duts):
+            for ai, si, k in duts:
                 L.append(f"alter cl{k} = {grids[ai][li] * 1e-12:.6g}")
             L.append(f"alter @vin[pulse] = [ 0 {D.vdd} {td}n {ramp}n {ramp}n {hold:.5g}n {4 * (ramp + hold) + 10:.5g}n ]")
             L.append(f"tran {step:.4g}p {td + 2 * ramp + 2 * hold:.5g}n")
-            for ai, k in enumerate(duts):
+            for ai, si, k in duts:
                 _meas_both(D, L, k, cell.arcs[ai], f"s{s}l{li}k{k}", td, ramp, hold)
     L += ['echo "RES done 1"', "quit", ".endc", ".end"]
     vals = run_ngspice(Path(work) / f"grid_{corner}.sp", L)
@@ -279,25 +284,30 @@ def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[
     out = []
     for ai, arc in enumerate(cell.arcs):
         loads = grids[ai]
-        k = duts[ai]
-        T = {"slews": slews, "loads": loads, "side": arc.sides[sides[ai]]}
+        T = {"slews": slews, "loads": loads, "sides": [arc.sides[si] for si in sides[ai]]}
         for key in ("d_r", "d_f", "t_r", "t_f", "e_r", "e_f"):
-            T[key] = [[math.nan] * len(loads) for _ in slews]
+            T[key] = [[-math.inf] * len(loads) for _ in slews]
+        T["q_rise"] = T["q_fall"] = 0.0
         pos = arc.sense == "positive_unate"
-        for s in range(len(slews)):
-            for li, c in enumerate(loads):
-                for edge in "rf":
-                    tag = f"s{s}l{li}k{k}{edge}"
-                    miss = [tag + x for x in "dteq" if tag + x not in vals]
-                    if miss:
-                        raise RuntimeError(f"{work}/grid_{corner}.log: {cell.name} {arc.inp}->{arc.out}: "
-                                           f"measurement {miss[0]} missing (slew {slews[s]} ns, load {c} pF)")
-                    o = "r" if (edge == "r") == pos else "f"
-                    T["d_" + o][s][li] = vals[tag + "d"] * 1e9
-                    T["t_" + o][s][li] = vals[tag + "t"] * 1e9
-                    T["e_" + o][s][li] = -vals[tag + "e"] * V * 1e12 - 0.5 * c * V * V
-                    if li == 0 and s == len(slews) // 2:
-                        T["q_rise" if edge == "r" else "q_fall"] = abs(vals[tag + "q"]) / V * 1e12
+        for a2, si, k in duts:
+            if a2 != ai:
+                continue
+            for s in range(len(slews)):
+                for li, c in enumerate(loads):
+                    for edge in "rf":
+                        tag = f"s{s}l{li}k{k}{edge}"
+                        miss = [tag + x for x in "dteq" if tag + x not in vals]
+                        if miss:
+                            raise RuntimeError(f"{work}/grid_{corner}.log: {cell.name} {arc.inp}->{arc.out}: "
+                                               f"measurement {miss[0]} missing (slew {slews[s]} ns, load {c} pF)")
+                        o = "r" if (edge == "r") == pos else "f"
+                        # worst over the side vectors, per entry
+                        for key, v in (("d_", vals[tag + "d"] * 1e9), ("t_", vals[tag + "t"] * 1e9),
+                                       ("e_", -vals[tag + "e"] * V * 1e12 - 0.5 * c * V * V)):
+                            T[key + o][s][li] = max(T[key + o][s][li], v)
+                        if li == 0 and s == len(slews) // 2:
+                            q = "q_rise" if edge == "r" else "q_fall"
+                            T[q] = max(T[q], abs(vals[tag + "q"]) / V * 1e12)
         out.append(T)
     return out
 

@@ -56,7 +56,8 @@ def provenance(corner, r) -> list[str]:
             "Internal energy: VPWR+VPB energy of the edge window minus 1/2 C_load VDD^2 (pJ).",
             "Pin capacitance: input charge per edge / VDD at the smallest load, middle slew.",
             f"Leakage: supplies ramped, current averaged over the last quarter of {r['char.leak_settle']:g} ns.",
-            "Arcs with several side-input vectors use the slowest one at the probe point."]
+            f"Arcs with several side-input vectors: up to {r['char.max_sides']} screened at the probe; the slowest",
+            "  at each probe load are simulated on the grid and each table entry is their worst."]
 
 
 def _task_pex(name, gds_dir):

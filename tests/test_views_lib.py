@@ -139,9 +139,17 @@ def _mismatch(sim, exp, tol):
 
 
 @pytest.fixture(scope="module")
-def resim(umc_gds, tmp_path_factory):
+def gds_dir(request):
+    """The cells' GDS: $UMC_CHAR_GDS (a folder of <cell>.gds the library was made from) or a
+    fresh build from source."""
+    if os.environ.get("UMC_CHAR_GDS"):
+        return Path(os.environ["UMC_CHAR_GDS"])
+    return Path(request.getfixturevalue("umc_gds")).parent
+
+
+@pytest.fixture(scope="module")
+def resim(gds_dir, tmp_path_factory):
     """{(corner, cell): (arc, timing group, x, y, corner index, simulated values)}."""
-    gds_dir = Path(umc_gds).parent
     work = tmp_path_factory.mktemp("resim")
     names = [n for n in cells_mod.discover(gds_dir)]
     cells = {n: cells_mod.load(n, gds_dir, work / "meta" / n) for n in names}
@@ -155,11 +163,11 @@ def resim(umc_gds, tmp_path_factory):
             jobs.append((corner, n, arc, t, x, y, ab))
 
     def run(j):
-        # the characterizer's policy for an arc with several side-input vectors: the slowest
+        # an arc with several side-input vectors: every one is simulated here
         corner, n, arc, t, x, y, ab = j
         sims = [bench.point(cells[n], nets[n], corner, work / corner / n / str(k), RULES, arc,
                             side, x, y) for k, side in enumerate(arc.sides)]
-        sim = max(sims, key=lambda s: s["d_r"] + s["d_f"])
+        sim = {k: max(s[k] for s in sims) for k in sims[0]}    # worst per quantity, as the library
         return (corner, n), (arc, t, x, y, ab, sim)
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
         return dict(ex.map(run, jobs))

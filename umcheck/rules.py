@@ -61,6 +61,13 @@ SCHEMA: dict[str, str] = {
     "char.leak_settle": "ns", "char.test_tol": "ratio",
     "char.probe_step": "ps", "char.max_sides": "count", "char.steps_per_edge": "count",
     "char.settle_trans": "ratio",
+    # dynamic: PDL/SSS margin tests (flow/margins.py, docs/dynamic.md)
+    "dyn.ff.vdd": "V", "dyn.ff.temp": "C", "dyn.period": "ns", "dyn.in_delay": "ns",
+    "dyn.hold_time": "ns", "dyn.hold_min": "ratio", "dyn.flip": "ratio", "dyn.swing_min": "ratio",
+    "dyn.noise_width": "ns", "dyn.sweep_n": "count",
+    "dyn.pdl_nor8.noise": "V", "dyn.pdl_and8.noise": "V", "dyn.pdl_eq8.noise": "V", "dyn.sss_nand8.noise": "V",
+    "dyn.pdl_nor8.overlap": "ns", "dyn.pdl_and8.overlap": "ns", "dyn.pdl_eq8.overlap": "ns",
+    "dyn.sss_nand8.overlap": "ns",
 }
 
 _LINE = re.compile(r"^(?P<key>\S+)\s+(?P<value>\S+)(?:\s+(?P<unit>[^\s#]+))?\s*(?:#.*)?$")
