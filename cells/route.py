@@ -8,6 +8,8 @@ cannot be finished the whole cell is tried again with another net order.
 from __future__ import annotations
 
 import heapq
+import os
+from collections import deque
 import random
 from dataclasses import dataclass, field
 
@@ -32,7 +34,20 @@ def _inside(p, b):
     return b[0] <= p[0] <= b[2] and b[1] <= p[1] <= b[3]
 
 
+KEEP = "~keep:"          # prefix of a pin's reserved met1 landing pads (never drawn)
+
+
+def owner(name):
+    return name[len(KEEP):] if name.startswith(KEEP) else name
+
+
 class Router:
+    """Nets are routed one by one; when a connection finds no free path, the cheapest
+    path through other nets' routed wires is taken and those nets are ripped up and
+    queued again (with a growing penalty each time they are ripped)."""
+
+    RIP_COST = 6000          # per net crossed by a soft path, times (1 + times ripped)
+
     def __init__(self, t, width, rows, cols, fixed_li=None, fixed_m1=None):
         n = t.r.nm
         self.t, self.w = t, width
@@ -47,6 +62,9 @@ class Router:
         self.v_sp = n("ct.2")
         self.fixed_li = fixed_li or {}            # net -> [boxes]
         self.fixed_m1 = fixed_m1 or {}
+        self.hist: dict[str, int] = {}
+        self.astar = True            # A* (else plain Dijkstra)
+        self.m1_aware = True         # read by the caller's pin access
         self.reset()
 
     BUCKET = 1000
@@ -55,11 +73,16 @@ class Router:
         self.li = _Shapes(self.BUCKET)
         self.m1 = _Shapes(self.BUCKET)
         for k, v in self.fixed_li.items():
-            self.li.setdefault(k, []).extend(v)
+            self.li.setdefault(k).extend(v, hard=True)
         for k, v in self.fixed_m1.items():
-            self.m1.setdefault(k, []).extend(v)
+            self.m1.setdefault(k).extend(v, hard=True)
         self.vias: dict[str, list] = {}
         self.window = None
+        self.soft = False
+        self.ripup = False
+        self._queue = None
+        self._byname = {}
+        self.frozen = set()        # nets that are not ripped up any more (pins with access)
 
     # ---- segment shapes ---------------------------------------------------------------------
     def li_box(self, a, b):
@@ -74,20 +97,74 @@ class Router:
 
     def free(self, box, net, layer):
         d, sp = (self.li, self.sp) if layer == "li" else (self.m1, self.m_sp)
-        for other, b in d.near(box[0] - sp, box[2] + sp):
-            if other != net and _hit(box, b, sp):
-                return False
-        return True
+        if d.cache_ver != d.ver:
+            d.cache.clear()
+            d.cache_ver = d.ver
+        key = (box, net)
+        r = d.cache.get(key)
+        if r is None:
+            r = True
+            for other, b, _ in d.near(box[0] - sp, box[2] + sp):
+                if other != net and _hit(box, b, sp):
+                    r = False
+                    break
+            d.cache[key] = r
+        return r
 
-    def _via_free(self, x, y, net):
+    def conflicts(self, box, net, layer):
+        """None if box hits a fixed shape of another net, else the set of nets whose
+        routed shapes it hits."""
+        d = self.li if layer == "li" else self.m1
+        if d.cache_ver != d.ver:
+            d.cache.clear()
+            d.cache_ver = d.ver
+        key = ("c", box, net, len(self.frozen))
+        if key not in d.cache:
+            d.cache[key] = self._conflicts(box, net, layer)
+        r = d.cache[key]
+        return None if r is None else set(r)
+
+    def _conflicts(self, box, net, layer):
+        d, sp = (self.li, self.sp) if layer == "li" else (self.m1, self.m_sp)
+        out = set()
+        for other, b, hard in d.near(box[0] - sp, box[2] + sp):
+            if other != net and _hit(box, b, sp):
+                if hard or owner(other) == net or owner(other) in self.frozen:
+                    return None
+                out.add(owner(other))
+        out.discard(net)
+        return out
+
+    def _via_conflicts(self, x, y, net):
         vb = (x - self.hw, y - self.hw, x + self.hw, y + self.hw)
+        out = set()
         for other, vs in self.vias.items():
             if other == net:
                 continue
             for (vx, vy) in vs:
                 if _hit(vb, (vx - self.hw, vy - self.hw, vx + self.hw, vy + self.hw), self.v_sp):
-                    return False
-        return self.free(self.li_box((x, y), (x, y)), net, "li") and self.free(self.m1_box((x, y), (x, y)), net, "m1")
+                    if other in self.frozen:
+                        return None
+                    out.add(other)
+        a = self.conflicts(self.li_box((x, y), (x, y)), net, "li")
+        b = self.conflicts(self.m1_box((x, y), (x, y)), net, "m1")
+        if a is None or b is None:
+            return None
+        return out | a | b
+
+    def _via_free(self, x, y, net):
+        c = self._via_conflicts(x, y, net)
+        return c is not None and not c
+
+    def _cost(self, victims):
+        return sum(self.RIP_COST * (1 + self.hist.get(v, 0)) for v in victims)
+
+    def _check(self, box, net, layer):
+        """Edge usable? -> extra cost (0 when free), or None."""
+        if not self.soft:
+            return 0 if self.free(box, net, layer) else None
+        c = self.conflicts(box, net, layer)
+        return None if c is None else self._cost(c)
 
     # ---- search ------------------------------------------------------------------------------
     def _edges(self, node, net, allow_m1):
@@ -100,25 +177,47 @@ class Router:
                 if self.window and not (self.window[0] <= x2 <= self.window[1]):
                     continue
                 box = self.li_box((x, y), (x2, y)) if layer == "li" else self.m1_box((x, y), (x2, y))
-                if self.free(box, net, layer):
-                    yield (layer, cj, ri), abs(x2 - x)
+                c = self._check(box, net, layer)
+                if c is not None:
+                    yield (layer, cj, ri), abs(x2 - x) + c
         for dr in (-1, 1):
             rj = ri + dr
             if 0 <= rj < len(self.rows):
                 y2 = self.rows[rj]
                 box = self.li_box((x, y), (x, y2)) if layer == "li" else self.m1_box((x, y), (x, y2))
-                if self.free(box, net, layer):
-                    yield (layer, ci, rj), 2 * abs(y2 - y)
-        if allow_m1 and self._via_free(x, y, net):
-            yield ("m1" if layer == "li" else "li", ci, ri), 3000
+                c = self._check(box, net, layer)
+                if c is not None:
+                    yield (layer, ci, rj), 2 * abs(y2 - y) + c
+        if allow_m1:
+            if self.soft:
+                c = self._via_conflicts(x, y, net)
+                c = None if c is None else self._cost(c)
+            else:
+                c = 0 if self._via_free(x, y, net) else None
+            if c is not None:
+                yield ("m1" if layer == "li" else "li", ci, ri), 3000 + c
 
     def _search(self, sources, goals, net, allow_m1):
+        """A* over the lattice; the heuristic is the distance to the goals' bounding box
+        (every edge costs at least its length)."""
+        gx = [self.cols[c] for _, c, _ in goals]
+        gy = [self.rows[r] for _, _, r in goals]
+        bx0, bx1, by0, by1 = min(gx), max(gx), min(gy), max(gy)
+        cols, rows = self.cols, self.rows
+
+        astar = self.astar
+
+        def h(node):
+            if not astar:
+                return 0
+            x, y = cols[node[1]], rows[node[2]]
+            return max(bx0 - x, 0, x - bx1) + max(by0 - y, 0, y - by1)
         dist, prev, heap = {}, {}, []
         for s in sources:
             dist[s] = 0
-            heapq.heappush(heap, (0, s))
+            heapq.heappush(heap, (h(s), 0, s))
         while heap:
-            d, u = heapq.heappop(heap)
+            _, d, u = heapq.heappop(heap)
             if d > dist.get(u, 1 << 60):
                 continue
             if u in goals:
@@ -130,23 +229,59 @@ class Router:
                 nd = d + c
                 if nd < dist.get(v, 1 << 60):
                     dist[v], prev[v] = nd, u
-                    heapq.heappush(heap, (nd, v))
+                    heapq.heappush(heap, (nd + h(v), nd, v))
         return None
 
-    def _commit(self, path, net):
+    def _segments(self, path):
         for a, b in zip(path, path[1:]):
             la, ca, ra = a
             lb, cb, rb = b
             pa = (self.cols[ca], self.rows[ra])
             pb = (self.cols[cb], self.rows[rb])
             if la != lb:
-                self.li.setdefault(net, []).append(self.li_box(pa, pa))
-                self.m1.setdefault(net, []).append(self.m1_box(pa, pa))
-                self.vias.setdefault(net, []).append(pa)
-            elif la == "li":
-                self.li.setdefault(net, []).append(self.li_box(pa, pb))
+                yield "via", pa, pa
             else:
-                self.m1.setdefault(net, []).append(self.m1_box(pa, pb))
+                yield la, pa, pb
+
+    def _victims(self, path, net):
+        out = set()
+        for kind, pa, pb in self._segments(path):
+            if kind == "via":
+                c = self._via_conflicts(pa[0], pa[1], net)
+            elif kind == "li":
+                c = self.conflicts(self.li_box(pa, pb), net, "li")
+            else:
+                c = self.conflicts(self.m1_box(pa, pb), net, "m1")
+            out |= c or set()
+        return out
+
+    def _commit(self, path, net):
+        for kind, pa, pb in self._segments(path):
+            if kind == "via":
+                self.li.setdefault(net).append(self.li_box(pa, pa))
+                self.m1.setdefault(net).append(self.m1_box(pa, pa))
+                self.vias.setdefault(net, []).append(pa)
+            elif kind == "li":
+                self.li.setdefault(net).append(self.li_box(pa, pb))
+            else:
+                self.m1.setdefault(net).append(self.m1_box(pa, pb))
+
+    # ---- rip-up ------------------------------------------------------------------------------
+    def rip(self, net):
+        for d in (self.li, self.m1):
+            d.rip(net)
+            d.rip(KEEP + net)
+        self.vias.pop(net, None)
+
+    def evict(self, nets):
+        """Rip up nets and queue them to be routed again."""
+        for v in nets:
+            if v in self.frozen:
+                raise RouteError(f"net {v} is frozen", v)
+            self.rip(v)
+            self.hist[v] = self.hist.get(v, 0) + 1
+            if self._queue is not None and v in self._byname and self._byname[v] not in self._queue:
+                self._queue.append(self._byname[v])
 
     def _component(self, net, start):
         """Lattice nodes on the connected piece of `net` holding point `start` (li1)."""
@@ -183,29 +318,53 @@ class Router:
     def _node(self, xy):
         return ("li", self.cols.index(xy[0]), self.rows.index(xy[1]))
 
-    def route(self, nets: list[Net], tries: int = 40, seed: int = 1, check=None):
-        order = list(nets)
-        rnd = random.Random(seed)
+    def route(self, nets: list[Net], tries: int = 40, seed: int = 1, check=None, final=None,
+              ripup_tries: int = 8, budget: int = 0):
+        """Plain passes first (a failed net moves to the front, the rest is shuffled), then
+        passes with rip-up and reroute.  check(router, net) runs after each net;
+        final(router) after the queue empties: it returns False when it queued nets again.
+        budget: net routings one rip-up pass may spend (0 = 15 x nets)."""
         last = None
-        for attempt in range(tries):
-            self.reset()
-            for n in nets:
-                self.li.setdefault(n.name, []).extend(n.pre)
-            try:
-                for n in order:
-                    self._route_net(n)
-                    if check:
-                        check(self, n.name)
-                return
-            except RouteError as e:
-                last = e
-                # move the failed net first and shuffle the rest
-                fixed = [n for n in order if n.name in ("VGND", "VPWR")]
-                failed = [n for n in order if n.name == e.args[1] and n not in fixed]
-                rest = [n for n in order if n.name != e.args[1] and n not in fixed]
-                rnd.shuffle(rest)
-                order = fixed + failed + rest
-        raise RouteError(f"{last.args[0]} (after {tries} net orders)", last.args[1])
+        budget = budget or 15 * len(nets)
+        for ripup, n_tries in ((False, tries), (True, ripup_tries)):
+            order = list(nets)
+            rnd = random.Random(seed)
+            for attempt in range(n_tries):
+                self.reset()
+                self.hist = {}
+                self.ripup = ripup
+                for n in nets:
+                    self.li.setdefault(n.name).extend(n.pre, hard=True)
+                self._byname = {n.name: n for n in nets}
+                self._queue = deque(order)
+                spent = 0
+                try:
+                    while True:
+                        while self._queue:
+                            n = self._queue.popleft()
+                            spent += 1
+                            if spent > budget:
+                                raise RouteError(f"net {n.name}: rip-up budget spent", n.name)
+                            self._route_net(n)
+                            if check:
+                                check(self, n.name)
+                        if final is None or final(self):
+                            break
+                    self._queue = None
+                    self.ripup = False
+                    if os.environ.get("UMC_ROUTE_DEBUG"):
+                        print(f"  routed: rip-up {ripup}, try {attempt + 1}, {spent} net routings")
+                    return
+                except RouteError as e:
+                    last = e
+                    # move the failed net first and shuffle the rest
+                    fixed = [n for n in order if n.name in ("VGND", "VPWR")]
+                    failed = [n for n in order if n.name == e.args[1] and n not in fixed]
+                    rest = [n for n in order if n.name != e.args[1] and n not in fixed]
+                    rnd.shuffle(rest)
+                    order = fixed + failed + rest
+        self.ripup = False
+        raise RouteError(f"{last.args[0]} (after {tries} net orders and {ripup_tries} with rip-up)", last.args[1])
 
     def _route_net(self, n: Net):
         if len(n.terms) < 2:
@@ -229,23 +388,43 @@ class Router:
                 path = self._search(tree, goal, n.name, False) or self._search(tree, goal, n.name, True)
                 if path:
                     break
+            if path is None and self.ripup:
+                # through other nets' wires: rip them up
+                self.window = (min(xs) - 4000, max(xs) + 4000)
+                self.soft = True
+                try:
+                    path = self._search(tree, goal, n.name, True)
+                finally:
+                    self.soft = False
+                if path is not None:
+                    self.evict(self._victims(path, n.name))
             self.window = None
             if path is None:
                 raise RouteError(f"net {n.name}: no route to {tgt}", n.name)
             self._commit(path, n.name)
 
-    def extend_to(self, net, xy, start, allow_m1=False):
-        """Join net's piece holding `start` to one more li1 node; False if impossible."""
+    def extend_to(self, net, xy, start, allow_m1=False, soft=False):
+        """Join net's piece holding `start` to one more li1 node; False if impossible.
+        soft: other nets' routed wires in the way are ripped up (and queued again)."""
         if xy[0] not in self.cols or xy[1] not in self.rows:
             return False
         tree = self._component(net, start) | {self._node(start)}
         if self._node(xy) in tree:
             return True
-        if not self.free(self.li_box(xy, xy), net, "li"):
+        box = self.li_box(xy, xy)
+        if not soft and not self.free(box, net, "li"):
             return False
-        path = self._search(tree, {self._node(xy)}, net, allow_m1)
+        if soft and self.conflicts(box, net, "li") is None:
+            return False
+        self.soft = soft
+        try:
+            path = self._search(tree, {self._node(xy)}, net, allow_m1)
+        finally:
+            self.soft = False
         if path is None:
             return False
+        if soft:
+            self.evict(self._victims(path, net))
         self._commit(path, net)
         return True
 
@@ -264,12 +443,16 @@ def _overlap(a, b):
 
 
 class _Shapes(dict):
-    """net -> list of boxes, with an x-bucket index for neighbourhood queries."""
+    """net -> list of boxes, with an x-bucket index for neighbourhood queries.  Boxes
+    added with `hard` (rails, contacts, pads) stay; routed boxes can be ripped up."""
 
     def __init__(self, bucket):
         super().__init__()
         self.bucket = bucket
         self.index: dict[int, list] = {}
+        self.ver = 0                 # bumped on every change (free/conflict cache key)
+        self.cache: dict = {}
+        self.cache_ver = -1
 
     def setdefault(self, net, default=None):
         if net not in self:
@@ -277,26 +460,54 @@ class _Shapes(dict):
         return dict.__getitem__(self, net)
 
     def near(self, x0, x1):
+        k0, k1 = x0 // self.bucket, x1 // self.bucket
+        if k0 == k1:
+            return self.index.get(k0, ())
+        return self._near(k0, k1)
+
+    def _near(self, k0, k1):
         seen = set()
-        for k in range(x0 // self.bucket, x1 // self.bucket + 1):
+        for k in range(k0, k1 + 1):
             for item in self.index.get(k, ()):
                 if id(item) not in seen:
                     seen.add(id(item))
                     yield item
+
+    def rip(self, net):
+        """Drop the routed (soft) boxes of net."""
+        if net not in self:
+            return
+        bx = dict.__getitem__(self, net)
+        if not bx.nsoft:
+            return
+        keep = [b for b, h in zip(list(bx), bx.hard) if h]
+        list.clear(bx)
+        bx.hard = []
+        bx.nsoft = 0
+        self.ver += 1
+        for k in list(self.index):
+            self.index[k] = [it for it in self.index[k] if it[0] != net]
+        bx.extend(keep, hard=True)
 
 
 class _Boxes(list):
     def __init__(self, owner, net):
         super().__init__()
         self.owner, self.net = owner, net
+        self.hard = []
+        self.nsoft = 0
 
-    def append(self, b):
+    def append(self, b, hard=False):
         super().append(b)
-        item = (self.net, b)
+        self.hard.append(hard)
+        if not hard:
+            self.nsoft += 1
+        item = (self.net, b, hard)
+        self.owner.ver += 1
         bk = self.owner.bucket
         for k in range(b[0] // bk, b[2] // bk + 1):
             self.owner.index.setdefault(k, []).append(item)
 
-    def extend(self, bs):
+    def extend(self, bs, hard=False):
         for b in bs:
-            self.append(b)
+            self.append(b, hard)

@@ -12,10 +12,10 @@ from .stick import C, G, compile_cell
 WN, WP = 0.63, 0.84
 
 
-def inv(a, y, fingers=1):
+def inv(a, y, fingers=1, pad=None):
     cols = [C("VGND", "VPWR")]
     for k in range(fingers):
-        cols += [G(a, WN, WP), C(y, y) if k % 2 == 0 else C("VGND", "VPWR")]
+        cols += [G(a, WN, WP, pad), C(y, y) if k % 2 == 0 else C("VGND", "VPWR")]
     if fingers % 2:
         return cols
     return cols
@@ -90,19 +90,22 @@ CELLS = {
     "umc_conb_1": (conb, ["HI", "LO"]),
     "umc_xor2_1": (lambda: xor2("A", "B", "Y", "x"), ["A", "B", "Y"]),
     "umc_xnor2_1": (lambda: xnor2("A", "B", "Y", "x"), ["A", "B", "Y"]),
-    "umc_xor2_2": (lambda: chain(xnor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2)), ["A", "B", "Y"]),
-    "umc_xnor2_2": (lambda: chain(xor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2)), ["A", "B", "Y"]),
+    "umc_xnor2_2": (lambda: chain(xor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2, "top")), ["A", "B", "Y"]),
     "umc_xor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
-    "umc_xnor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xnor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
     "umc_nand2_1": (lambda: nand(["A", "B"], "Y"), ["A", "B", "Y"]),
     "umc_nor2_1": (lambda: nor(["A", "B"], "Y"), ["A", "B", "Y"]),
     "umc_par4": (lambda: chain(xor2("A", "B", "t1", "a"), xor2("C", "D", "t2", "b"),
                                xor2("t1", "t2", "Y", "c")), ["A", "B", "C", "D", "Y"]),
 }
 
-# Static twins of the dynamic cells: specs written, the in-cell router does not finish
-# them yet (see issue 5 notes); they join CELLS when they route clean.
+# Not in the library yet (issue 5 notes): xor2_2 and xnor3_1 do not route with the pins'
+# met1 landings kept clear; and8_1 and nand8_1 route clean (DRC, LVS) but their extracted
+# 256-vector simulation does not finish inside the sign-off time; nor8, eq8 and cmp2 do
+# not route.  They join CELLS when they pass the whole chain.
 PENDING = {
+    "umc_xor2_2": (lambda: chain(xnor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2, "top")), ["A", "B", "Y"]),
+    "umc_xnor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xnor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
+    # static 8-input twins (rip-up router)
     "umc_and8_1": (lambda: and8(A8, "Y", "a"), A8 + ["Y"]),
     "umc_nand8_1": (lambda: chain(and8(A8, "z", "a"), inv("z", "Y")), A8 + ["Y"]),
     "umc_nor8_1": (lambda: chain(nor(A8[0:2], "o0"), nor(A8[2:4], "o1"), nor(A8[4:6], "o2"),
@@ -119,6 +122,9 @@ PENDING = {
 }
 
 
+# cells routed with rip-up and reroute and met1-clear pin access (cells/route.py)
+RIPUP = {"umc_nand2_1", "umc_xnor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2"}
+
 # cells whose input gates sit in stacks: move each pin's gate onto a li1 track column
 SNAP = {k: 480 for k in ("umc_nand2_1", "umc_nor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2")}
 
@@ -128,7 +134,7 @@ def build(ly, t, only=None):
     for name, (spec, pins) in {**CELLS, **(PENDING if only else {})}.items():
         if only and name not in only:
             continue
-        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0)))
+        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0), ripup=name in RIPUP))
     return out
 
 

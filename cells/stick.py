@@ -21,7 +21,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .route import Net, RouteError, Router
+from .route import KEEP, Net, RouteError, Router
 from .template import Cell, Template
 
 
@@ -50,8 +50,12 @@ def _round_up(v: int, step: int) -> int:
     return -(-v // step) * step
 
 
-def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: int = 0) -> Cell:
-    """snap: move a gate driven by a pin right by up to this many nm onto a li1 track column."""
+def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: int = 0,
+                 ripup: bool = False) -> Cell:
+    """snap: move a gate driven by a pin right by up to this many nm onto a li1 track column.
+    ripup: route with rip-up and reroute, A* search, met1 kept m1.2/2 off the side edges and
+    pin access crossings that no met1 comes near (reserved while routing); without it the
+    plain router (pin access counted on li1 only)."""
     n = t.r.nm
     hw = t.half
     enc = n("licon.5a")
@@ -74,7 +78,7 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
     def need(a, b, row):
         ka, kb = kind(a, row), kind(b, row)
         pair = ka + kb
-        table = {"CG": c2g, "GC": c2g, "GD": g2g / 2, "DG": g2g / 2, "GG": g2g, "CC": 2 * hw + n("licon.2"),
+        table = {"CG": c2g, "GC": c2g, "GD": g2g // 2, "DG": g2g // 2, "GG": g2g, "CC": 2 * hw + n("licon.2"),
                  "CD": hw + enc, "DC": hw + enc, "DD": 0}
         if pair in table:
             return table[pair]
@@ -263,8 +267,14 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
     mh = n("rail.met1_width") // 2
     fixed_li = {"VGND": [(0, -t.rail_li_half, cell.w, t.rail_li_half)],
                 "VPWR": [(0, t.h - t.rail_li_half, cell.w, t.h + t.rail_li_half)]}
-    fixed_m1 = {"VGND": [(0, -mh, cell.w, mh)], "VPWR": [(0, t.h - mh, cell.w, t.h + mh)]}
+    # met1 keeps m1.2 / 2 from the left and right edges (abutment, mirrored neighbours)
+    e_m1 = n("m1.2") // 2 + n("m1.2") % 2
+    fixed_m1 = {"VGND": [(0, -mh, cell.w, mh)], "VPWR": [(0, t.h - mh, cell.w, t.h + mh)],
+                "~edge": [(-2 * n("m1.2"), -mh, e_m1 - n("m1.2"), t.h + mh),
+                          (cell.w - e_m1 + n("m1.2"), -mh, cell.w + 2 * n("m1.2"), t.h + mh)]}
     r = Router(t, cell.w, lat_rows, cols, fixed_li, fixed_m1)
+    r.astar = ripup
+    r.m1_aware = True           # pin crossings count only where their met1 landing stays clear
     nets = [Net(k, [] if k in ("VGND", "VPWR") else terms.get(k, []),
                 [(b.left, b.bottom, b.right, b.top) for b in boxes]) for k, boxes in pre.items()]
     nets.sort(key=lambda nn: (nn.name not in ("VGND", "VPWR"), -len(nn.terms)))
@@ -288,29 +298,73 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
                 tb = [(b.left, b.bottom, b.right, b.top) for b in missing]
                 if all(router.free(b, net, "li") for b in tb) and (best is None or len(tb) < len(best)):
                     best = tb
+            if best is None and router.ripup:
+                # rip up the routed wires of other nets in the cheapest direction
+                costs = []
+                for d, boxes in sides.items():
+                    missing = [b for b in boxes if not (db.Region(b) - reg).is_empty()]
+                    tb = [(b.left, b.bottom, b.right, b.top) for b in missing]
+                    cs = [router.conflicts(b, net, "li") for b in tb]
+                    if all(c is not None for c in cs):
+                        vict = set().union(*cs) if cs else set()
+                        costs.append((router._cost(vict), tb, vict))
+                if not costs:
+                    raise RouteError(f"net {net}: no room for li.5 over the licon at x={x}", net)
+                _, best, vict = min(costs, key=lambda c: c[0])
+                router.evict(vict)
             if best is None:
                 raise RouteError(f"net {net}: no room for li.5 over the licon at x={x}", net)
             router.li.setdefault(net, []).extend(best)
 
+    need_acc = t.r["pin.min_access"]
+    grid_pts = [(t.col(k), y) for k in range(sites) for y in rows]
+
+    def pin_access(router):
+        """Every pin reaches pin.min_access track crossings; their met1 landing pads are
+        reserved so no later met1 (of any net) comes within m1.2 of them.  With rip-up,
+        wires in the way are ripped up: returns False when nets were queued again."""
+        for p in pins:
+            start = terms[p][0]
+            acc = _access(router, t, p, rows, sites)
+            if len(acc) < need_acc:
+                cands = sorted(grid_pts, key=lambda xy: min(abs(xy[0] - b[0]) + abs(xy[1] - b[1]) for b in terms[p]))
+                for soft in ((False, True) if router.ripup else (False,)):
+                    for xy in (cands if not soft else cands[:12]):
+                        if len(acc) >= need_acc:
+                            break
+                        if xy in acc:
+                            continue
+                        pad = router.m1_box(xy, xy)
+                        if not not router.m1_aware and not router.free(pad, KEEP + p, "m1"):
+                            vict = router.conflicts(pad, KEEP + p, "m1") if soft else None
+                            if not vict or p in vict:
+                                continue
+                            router.evict(vict)
+                        if router.extend_to(p, xy, start, soft=soft):
+                            acc = _access(router, t, p, rows, sites)
+            if len(acc) < need_acc:
+                raise RouteError(f"pin {p}: {len(acc)} access point(s)", p)
+            if not router.m1.get(KEEP + p):
+                for xy in sorted(acc, key=lambda xy: min(abs(xy[0] - b[0]) + abs(xy[1] - b[1]) for b in terms[p]))[:need_acc]:
+                    router.m1.setdefault(KEEP + p).append(router.m1_box(xy, xy))
+            if router.ripup:
+                router.frozen.add(p)
+        return not router._queue
+
     try:
-        r.route(nets, check=li5, tries=int(os.environ.get("UMC_ROUTE_TRIES", "40")))
+        if ripup:
+            r.route(nets, check=li5, final=pin_access, tries=8)
+        else:
+            r.route(nets, check=li5, final=pin_access, tries=int(os.environ.get("UMC_ROUTE_TRIES", "40")),
+                    ripup_tries=0)
     except RouteError as e:
         if os.environ.get("UMC_ROUTE_DEBUG"):        # keep the partial layout to look at
             _emit(cell, r, n, hw)
             cell.finish()
         raise ValueError(f"{name}: {e.args[0]}")
-    # pins: at least pin.min_access li1 track crossings each
-    need_acc = t.r["pin.min_access"]
+    # pins: at least pin.min_access li1 track crossings each (kept clear of met1)
     for p in pins:
-        start = terms[p][0]
         acc = _access(r, t, p, rows, sites)
-        cands = sorted(((t.col(k), y) for k in range(sites) for y in rows),
-                       key=lambda xy: min(abs(xy[0] - b[0]) + abs(xy[1] - b[1]) for b in terms[p]))
-        for xy in cands:
-            if len(acc) >= need_acc:
-                break
-            if xy not in acc and r.extend_to(p, xy, start):
-                acc = _access(r, t, p, rows, sites)
         if len(acc) < need_acc:
             raise ValueError(f"{name}: pin {p} has {len(acc)} access point(s)")
     # ---- emit -------------------------------------------------------------------------------------
@@ -330,6 +384,8 @@ def _emit(cell, r, n, hw):
     for layer, d, key in (("li1", r.li, "li.3"), ("met1", r.m1, "m1.2")):
         half = n(key) // 2 + 1
         for net, boxes in d.items():
+            if net.startswith("~"):
+                continue
             reg = db.Region()
             for b in boxes:
                 reg.insert(db.Box(*b))
@@ -367,6 +423,7 @@ def _access(r: Router, t: Template, net, rows, sites):
     for k in range(sites):
         x = t.col(k)
         for y in rows:
-            if (db.Region(db.Box(x - hw, y - hw, x + hw, y + hw)) - reg).is_empty():
+            if (db.Region(db.Box(x - hw, y - hw, x + hw, y + hw)) - reg).is_empty() \
+                    and (not r.m1_aware or r.free(r.m1_box((x, y), (x, y)), KEEP + net, "m1")):
                 out.add((x, y))
     return out

@@ -168,10 +168,16 @@ def _screen(sides: list, n: int) -> list[int]:
     return sorted({round(i * (len(sides) - 1) / (n - 1)) for i in range(n)})
 
 
-def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
+def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r, leakage=True, arcs=None,
+          tag="") -> dict:
     """Worst side vector per arc, max_capacitance per output (pF), leakage per state (nW),
-    and per arc linear fits of delay and transition against load (to size the grid runs)."""
+    and per arc linear fits of delay and transition against load (to size the grid runs).
+
+    A part of the work only (to spread one cell over several ngspice processes):
+    `leakage` False skips the leakage states, `arcs` (indices) limits the screened arcs; the result's
+    'side' and 'fit' then map arc index -> value and 'tfit' output -> [lines] (merge())."""
     D = Deck(cell, pexnet, corner, r)
+    sel = range(len(cell.arcs)) if arcs is None else arcs
     slews = grid(r)
     slew = slews[len(slews) // 2]
     ramp, td, _ = _timing(r, slew)
@@ -179,16 +185,17 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
     loads = (r["char.probe_load"] * 1e-3 / 4, r["char.probe_load"] * 1e-3)
     D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp, hold)}")
     plan = []        # one DUT per screened side vector, run at both probe loads (alter)
-    for ai, arc in enumerate(cell.arcs):
+    for ai in sel:
+        arc = cell.arcs[ai]
         for si in _screen(arc.sides, r["char.max_sides"]):
             plan.append((ai, si, _arc_duts(D, arc, arc.sides[si], loads[1], "src")))
     leak = []
     ls = r["char.leak_settle"]
-    for vi, v in enumerate(cell.vecs):
+    for vi, v in enumerate(cell.vecs if leakage else []):
         k = D.dut(dict(zip(cell.ins, v)), f"PWL(0 0 1n {D.vdd})")
         leak.append((vi, k))
     # leakage: its own coarse transient (static after the supply ramp); then the edges
-    L = D.L + D.control() + [f"tran {ls / 200:g}n {ls}n"]
+    L = D.L + D.control() + ([f"tran {ls / 200:g}n {ls}n"] if leak else [])
     for vi, k in leak:
         L.append(f"meas tran l{k} avg i(vd{k}) from={0.75 * ls}n to={ls}n")
         L.append(f'echo "RES l{k} $&l{k}"')
@@ -201,17 +208,18 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
         for ai, si, k in plan:
             _meas_both(D, L, k, cell.arcs[ai], f"p{li}k{k}", td, ramp, hold)
     L += ['echo "RES done 1"', "quit", ".endc", ".end"]
-    vals = run_ngspice(Path(work) / f"probe_{corner}.sp", L)
+    vals = run_ngspice(Path(work) / f"probe_{corner}{tag}.sp", L)
 
     def get(name):
         if name not in vals:
-            raise RuntimeError(f"{work}/probe_{corner}.log: {cell.name}: measurement {name} missing")
+            raise RuntimeError(f"{work}/probe_{corner}{tag}.log: {cell.name}: measurement {name} missing")
         return vals[name]
-    res = {"leak": [], "side": [], "cmax": {}, "fit": []}
+    res = {"leak": [], "side": {}, "cmax": {}, "fit": {}}
     for vi, k in leak:
         res["leak"].append(-get(f"l{k}") * D.vdd * 1e9)          # nW
     worst_t = {o: [] for o in cell.outs}
-    for ai, arc in enumerate(cell.arcs):
+    for ai in sel:
+        arc = cell.arcs[ai]
         # the slowest side vector at each probe load (they can differ: internal stages
         # dominate at small loads, the output stage at large ones); the grid runs both and
         # keeps the worst value per point
@@ -219,7 +227,7 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
         for li in (0, 1):
             cand = [(get(f"p{li}k{k}rd") + get(f"p{li}k{k}fd"), si) for a2, si, k in plan if a2 == ai]
             best.append(max(cand)[1])
-        res["side"].append(sorted(set(best)))
+        res["side"][ai] = sorted(set(best))
         k = [k for a2, si, k in plan if a2 == ai and si == best[1]][0]
         d = [max(get(f"p{li}k{k}rd"), get(f"p{li}k{k}fd")) * 1e9 for li in (0, 1)]
         t = [max(get(f"p{li}k{k}rt"), get(f"p{li}k{k}ft")) * 1e9 for li in (0, 1)]
@@ -227,8 +235,26 @@ def probe(cell: Cell, pexnet: Path, corner: str, work: Path, r) -> dict:
         def lin(v):       # (value at 0 pF, slope per pF) of the line through the two loads
             b = (v[1] - v[0]) / (loads[1] - loads[0])
             return v[0] - b * loads[0], b
-        res["fit"].append({"d": lin(d), "t": lin(t)})
+        res["fit"][ai] = {"d": lin(d), "t": lin(t)}
         worst_t[arc.out].append(lin(t))
+    res["tfit"] = worst_t
+    if arcs is None:
+        return merge(cell, r, [res])
+    return res
+
+
+def merge(cell: Cell, r, parts: list) -> dict:
+    """Join probe() parts: 'side' and 'fit' as lists per arc, 'cmax' per output."""
+    res = {"leak": [], "side": {}, "cmax": {}, "fit": {}}
+    worst_t = {o: [] for o in cell.outs}
+    for p in parts:
+        res["leak"] += p["leak"]
+        res["side"].update(p["side"])
+        res["fit"].update(p["fit"])
+        for o, v in p["tfit"].items():
+            worst_t[o] += v
+    res["side"] = [res["side"][ai] for ai in range(len(cell.arcs))]
+    res["fit"] = [res["fit"][ai] for ai in range(len(cell.arcs))]
     lim = r["char.max_transition"]
     for o, fits in worst_t.items():
         if fits:
@@ -243,23 +269,31 @@ def _est(fit, c):
 
 
 def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[int],
-              cmax: dict, fits: list) -> dict:
+              cmax: dict, fits: list, only=None, tag="") -> list:
     """Tables per arc index: {'loads': [...], 'slews': [...], key: [[...]]} with keys
     d_r/d_f (delay of the rising / falling output), t_r/t_f, e_r/e_f (pJ) and pin charge
     caps q_rise/q_fall (pF, input rising / falling).
 
     One DUT per arc; one transient per (slew, load) point with the loads altered. The step
-    resolves the fastest edge expected at that point (estimated output transition or input
-    ramp, whichever is shorter, / char.steps_per_edge, at least char.tstep); the window
-    after each input ramp is the estimated delay + char.settle_trans x transition."""
+    resolves the fastest output edge expected at that point (estimated 20-80 output transition
+    / char.steps_per_edge, at least char.tstep; the input ramp is piecewise linear with
+    breakpoints, so it needs no step of its own); the window
+    after each input ramp is the estimated delay + char.settle_trans x transition.
+    `only` (arc indices): those arcs only (one ngspice process per part of a cell), step
+    and window then follow those arcs' estimates; the tables are in that order."""
     D = Deck(cell, pexnet, corner, r)
+    sel = list(range(len(cell.arcs))) if only is None else list(only)
+    fits = [fits[ai] for ai in sel]
     slews = grid(r)
     ramp0, td, hold0 = _timing(r, slews[0])
     D.L.append(f"Vin src 0 {_pulse(D.vdd, td, ramp0, hold0)}")
     duts = []        # (arc index, side index, dut)
     grids = []
-    for ai, arc in enumerate(cell.arcs):
+    gridof = {}
+    for ai in sel:
+        arc = cell.arcs[ai]
         grids.append(load_grid(r, cmax[arc.out]))
+        gridof[ai] = grids[-1]
         for si in sides[ai]:
             duts.append((ai, si, _arc_duts(D, arc, arc.sides[si], grids[-1][0], "src")))
     L = D.L + D.control()
@@ -267,23 +301,26 @@ def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[
     for s, slew in enumerate(slews):
         ramp, td, _ = _timing(r, slew)
         for li in range(n):
-            t_fast = min([ramp] + [max(_est(f["t"], g[li]), 1e-3) for f, g in zip(fits, grids)])
+            # the input is a linear ramp between breakpoints (simulated exactly at any step):
+            # the step only has to resolve the outputs' edges
+            t_fast = min(max(_est(f["t"], g[li]), 1e-3) for f, g in zip(fits, grids))
             settle = max(_est(f["d"], g[li]) + r["char.settle_trans"] * _est(f["t"], g[li])
                          for f, g in zip(fits, grids))
             hold = ramp + max(settle, 0.05)
             step = max(r["char.tstep"], t_fast * 1e3 / r["char.steps_per_edge"])
             for ai, si, k in duts:
-                L.append(f"alter cl{k} = {grids[ai][li] * 1e-12:.6g}")
+                L.append(f"alter cl{k} = {gridof[ai][li] * 1e-12:.6g}")
             L.append(f"alter @vin[pulse] = [ 0 {D.vdd} {td}n {ramp}n {ramp}n {hold:.5g}n {4 * (ramp + hold) + 10:.5g}n ]")
             L.append(f"tran {step:.4g}p {td + 2 * ramp + 2 * hold:.5g}n")
             for ai, si, k in duts:
                 _meas_both(D, L, k, cell.arcs[ai], f"s{s}l{li}k{k}", td, ramp, hold)
     L += ['echo "RES done 1"', "quit", ".endc", ".end"]
-    vals = run_ngspice(Path(work) / f"grid_{corner}.sp", L)
+    vals = run_ngspice(Path(work) / f"grid_{corner}{tag}.sp", L)
     V = D.vdd
     out = []
-    for ai, arc in enumerate(cell.arcs):
-        loads = grids[ai]
+    for ai in sel:
+        arc = cell.arcs[ai]
+        loads = gridof[ai]
         T = {"slews": slews, "loads": loads, "sides": [arc.sides[si] for si in sides[ai]]}
         for key in ("d_r", "d_f", "t_r", "t_f", "e_r", "e_f"):
             T[key] = [[-math.inf] * len(loads) for _ in slews]
@@ -298,7 +335,7 @@ def char_grid(cell: Cell, pexnet: Path, corner: str, work: Path, r, sides: list[
                         tag = f"s{s}l{li}k{k}{edge}"
                         miss = [tag + x for x in "dteq" if tag + x not in vals]
                         if miss:
-                            raise RuntimeError(f"{work}/grid_{corner}.log: {cell.name} {arc.inp}->{arc.out}: "
+                            raise RuntimeError(f"{work}/grid_{corner}{tag}.log: {cell.name} {arc.inp}->{arc.out}: "
                                                f"measurement {miss[0]} missing (slew {slews[s]} ns, load {c} pF)")
                         o = "r" if (edge == "r") == pos else "f"
                         # worst over the side vectors, per entry

@@ -14,7 +14,7 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -66,23 +66,98 @@ def _task_pex(name, gds_dir):
     return str(net)
 
 
-def _task_char(name, gds_dir, corner, pexnet):
+def _chunks(cell) -> list[list[int]]:
+    """The cell's arcs in parts of at most two (one ngspice process each), so one big cell
+    spreads over the workers instead of serializing the run."""
+    n = len(cell.arcs)
+    return [list(range(i, min(i + 2, n))) for i in range(0, n, 2)]
+
+
+def _task_probe(name, gds_dir, corner, pexnet, part, leakage):
+    """One part of a cell's probe: the leakage states and/or the screening of some arcs."""
     t0 = time.time()
     r = rules_mod.load()
     work = WORK / "run" / corner / name
     work.mkdir(parents=True, exist_ok=True)
-    cell = cells_mod.load(name, gds_dir, work)
-    if cell.kind == "physical":
-        return name, None, time.time() - t0
-    pr = bench.probe(cell, Path(pexnet), corner, work, r)
-    res = {"leak": pr["leak"], "cmax": pr["cmax"], "pincap": {}, "tables": []}
-    if cell.kind == "logic":
-        tabs = bench.char_grid(cell, Path(pexnet), corner, work, r, pr["side"], pr["cmax"], pr["fit"])
-        res["tables"] = tabs
-        for arc, T in zip(cell.arcs, tabs):
-            old = res["pincap"].get(arc.inp, (0.0, 0.0))
-            res["pincap"][arc.inp] = (max(old[0], T["q_rise"]), max(old[1], T["q_fall"]))
-    return name, res, time.time() - t0
+    cell = cells_mod.load(name, gds_dir, work / f"meta{part}")
+    arcs = _chunks(cell)[part] if part >= 0 else []
+    pr = bench.probe(cell, Path(pexnet), corner, work, r, leakage=leakage, arcs=arcs, tag=f"_{part}")
+    return pr, time.time() - t0
+
+
+def _task_grid(name, gds_dir, corner, pexnet, part, pr):
+    t0 = time.time()
+    r = rules_mod.load()
+    work = WORK / "run" / corner / name
+    cell = cells_mod.load(name, gds_dir, work / f"meta{part}")
+    arcs = _chunks(cell)[part]
+    tabs = bench.char_grid(cell, Path(pexnet), corner, work, r, pr["side"], pr["cmax"], pr["fit"],
+                           only=arcs, tag=f"_{part}")
+    return tabs, time.time() - t0
+
+
+def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
+    """Every (corner, cell) through probe parts, then grid parts, on the pool; the results
+    {corner: {cell: res}} and the CPU seconds per (corner, cell)."""
+    r = rules_mod.load()
+    results = {c: {} for c in corners}
+    cpu = {}
+    pending = {}                  # future -> (kind, corner, name, part)
+    state = {}
+    # biggest jobs first
+    order = sorted(names, key=lambda n: -(len(meta[n].arcs) * 10 + len(meta[n].vecs)))
+    for corner in corners:
+        for n in order:
+            cell = meta[n]
+            if cell.kind == "physical":
+                results[corner][n] = None
+                cpu[(corner, n)] = 0.0
+                continue
+            ch = _chunks(cell)
+            parts = list(range(len(ch)))
+            # leakage with the first part for small cells, on its own for many states
+            own = len(cell.vecs) > 4 or not ch
+            if own:
+                parts.append(-1)
+            state[(corner, n)] = {"probe": [], "left": len(parts), "tabs": {}, "cpu": 0.0}
+            for p in parts:
+                f = ex.submit(_task_probe, n, str(gds_dir), corner, nets[n], p, p == -1 or (not own and p == 0))
+                pending[f] = ("probe", corner, n, p)
+    while pending:
+        done, _ = wait(list(pending), return_when=FIRST_COMPLETED)
+        for f in done:
+            kind, corner, n, p = pending.pop(f)
+            st = state[(corner, n)]
+            val, dt = f.result()
+            st["cpu"] += dt
+            cell = meta[n]
+            if kind == "probe":
+                st["probe"].append(val)
+                st["left"] -= 1
+                if st["left"]:
+                    continue
+                pr = bench.merge(cell, r, st["probe"])
+                st["pr"] = pr
+                ch = _chunks(cell)
+                st["left"] = len(ch) if cell.kind == "logic" else 0
+                for q in range(st["left"]):
+                    g = ex.submit(_task_grid, n, str(gds_dir), corner, nets[n], q, pr)
+                    pending[g] = ("grid", corner, n, q)
+            else:
+                st["tabs"][p] = val
+                st["left"] -= 1
+            if st["left"] == 0:
+                pr = st["pr"]
+                res = {"leak": pr["leak"], "cmax": pr["cmax"], "pincap": {}, "tables": []}
+                if cell.kind == "logic":
+                    res["tables"] = [T for q in sorted(st["tabs"]) for T in st["tabs"][q]]
+                    for arc, T in zip(cell.arcs, res["tables"]):
+                        old = res["pincap"].get(arc.inp, (0.0, 0.0))
+                        res["pincap"][arc.inp] = (max(old[0], T["q_rise"]), max(old[1], T["q_fall"]))
+                results[corner][n] = res
+                cpu[(corner, n)] = st["cpu"]
+                log(f"  {corner} {n:20s} {st['cpu']:6.1f} s of jobs")
+    return results, cpu
 
 
 def build_gds(out: Path):
@@ -106,28 +181,17 @@ def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=No
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         nets = dict(zip(logic, ex.map(_task_pex, logic, [str(gds_dir)] * len(logic))))
         log(f"extraction: {len(logic)} cells in {time.time() - t_all:.1f} s")
-        # biggest jobs first
-        order = sorted(names, key=lambda n: -(len(meta[n].arcs) * 10 + len(meta[n].vecs)))
-        futs = {}
-        for corner in corners:
-            for n in order:
-                futs[(corner, n)] = ex.submit(_task_char, n, str(gds_dir), corner, nets.get(n, ""))
-        written = []
-        for corner in corners:
-            t0 = time.time()
-            results, cpu = {}, 0.0
-            for n in order:
-                name, res, dt = futs[(corner, n)].result()
-                results[name] = res
-                cpu += dt
-                log(f"  {corner} {name:20s} {dt:6.1f} s")
-            path = Path(out_dir) / f"umc__{corner}.lib"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            tmp = path.with_suffix(".lib.tmp")
-            liberty.write(tmp, corner, [meta[n] for n in names], results, provenance(corner, r), r)
-            os.replace(tmp, path)
-            written.append(path)
-            log(f"{corner}: {len(names)} cells, {cpu:.1f} s of cell jobs, wrote {path}")
+        results, cpu = _run_cells(ex, corners, names, meta, gds_dir, nets, log)
+    written = []
+    for corner in corners:
+        path = Path(out_dir) / f"umc__{corner}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(".lib.tmp")
+        liberty.write(tmp, corner, [meta[n] for n in names], results[corner], provenance(corner, r), r)
+        os.replace(tmp, path)
+        written.append(path)
+        log(f"{corner}: {len(names)} cells, {sum(cpu[(corner, n)] for n in names):.1f} s of cell jobs, "
+            f"wrote {path}")
     log(f"total {time.time() - t_all:.1f} s wall with -j {jobs}")
     return written
 

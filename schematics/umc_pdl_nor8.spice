@@ -14,7 +14,7 @@ XN4 X A4 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN5 X A5 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN6 X A6 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN7 X A7 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPK X XB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPK X XB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 XP1 XB X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XN8 XB X VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNR XB CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15

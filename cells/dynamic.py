@@ -1,0 +1,123 @@
+"""Dynamic family: PDL (parallel dynamic logic) and SSS (speed-enhanced skewed static) cells.
+
+Stick specs (cells/stick.py) of the circuits in schematics/umc_pdl_*.spice and
+umc_sss_nand8.spice (docs/dynamic.md): every device of the schematic appears once, with
+its width; L = 0.15.  One diffusion strip has one width, so devices of different widths
+sit in separate stages joined by chain() (which breaks the diffusion between them).
+"""
+from __future__ import annotations
+
+from .static import chain
+from .stick import C, G, compile_cell
+
+A8 = [f"A{i}" for i in range(8)]
+B8 = [f"B{i}" for i in range(8)]
+
+
+def nfet_bank(gates, drain, w):
+    """Parallel nfets from `drain` to VGND, sharing every second contact."""
+    cols = [C("VGND", None)]
+    for k, g in enumerate(gates):
+        cols += [G(g, w, None), C(drain if k % 2 == 0 else "VGND", None)]
+    if len(gates) % 2:
+        cols += []
+    return cols
+
+
+def pfet_bank(gates, drain, w):
+    """Parallel pfets from VPWR to `drain`, sharing every second contact."""
+    cols = [C(None, "VPWR")]
+    for k, g in enumerate(gates):
+        cols += [G(g, None, w), C(None, drain if k % 2 == 0 else "VPWR")]
+    return cols
+
+
+def nstack(gate, top, n, w):
+    """n nfets in series from `top` to VGND, one gate net (the AND8 keeper)."""
+    cols = [C(top, None)]
+    for k in range(n):
+        cols += [G(gate, w, None), C("VGND" if k == n - 1 else "-", None)]
+    return cols
+
+
+def pdl_nor8():
+    """X: precharge XPC (CLK), 8 parallel nfets, keeper XPK (gate XB); XB = !X (XP1/XN8)
+    with reset XNR (CLKB); Y = !XB (XP2/XN9)."""
+    out = [C("Y", "Y"), G("XB", 0.63, 0.84), C("VGND", "VPWR"), G("X", 0.63, 0.84), C("XB", "XB"),
+           G("CLKB", 0.63, None), C("VGND", None)]
+    pre = [C(None, "VPWR"), G("CLK", None, 0.84), C(None, "X")]
+    keep = [C(None, "VPWR"), G("XB", None, 0.63), C(None, "X")]
+    return chain(out, pre, keep, nfet_bank(A8, "X", 0.42))
+
+
+def wide_and(gates):
+    """Z: predischarge XNC (CLKB), 8 parallel pfets (0.84), 3-high keeper (gate Y);
+    Y = !Z: XN1/XN2 (0.63) and XP8 (0.63), precharge XPY (CLK)."""
+    evalp = pfet_bank(gates, "Z", 0.84) + [G("CLK", None, 0.84), C(None, "Y")]
+    outn = [C("Z", None), G("CLKB", 0.63, None), C("VGND", None), G("Z", 0.63, None), C("Y", None),
+            G("Z", 0.63, 0.63), C("VGND", "VPWR")]
+    outn[4] = C("Y", "Y")      # XP8 drain Y over XN2's drain
+    return chain(evalp, outn, nstack("Y", "Z", 3, 0.42))
+
+
+def eq_bit(i):
+    a, b, n, e = f"A{i}", f"B{i}", f"n{i}", f"E{i}"
+    nand = [C(n, n), G(a, 0.42, 0.63), C("-", "VPWR"), G(b, 0.42, 0.63), C("VGND", n)]
+    oai = [C(f"s{i}", e), G(a, 0.42, 0.63), C(e, "-"), G(b, 0.42, 0.63), C(f"s{i}", "VPWR"),
+           G(n, 0.42, 0.63), C("-", e), G("CLK", 0.42, 0.63), C("VGND", "VPWR")]
+    return chain(nand, oai)
+
+
+def pdl_eq8():
+    return chain(*[eq_bit(i) for i in range(8)], wide_and([f"E{i}" for i in range(8)]))
+
+
+def sss_nand8():
+    """8 parallel pfets (0.63) over an 8-high nfet stack (0.42); F = !Y (XFP1/XFP2 0.84, XNS 0.42);
+    precharge XNP (CLKB) and feedback XM1 (gate F), 0.63."""
+    logic = [C("Y", "VPWR")]
+    for k, a in enumerate(A8):
+        last = k == 7
+        logic += [G(a, 0.42, 0.63), C("VGND" if last else "-", "Y" if k % 2 == 0 else "VPWR")]
+    fb = [C("F", "F"), G("Y", 0.42, 0.84), C("VGND", "VPWR"), G("Y", None, 0.84), C(None, "F")]
+    fb2 = [C("F", None), G("CLKB", 0.63, None), C("VGND", None), G("F", 0.63, None), C("Y", None)]
+    return chain(logic, fb, fb2)
+
+
+CELLS: dict = {}
+
+# Specs written; they join CELLS when the in-cell router finishes them clean (the router is
+# being reworked: cells/route.py, cells/stick.py are another engineer's).
+PENDING = {
+    "umc_pdl_nor8": (pdl_nor8, A8 + ["CLK", "CLKB", "Y"]),
+    "umc_pdl_and8": (lambda: wide_and(A8), A8 + ["CLK", "CLKB", "Y"]),
+    "umc_pdl_eq8": (pdl_eq8, A8 + B8 + ["CLK", "CLKB", "Y"]),
+    "umc_sss_nand8": (sss_nand8, A8 + ["CLKB", "Y"]),
+}
+
+SNAP = {k: 480 for k in PENDING}
+
+
+def devices(spec):
+    """(gate net, row, width) of every device of a spec: the check against the schematic."""
+    out = []
+    for c in spec:
+        if isinstance(c, G):
+            if c.wn is not None:
+                out.append((c.net, "n", c.wn))
+            if c.wp is not None:
+                out.append((c.net, "p", c.wp))
+    return out
+
+
+def build(ly, t, only=None):
+    out = []
+    for name, (spec, pins) in {**CELLS, **(PENDING if only else {})}.items():
+        if only and name not in only:
+            continue
+        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0)))
+    return out
+
+
+def names():
+    return list(CELLS)
