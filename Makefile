@@ -32,7 +32,7 @@ check: cells
 	umcheck check --lef lef/umc.lef --tlef lef/umc_site.lef --gds $(GDS) --lib lib/umc__tt_025C_1v80.lib --out $(REPORTS)/umcheck
 
 lef: cells
-	umcheck lef --gds $(GDS) --out lef/umc.lef --site-lef lef/umc_site.lef --lib lib/umc__tt_025C_1v80.lib
+	umcheck lef --gds $(GDS) --out lef/umc.lef --site-lef lef/umc_site.lef
 
 lib: cells
 	$(PY) -m char.run --corner tt_025C_1v80 -j $(NPROC)
