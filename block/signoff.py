@@ -174,7 +174,18 @@ def verilog_to_spice(netlist: Path, top: str, cdl: Path, out: Path, power: str, 
     order, dirs, insts = parse_netlist(netlist, top)
     subs = _subckts(cdl)
     ports = [p for p in order if p not in (power, ground)] + [power, ground]
-    lines = [f"* {top}: from {netlist} with cells of {cdl}", f".include {Path(cdl).resolve()}", "",
+    # the CDL names devices as the kit's CDL does (M lines, short model names); netgen's
+    # sky130 setup matches the full sky130_fd_pr__ names that Magic extracts
+    cells_sp = out.with_name(Path(cdl).stem + ".cells.spice")
+    conv = []
+    for line in Path(cdl).read_text().splitlines():
+        m = re.match(r"^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", line)
+        if m and not m.group(6).startswith("sky130_fd_pr__"):
+            line = f"XM{m.group(1)} {m.group(2)} {m.group(3)} {m.group(4)} {m.group(5)} " \
+                   f"sky130_fd_pr__{m.group(6)} {m.group(7)}"
+        conv.append(line)
+    cells_sp.write_text("\n".join(conv) + "\n")
+    lines = [f"* {top}: from {netlist} with cells of {cdl}", f".include {cells_sp.resolve()}", "",
              f".subckt {top} " + " ".join(spice_name(p) for p in ports)]
     for cell, inst, pins in insts:
         if cell not in subs:
