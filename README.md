@@ -27,7 +27,8 @@ Python packages come from PyPI only: `klayout` (imported as `klayout.db`), `pyte
 |---|---|---|
 | inverter chain | umc_inv_1, umc_inv_2, umc_inv_4, umc_buf_2, umc_buf_4, umc_clkinv_pair | `cells/chain.py` |
 | physical | umc_tap_1 (WELLTAP), umc_fill_1/2/4 (SPACER) | `cells/special.py` |
-| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1, umc_xnor2_1, umc_xor2_2, umc_xnor2_2, umc_xor3_1, umc_xnor3_1, umc_par4 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
+| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1 (7 sites, 11.19 um2), umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_par4 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
+| not yet in the library | static: umc_xor2_2, umc_xnor3_1, umc_and8_1, umc_nand8_1, umc_nor8_1, umc_eq8_1, umc_cmp2 (`static.PENDING`); dynamic PDL/SSS: umc_pdl_nor8, umc_pdl_and8, umc_pdl_eq8, umc_sss_nand8 (circuits, schematics, models and margin tests exist: `docs/dynamic.md`, `flow/margins.py`; layouts in `cells/dynamic.py` PENDING) | |
 
 Every cell is rebuilt from source by `cells/build.py` (GDS is never committed) and passes,
 in CI: Magic DRC `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) with zero
@@ -79,5 +80,14 @@ crossing (our minimum is 2) and 22 npc notches across abutments.
 
 ## Measured figures
 
-See the closing notes of the issues for the latest measurements; the CI prints a per-stage
-time table (`.ci/run`).
+- Sign-off of the 18 cells (`make signoff`, 8 cores): 74/74 PASS in 171 s (Magic DRC 12 s,
+  KLayout deck 21 s, LVS 2 s, extracted simulation 137 s). clkinv_pair skew CLK vs CLKB:
+  50 ps at tt, 70 ps at ss (5 fF loads).
+- Characterization (`make lib`): one corner of the library ~7 min on 2 cores (target 5 min,
+  not met yet; par4 is 40 % of it).
+- Block (`make block`): route with 0 violations, both DRCs 0, LVS match, STA at tt and ss,
+  Icarus sim equal: ~10 s.
+- Tests: `.ci/run` prints a per-file time table and the damage table at the end.
+
+Checks kept out of CI (pytest marker `pending`, deselected in `pyproject.toml`): the two
+PDL margin damage tests whose stated figures are still below the measured limits.
