@@ -170,7 +170,7 @@ def build_gds(out: Path):
 
 def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=None, log=print):
     r = rules_mod.load()
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     t_all = time.time()
     if gds_dir is None:
         gds_dir = WORK / "gds"

@@ -104,7 +104,7 @@ def _one(name, work):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--out", type=Path, default=REPO / "build" / "damage")
     ap.add_argument("--only", nargs="*", default=None)
     a = ap.parse_args(argv)

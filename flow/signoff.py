@@ -99,7 +99,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m flow.signoff", description=__doc__.splitlines()[0])
     ap.add_argument("--cells", nargs="+", default=CELLS, help="cells (default: all 11)")
     ap.add_argument("--steps", default=",".join(STEPS), help="comma list of " + ",".join(STEPS))
-    ap.add_argument("-j", type=int, default=os.cpu_count() or 1, help="workers (default: nproc)")
+    ap.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)), help="workers (default: nproc)")
     ap.add_argument("--gds-dir", type=Path, default=GDS_DIR)
     ap.add_argument("--out", type=Path, default=OUT)
     a = ap.parse_args(argv)

@@ -169,7 +169,7 @@ def resim(gds_dir, tmp_path_factory):
                             side, x, y) for k, side in enumerate(arc.sides)]
         sim = {k: max(s[k] for s in sims) for k in sims[0]}    # worst per quantity, as the library
         return (corner, n), (arc, t, x, y, ab, sim)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
         return dict(ex.map(run, jobs))
 
 

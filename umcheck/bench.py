@@ -16,7 +16,7 @@ from . import cli
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="bench-check")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--only", default="")
     ap.add_argument("--out", default="build/umcheck_bench")
     a = ap.parse_args(argv)

@@ -119,7 +119,7 @@ def main(argv=None):
     l.add_argument("--cells", help="glob patterns of cells to write (default umc_*)")
     a = ap.parse_args(argv)
     if getattr(a, "jobs", None) == 0:
-        a.jobs = os.cpu_count() or 1
+        a.jobs = len(os.sched_getaffinity(0))
     try:
         rc = run_check(a) if a.cmd == "check" else run_lef(a)
     except InputError as e:

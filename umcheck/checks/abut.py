@@ -277,7 +277,7 @@ def run(ctx):
     _G.update(reg=prof.reg, layer=prof.layer, rules=rules, names=names, conductor=cond,
               cross=crossr, crossval=crossv, rails=rails, selfc={})
     results = {}
-    jobs = max(1, min(ctx.jobs, os.cpu_count() or 1))
+    jobs = max(1, min(ctx.jobs, len(os.sched_getaffinity(0))))
     pr = Progress("abut profile pairs", len(tasks), ctx.progress)
     if jobs > 1 and len(tasks) > 3000:
         import multiprocessing as mp
