@@ -91,7 +91,7 @@ def sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r):
     for o in outs:
         L.append(f"Cload_{o} {o} 0 {r['sim.load']}f")
     L.append(_inst("Xdut", top, ports))
-    L += [".control", f"tran 2p {len(vecs) * T:.4f}n"]
+    L += [".control", f"tran 2p {len(vecs) * T:.4f}n 0 {r['sim.tmax']}p"]
     for k in range(len(vecs)):
         ts = (k + 1) * T - 0.01
         for o in outs:
