@@ -48,17 +48,6 @@ def build_all(out: Path, rules_path=None) -> list[str]:
     return names
 
 
-HASH_SEED = "4"     # a seed under which every cell of the library routes (see the note)
-
-
-def _deterministic():
-    """The in-cell router visits sets of net names; Python salts str hashes per process, so
-    the same source could route differently run to run.  Re-run with a fixed hash seed."""
-    if os.environ.get("PYTHONHASHSEED") != HASH_SEED:
-        env = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
-        os.execve(sys.executable, [sys.executable] + sys.argv, env)
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default="build/gds")
@@ -76,5 +65,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    _deterministic()
     sys.exit(main())

@@ -275,7 +275,7 @@ class Router:
 
     def evict(self, nets):
         """Rip up nets and queue them to be routed again."""
-        for v in nets:
+        for v in sorted(nets):     # sorted: the queue order must not follow str hash salts
             if v in self.frozen:
                 raise RouteError(f"net {v} is frozen", v)
             self.rip(v)

@@ -129,12 +129,17 @@ RIPUP = {"umc_nand2_1", "umc_xnor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1"
 SNAP = {k: 480 for k in ("umc_nand2_1", "umc_nor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2")}
 
 
+# router shuffle seed per cell (default 1): the first seed under which the cell routes
+SEED = {"umc_xnor2_1": 2}
+
+
 def build(ly, t, only=None):
     out = []
     for name, (spec, pins) in {**CELLS, **(PENDING if only else {})}.items():
         if only and name not in only:
             continue
-        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0), ripup=name in RIPUP))
+        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0), ripup=name in RIPUP,
+                                seed=SEED.get(name, 1)))
     return out
 
 

@@ -51,11 +51,12 @@ def _round_up(v: int, step: int) -> int:
 
 
 def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: int = 0,
-                 ripup: bool = False) -> Cell:
+                 ripup: bool = False, seed: int = 1) -> Cell:
     """snap: move a gate driven by a pin right by up to this many nm onto a li1 track column.
     ripup: route with rip-up and reroute, A* search, met1 kept m1.2/2 off the side edges and
     pin access crossings that no met1 comes near (reserved while routing); without it the
-    plain router (pin access counted on li1 only)."""
+    plain router (pin access counted on li1 only).  seed: the router's net-order shuffle
+    (the route is a pure function of the source and this seed)."""
     n = t.r.nm
     hw = t.half
     enc = n("licon.5a")
@@ -353,10 +354,10 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
 
     try:
         if ripup:
-            r.route(nets, check=li5, final=pin_access, tries=8)
+            r.route(nets, check=li5, final=pin_access, tries=8, seed=seed)
         else:
             r.route(nets, check=li5, final=pin_access, tries=int(os.environ.get("UMC_ROUTE_TRIES", "40")),
-                    ripup_tries=0)
+                    ripup_tries=0, seed=seed)
     except RouteError as e:
         if os.environ.get("UMC_ROUTE_DEBUG"):        # keep the partial layout to look at
             _emit(cell, r, n, hw)
