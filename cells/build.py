@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -25,14 +26,51 @@ def cell_names() -> list[str]:
     return out
 
 
-def build_all(out: Path, rules_path=None) -> list[str]:
+def _build_one(fam_name: str, cell: str | None, rules_path, out: str) -> str:
+    """Worker: build one family (cell None) or one cell of it into its own GDS file."""
     from umcheck import rules
+    fam = {f.__name__.split(".")[-1]: f for f in FAMILIES}[fam_name]
     t = Template(rules.load(rules_path))
     ly = new_layout()
-    names = []
-    for fam in FAMILIES:
-        names += [c.name for c in fam.build(ly, t)]
+    fam.build(ly, t) if cell is None else fam.build(ly, t, only={cell})
+    ly.write(out)
+    return out
+
+
+def build_all(out: Path, rules_path=None, jobs: int | None = None) -> list[str]:
+    """Every cell, built in parallel (the routed static cells one process each), then merged
+    into umc.gds in library order."""
+    from concurrent.futures import ProcessPoolExecutor
+    from umcheck import rules
+    rules.load(rules_path)             # a bad table fails here, once, before any worker starts
     out.mkdir(parents=True, exist_ok=True)
+    parts = out / "parts"
+    parts.mkdir(exist_ok=True)
+    tasks = []
+    for fam in FAMILIES:
+        fn = fam.__name__.split(".")[-1]
+        if fam is static:
+            tasks += [(fn, c, str(parts / f"{c}.gds")) for c in fam.names()]
+        else:
+            tasks.append((fn, None, str(parts / f"{fn}.gds")))
+    # longest first: the routed cells dominate
+    order = sorted(tasks, key=lambda t: t[1] is None)
+    jobs = jobs or len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = {t: ex.submit(_build_one, t[0], t[1], rules_path, t[2]) for t in order}
+        for f in futs.values():
+            f.result()
+    ly = new_layout()
+    for _, _, path in tasks:
+        part = db.Layout()
+        part.read(path)
+        for top in part.top_cells():
+            ly.create_cell(top.name).copy_tree(top)
+    names = cell_names()
+    have = {c.name for c in ly.top_cells()}
+    if set(names) - have:
+        raise RuntimeError(f"cells not built: {sorted(set(names) - have)}")
+    shutil.rmtree(parts)
     tmp = out / "umc.tmp.gds"
     ly.write(str(tmp))
     os.replace(tmp, out / "umc.gds")

@@ -78,6 +78,7 @@ def and8(ins, y, p):
 A8 = [f"A{i}" for i in range(8)]
 B8 = [f"B{i}" for i in range(8)]
 
+
 def conb():
     """Tie cell.  HI: pfet from VPWR, its gate on x, which a diode-connected nfet holds a
     threshold above VGND; LO: nfet to VGND, its gate on y, which a diode-connected pfet
@@ -96,18 +97,15 @@ CELLS = {
     "umc_nor2_1": (lambda: nor(["A", "B"], "Y"), ["A", "B", "Y"]),
     "umc_par4": (lambda: chain(xor2("A", "B", "t1", "a"), xor2("C", "D", "t2", "b"),
                                xor2("t1", "t2", "Y", "c")), ["A", "B", "C", "D", "Y"]),
-}
-
-# Not in the library yet (issue 5 notes): xor2_2 and xnor3_1 do not route with the pins'
-# met1 landings kept clear; and8_1 and nand8_1 route clean (DRC, LVS) but their extracted
-# 256-vector simulation does not finish inside the sign-off time; nor8, eq8 and cmp2 do
-# not route.  They join CELLS when they pass the whole chain.
-PENDING = {
     "umc_xor2_2": (lambda: chain(xnor2("A", "B", "Yn", "x"), inv("Yn", "Y", 2, "top")), ["A", "B", "Y"]),
     "umc_xnor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xnor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
-    # static 8-input twins (rip-up router)
+    # static 8-input twins (rip-up router): AND8 = two NAND4 + NOR2; NAND8 = AND8 + INV
     "umc_and8_1": (lambda: and8(A8, "Y", "a"), A8 + ["Y"]),
     "umc_nand8_1": (lambda: chain(and8(A8, "z", "a"), inv("z", "Y")), A8 + ["Y"]),
+}
+
+# Not in the library yet (issue 5 notes): nor8, eq8 and cmp2 do not route.  They join CELLS when they pass the whole chain.
+PENDING = {
     "umc_nor8_1": (lambda: chain(nor(A8[0:2], "o0"), nor(A8[2:4], "o1"), nor(A8[4:6], "o2"),
                                  nor(A8[6:8], "o3"), nand(["o0", "o1", "o2", "o3"], "z"), inv("z", "Y")),
                    A8 + ["Y"]),
@@ -123,7 +121,7 @@ PENDING = {
 
 
 # cells routed with rip-up and reroute and met1-clear pin access (cells/route.py)
-RIPUP = {"umc_nand2_1", "umc_xnor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2"}
+RIPUP = {"umc_nand2_1", "umc_xnor2_1", "umc_xor2_2", "umc_xnor3_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2"}
 
 # cells whose input gates sit in stacks: move each pin's gate onto a li1 track column
 SNAP = {k: 480 for k in ("umc_nand2_1", "umc_nor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2")}

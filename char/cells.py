@@ -97,7 +97,7 @@ def load(name: str, gds_dir: Path, work: Path, vdir=None) -> Cell:
     ins, outs = verilog_ports(name, vdir)
     if outs:
         ins, outs, vecs, exp = vref.expected(name, Path(work), vdir)
-        n = len(vecs) // 2 if ins else 1     # vref walks the vectors twice
+        n = 2 ** len(ins) if ins else 1      # vref closes its walk with the first vector again
         vecs, exp = vecs[:n], exp[:n]
     else:
         vecs, exp = [], []

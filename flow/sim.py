@@ -1,7 +1,7 @@
 """Parasitic (R+C) extraction and ngspice simulation of the extracted cell against its
 Verilog model, at the tt and ss corners of the rule table (sim.* rows).
 
-* logic cells: every input vector (from flow.vref, walked twice) in one transient with
+* logic cells: every input vector (from flow.vref, a closed walk) in one transient with
   PWL inputs, a sim.load capacitor on every output; at the end of each vector period an
   output must be >= sim.high_min*VDD for 1 and <= sim.low_max*VDD for 0.
 * tie cells (outputs, no inputs): supply ramped from 0 V, outputs read after it settles; unloaded HI >= sim.tie_high_min*VDD and

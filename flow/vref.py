@@ -12,9 +12,11 @@ from .common import VERILOG_DIR, need_file, tool, verilog_ports
 
 
 def vectors(n_inputs: int) -> list[tuple[int, ...]]:
-    """Every input combination, walked twice so every output both rises and falls."""
+    """Every input combination in binary order, then the first again: the walk is a closed
+    cycle, so every output that changes at all both rises and falls (as many times each),
+    and the first vector is also reached from the last (not only from the DC start)."""
     combos = list(itertools.product((0, 1), repeat=n_inputs))
-    return combos + combos if n_inputs else [()]
+    return combos + combos[:1] if n_inputs else [()]
 
 
 def expected(cell: str, work: Path, vdir: Path | None = None) -> tuple[list[str], list[str], list[tuple], list[tuple]]:

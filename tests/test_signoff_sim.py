@@ -20,6 +20,11 @@ def test_verilog_reference_enumerates_all_vectors(tmp_path):
     for v, e in zip(vecs, exp):
         assert dict(zip(outs, e)) == {"CLK": v[0], "CLKB": 1 - v[0]}
     assert vref.expected("umc_conb_1", tmp_path)[3] == [(1, 0)]
+    # an 8-input AND: all 256 vectors, and its one-vector output both rises and falls
+    ins, outs, vecs, exp = vref.expected("umc_and8_1", tmp_path)
+    assert len(set(vecs)) == 256 and vecs[0] == vecs[-1]
+    ys = [e[0] for e in exp]
+    assert sum(a < b for a, b in zip(ys, ys[1:])) == 1 and sum(a > b for a, b in zip(ys, ys[1:])) == 1
 
 
 def test_cut_output_fails(tmp_path):
