@@ -5,7 +5,7 @@ NPROC   := $(shell nproc)
 GDS     := build/gds/umc.gds
 REPORTS := build/reports
 
-.PHONY: all install cells drc lvs sim layout-rules signoff check lef lib lib-check block kitxor test bench-check clean
+.PHONY: all install cells drc lvs sim layout-rules signoff check lef lib lib-check block kitxor compare margins test bench-check clean
 
 all: install signoff check
 
@@ -41,6 +41,12 @@ lib: cells
 
 block: cells
 	$(PY) -m block.run
+
+compare: cells
+	$(PY) -m flow.compare -j $(NPROC)
+
+margins: cells
+	$(PY) -m flow.margins
 
 kitxor: cells
 	$(PY) -m umcheck.kitxor --gds $(GDS)

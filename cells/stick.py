@@ -124,7 +124,8 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
                 return xx
             stub = 2 * hw + n("li.3")          # a top pad's li1 beside a VPWR stub
             top_x = max(x_for("top"), last_vpwr + stub) if last_vpwr is not None else x_for("top")
-            options = [("band", x_for("band"))] + ([("top", top_x)] if top_ok else [])
+            # a gate without a pfet pads on the band: a top pad would need poly across the pfet row
+            options = [("band", x_for("band"))] + ([("top", top_x)] if top_ok and col.wp is not None else [])
             if col.pad:
                 options = [o for o in options if o[0] == col.pad]
                 if not options:
