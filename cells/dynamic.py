@@ -86,8 +86,11 @@ def sss_nand8():
 
 CELLS: dict = {}
 
-# Specs written; they join CELLS when the in-cell router finishes them clean (the router is
-# being reworked: cells/route.py, cells/stick.py are another engineer's).
+# Specs written; they join CELLS (the library) once they also have the clocked views
+# (Liberty clock arcs and constraints, issue 4).  LAID: those whose layout the rip-up router
+# finishes and that pass DRC (Magic, KLayout), LVS, our layout rules and the margin tests on
+# the extracted netlist (tests/test_dynamic_layout.py).  The others do not route yet.
+LAID = ["umc_pdl_and8"]
 PENDING = {
     "umc_pdl_nor8": (pdl_nor8, A8 + ["CLK", "CLKB", "Y"]),
     "umc_pdl_and8": (lambda: wide_and(A8), A8 + ["CLK", "CLKB", "Y"]),
@@ -115,7 +118,7 @@ def build(ly, t, only=None):
     for name, (spec, pins) in {**CELLS, **(PENDING if only else {})}.items():
         if only and name not in only:
             continue
-        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0)))
+        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0), ripup=True))
     return out
 
 
