@@ -167,8 +167,15 @@ def page(cell: cells_mod.Cell, libs: dict, png_note: str, sch: Path | None) -> s
     if cell.ins:
         L += ["", "## Truth table", "", "| " + " | ".join(cell.ins + cell.outs) + " |",
               "|" + "---|" * (len(cell.ins) + len(cell.outs))]
-        for v, e in zip(cell.vecs, cell.table):
+        rows = list(zip(cell.vecs, cell.table))
+        if len(rows) > 16:       # one page: the rows of the rarer output value, then the rest in one line
+            ones = [r for r in rows if any(r[1])]
+            keep, rest = (ones, 0) if len(ones) <= len(rows) // 2 else ([r for r in rows if not all(r[1])], 1)
+            rows = keep
+        for v, e in rows:
             L.append("| " + " | ".join(map(str, list(v) + list(e))) + " |")
+        if len(cell.vecs) > 16:
+            L.append("| " + " | ".join(["other"] + ["" for _ in cell.ins[1:]] + [str(rest)] * len(cell.outs)) + " |")
     L += ["", "## Pins", "", "| pin | direction | " + " | ".join(f"C {c} (fF)" for c in CORNERS) + " |",
           "|---|---|" + "---|" * len(CORNERS)]
     for p in cell.ins + cell.outs:
@@ -232,9 +239,19 @@ def page(cell: cells_mod.Cell, libs: dict, png_note: str, sch: Path | None) -> s
               "| " + " | ".join(cell.ins) + " | output | network | W/L equiv |",
               "|" + "---|" * (len(cell.ins) + 3)]
         try:
-            for vec, res in equivalent_wl(sch, cell):
-                for o, (v, kind, g) in res.items():
-                    L.append("| " + " | ".join(map(str, vec)) + f" | {o}={v} | {kind} | {_fmt(g, 3)} |")
+            rows = [(vec, o, v, kind, g) for vec, res in equivalent_wl(sch, cell)
+                    for o, (v, kind, g) in res.items()]
+            if len(cell.vecs) > 16:
+                # one page: per output value, the weakest and the strongest network only
+                L[-2] = L[-2].replace(" | output |", " | output (weakest / strongest of the vectors) |")
+                pick = []
+                for key in dict.fromkeys((o, v) for _, o, v, _, _ in rows):
+                    grp = [r for r in rows if (r[1], r[2]) == key]
+                    lo, hi = min(grp, key=lambda r: r[4]), max(grp, key=lambda r: r[4])
+                    pick += [lo] + ([hi] if hi is not lo else [])
+                rows = pick
+            for vec, o, v, kind, g in rows:
+                L.append("| " + " | ".join(map(str, vec)) + f" | {o}={v} | {kind} | {_fmt(g, 3)} |")
         except (KeyError, ValueError, InputError) as e:
             L.append(f"| not computed: {e} |")
         L.append("")

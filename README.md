@@ -27,8 +27,9 @@ Python packages come from PyPI only: `klayout` (imported as `klayout.db`), `pyte
 |---|---|---|
 | inverter chain | umc_inv_1, umc_inv_2, umc_inv_4, umc_buf_2, umc_buf_4, umc_clkinv_pair | `cells/chain.py` |
 | physical | umc_tap_1 (WELLTAP), umc_fill_1/2/4 (SPACER) | `cells/special.py` |
-| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1 (7 sites, 11.19 um2), umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_par4 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
-| not yet in the library | static: umc_xor2_2, umc_xnor3_1, umc_and8_1, umc_nand8_1, umc_nor8_1, umc_eq8_1, umc_cmp2 (`static.PENDING`); dynamic PDL/SSS: umc_pdl_nor8, umc_pdl_and8, umc_pdl_eq8, umc_sss_nand8 (circuits, schematics, models and margin tests exist: `docs/dynamic.md`, `flow/margins.py`; layouts in `cells/dynamic.py` PENDING) | |
+| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1 (7 sites, 11.19 um2), umc_xor2_2, umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_xnor3_1, umc_par4, umc_and8_1, umc_nand8_1 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
+| dynamic, laid out, not yet in the library views | umc_pdl_and8: DRC, LVS, layout rules and every margin test on its extracted netlist pass (`tests/test_dynamic_layout.py`); no Liberty clock model yet | `cells/dynamic.py` (`LAID`) |
+| not yet in the library | static: umc_nor8_1, umc_eq8_1, umc_cmp2 (no route, `static.PENDING`); dynamic: umc_pdl_nor8, umc_pdl_eq8, umc_sss_nand8 (no route; circuits, schematics, models and margin tests exist: `docs/dynamic.md`, `flow/margins.py`) | |
 
 Every cell is rebuilt from source by `cells/build.py` (GDS is never committed) and passes,
 in CI: Magic DRC `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) with zero
@@ -53,6 +54,7 @@ vectors with full swing.
 | views | `lef/umc.lef`, `lef/umc_site.lef`, `lib/umc__<corner>.lib`, `verilog/`, `cdl/umc.cdl`, `docs/datasheets/` |
 | characterization | `char/` (`python3 -m char.run --corner ...`) |
 | P&R platform and block | `platform/umc/`, `block/` (`python3 -m block.run`, our own openroad Tcl, not ORFS) |
+| comparison with sky130_fd_sc_hd (same extraction, same bench) | `flow/compare.py` (`make compare`) -> `reports/compare.md` |
 | damage table (CI proves itself) | `flow/damage.py` -> `build/damage/damage.txt` |
 | no kit copy | `umcheck/kitxor.py` (XOR against hd and hs, read at run time) |
 
@@ -60,7 +62,7 @@ vectors with full swing.
 
 `make cells`, `make layout-rules`, `make drc`, `make lvs`, `make sim`, `make signoff`,
 `make check` (umcheck on our library), `make lef`, `make lib`, `make block`, `make kitxor`,
-`make test`, `make bench-check`.
+`make compare`, `make margins`, `make test`, `make bench-check`.
 
 ## umcheck
 
