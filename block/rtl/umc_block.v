@@ -60,7 +60,9 @@ module umc_block #(parameter W = 16) (
     umc_par4    u_p3 (.A(a[12]), .B(a[13]), .C(a[14]), .D(a[15]), .Y(p[3]));
     umc_xor3_1  u_x3 (.A(p[0]), .B(p[1]), .C(p[2]), .Y(p3));
     umc_xor2_1  u_x2 (.A(p3), .B(p[3]), .Y(pa));
-    umc_xnor3_1 u_n3 (.A(b[0]), .B(b[1]), .C(b[2]), .Y(pb));
+    wire pb0;
+    umc_xnor2_1 u_n3 (.A(b[0]), .B(b[1]), .Y(pb0));
+    umc_xor2_1  u_n4 (.A(pb0), .B(b[2]), .Y(pb));
     umc_xor2_2  u_o2 (.A(pb), .B(b[3]), .Y(pbn));
     umc_clkinv_pair u_ck (.A(ck), .CLK(clk), .CLKB(clkb));
     assign hi = 2'b11;
