@@ -8,7 +8,7 @@
 // The static path (16-bit a vs b):
 //   eq   = (a == b): per-bit xnor2_1 (bits 0-7) / xnor2_2 (8-15), and8_1 / nand8_1, nand2 + inv
 //   zero = (a == 0): nor2_1 pairs into and8_1
-//   pa   = ^a: par4 x4, xor3_1, xor2_1;   pbn = ~^b[3:0]: xnor3_1, xor2_2
+//   pa   = ^a: par4 x4, xor3_1, xor2_1;   pbn = ~^b[3:0]: xnor2_1, xor2_1, xor2_2
 module umc_block #(parameter W = 16) (
     input  [W-1:0] a,
     input  [15:0]  b,

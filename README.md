@@ -27,9 +27,9 @@ Python packages come from PyPI only: `klayout` (imported as `klayout.db`), `pyte
 |---|---|---|
 | inverter chain | umc_inv_1, umc_inv_2, umc_inv_4, umc_buf_2, umc_buf_4, umc_clkinv_pair | `cells/chain.py` |
 | physical | umc_tap_1 (WELLTAP), umc_fill_1/2/4 (SPACER) | `cells/special.py` |
-| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1 (7 sites, 11.19 um2), umc_xor2_2, umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_xnor3_1, umc_par4, umc_and8_1, umc_nand8_1 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
+| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1 (7 sites, 11.19 um2), umc_xor2_2, umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_par4, umc_and8_1, umc_nand8_1 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
 | dynamic, laid out, not yet in the library views | umc_pdl_and8: DRC, LVS, layout rules and every margin test on its extracted netlist pass (`tests/test_dynamic_layout.py`); no Liberty clock model yet | `cells/dynamic.py` (`LAID`) |
-| not yet in the library | static: umc_nor8_1, umc_eq8_1, umc_cmp2 (no route, `static.PENDING`); dynamic: umc_pdl_nor8, umc_pdl_eq8, umc_sss_nand8 (no route; circuits, schematics, models and margin tests exist: `docs/dynamic.md`, `flow/margins.py`) | |
+| not yet in the library | static (`static.PENDING`): umc_eq8_1, umc_cmp2 (no route), umc_nor8_1 (routes; schematic, model and views to write), umc_xnor3_1 (its Liberty A->Y arc is 30 % off a re-simulation; one DRT violation at its pin C in the block); dynamic: umc_pdl_nor8, umc_pdl_eq8, umc_sss_nand8 (no route; circuits, schematics, models and margin tests exist: `docs/dynamic.md`, `flow/margins.py`) | |
 
 Every cell is rebuilt from source by `cells/build.py` (GDS is never committed) and passes,
 in CI: Magic DRC `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) with zero
