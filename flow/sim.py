@@ -75,6 +75,26 @@ def _ngspice(deck: Path) -> dict[str, float]:
 
 
 def sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r):
+    """The walk in decks of at most sim.chunk vectors (each starts from the last vector of the
+    previous deck, so every transition of the walk is simulated and every vector checked);
+    short decks keep every ngspice run well inside the tool timeout on a loaded 2-core CI."""
+    ch = int(r["sim.chunk"])
+    if len(vecs) <= ch + 1:
+        return _sim_part(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r, "", 0)
+    oks, msgs, info = [], [], {}
+    for k, s0 in enumerate(range(0, len(vecs) - 1, ch)):
+        b = max(0, s0 - 1) if s0 else 0
+        ok, msg, inf = _sim_part(top, ports, ins, outs, vecs[b:s0 + ch + 1], exp[b:s0 + ch + 1],
+                                 pexnet, corner, work, r, f".p{k}", b)
+        oks.append(ok)
+        if not ok:
+            msgs.append(msg)
+        for key, v in inf.items():
+            info[key] = max(info.get(key, v), v)
+    return all(oks), "; ".join(msgs)[:600] or f"{len(vecs)} vectors ok ({len(oks)} decks)", info
+
+
+def _sim_part(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r, tag, base):
     vdd, temp = _corner(r, corner)
     T, sl = r["sim.period"], r["sim.slew"]
     missing = [p for p in ins + outs + list(POWER) if p not in ports]
@@ -102,7 +122,7 @@ def sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r):
             if exp[k][outs.index(o)] != exp[k - 1][outs.index(o)]:
                 L.append(f"meas tran x_{o}_{k} when v({o})={vdd / 2:.4f} cross=1 td={k * T:.4f}n")
     L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
-    deck = Path(work) / f"{top}.{corner}.sp"
+    deck = Path(work) / f"{top}.{corner}{tag}.sp"
     deck.write_text("\n".join(L) + "\n")
     vals = _ngspice(deck)
     hi, lo = r["sim.high_min"] * vdd, r["sim.low_max"] * vdd
@@ -111,11 +131,11 @@ def sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r):
         for o, e in zip(outs, exp[k]):
             key = f"s_{o}_{k}".lower()
             if key not in vals:
-                bad.append(f"{o}@{k} not measured")
+                bad.append(f"{o}@{base + k} not measured")
                 continue
             got = vals[key]
             if (e == 1 and got < hi) or (e == 0 and got > lo):
-                bad.append(f"vector {k} ({','.join(f'{i}={b}' for i, b in zip(ins, v))}): {o}={got:.3f} V, expected {e}")
+                bad.append(f"vector {base + k} ({','.join(f'{i}={b}' for i, b in zip(ins, v))}): {o}={got:.3f} V, expected {e}")
     delays = []
     edges = {}
     for k in range(1, len(vecs)):

@@ -82,13 +82,17 @@ crossing (our minimum is 2) and 22 npc notches across abutments.
 
 ## Measured figures
 
-- Sign-off of the 18 cells (`make signoff`, 8 cores): 74/74 PASS in 171 s (Magic DRC 12 s,
-  KLayout deck 21 s, LVS 2 s, extracted simulation 137 s). clkinv_pair skew CLK vs CLKB:
-  50 ps at tt, 70 ps at ss (5 fF loads).
-- Characterization (`make lib`): one corner of the library ~7 min on 2 cores (target 5 min,
-  not met yet; par4 is 40 % of it).
-- Block (`make block`): route with 0 violations, both DRCs 0, LVS match, STA at tt and ss,
-  Icarus sim equal: ~10 s.
+- Sign-off of the 21 cells and xnor3_1 (`make signoff`, 6 loaded cores, with the cells added this
+  session): 82/82 PASS in 401 s; extracted simulation uses ngspice TMAX `sim.tmax` (10 ps):
+  par4 7.5 s a corner instead of 25 s; and8/nand8 (257 vectors) ~40-70 s a corner alone.
+  clkinv_pair skew CLK vs CLKB: 50 ps at tt, 70 ps at ss (5 fF loads).
+- Characterization (`make lib`): 2056 / 3252 / 3998 CPU-s for tt / ss / ff (22 cells, loaded
+  machine), ~17 min a corner on 2 cores (target 5 min, not met; par4 and the 8-input cells
+  dominate).
+- Block (`make block`): 160 logic cells (every library cell), 554 with taps and fill, 64.3 x
+  73.3 um, 47 %: route 0 violations, both DRCs 0, LVS match, STA at tt and ss, Icarus sim
+  equal: ~20 s.
+- Cell build: one process per routed cell; ~4 min CPU, wall = the slowest cell.
 - Tests: `.ci/run` prints a per-file time table and the damage table at the end.
 
 Checks kept out of CI (pytest marker `pending`, deselected in `pyproject.toml`): the two
