@@ -23,6 +23,8 @@ from flow import netlist  # noqa: E402
 from flow.common import SCHEM_DIR  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
+PAGE_ROWS = 16      # a table of more vectors than this is summarised (one-page datasheet)
+
 from . import cells as cells_mod, libread  # noqa: E402
 from .run import CORNERS, WORK, build_gds  # noqa: E402
 
@@ -168,13 +170,13 @@ def page(cell: cells_mod.Cell, libs: dict, png_note: str, sch: Path | None) -> s
         L += ["", "## Truth table", "", "| " + " | ".join(cell.ins + cell.outs) + " |",
               "|" + "---|" * (len(cell.ins) + len(cell.outs))]
         rows = list(zip(cell.vecs, cell.table))
-        if len(rows) > 16:       # one page: the rows of the rarer output value, then the rest in one line
+        if len(rows) > PAGE_ROWS:       # one page: the rows of the rarer output value, then the rest in one line
             ones = [r for r in rows if any(r[1])]
             keep, rest = (ones, 0) if len(ones) <= len(rows) // 2 else ([r for r in rows if not all(r[1])], 1)
             rows = keep
         for v, e in rows:
             L.append("| " + " | ".join(map(str, list(v) + list(e))) + " |")
-        if len(cell.vecs) > 16:
+        if len(cell.vecs) > PAGE_ROWS:
             L.append("| " + " | ".join(["other"] + ["" for _ in cell.ins[1:]] + [str(rest)] * len(cell.outs)) + " |")
     L += ["", "## Pins", "", "| pin | direction | " + " | ".join(f"C {c} (fF)" for c in CORNERS) + " |",
           "|---|---|" + "---|" * len(CORNERS)]
@@ -241,7 +243,7 @@ def page(cell: cells_mod.Cell, libs: dict, png_note: str, sch: Path | None) -> s
         try:
             rows = [(vec, o, v, kind, g) for vec, res in equivalent_wl(sch, cell)
                     for o, (v, kind, g) in res.items()]
-            if len(cell.vecs) > 16:
+            if len(cell.vecs) > PAGE_ROWS:
                 # one page: per output value, the weakest and the strongest network only
                 L[-2] = L[-2].replace(" | output |", " | output (weakest / strongest of the vectors) |")
                 pick = []

@@ -18,7 +18,6 @@ import argparse
 import itertools
 import os
 import re
-import shutil
 import sys
 import tempfile
 import time
@@ -30,7 +29,7 @@ from umcheck.errors import InputError
 
 from . import netlist, vref
 from .common import REPO, VERILOG_DIR, cell_gds, need_file, pdk, run, tool
-from .sim import pex
+from .sim import _corner, _header, _ngspice, pex
 
 SLEW_2080 = 50.0                    # ps, 20-80 % input slew
 RAMP = SLEW_2080 / 0.6              # ps, the linear 0-100 % ramp giving it
@@ -122,8 +121,7 @@ def layout_of(cell: str, work: Path, gds_dir: Path | None = None) -> Path:
 
 def deck(cell, ports, ins, out, arclist, pexnet, corner, vdd, temp) -> tuple[str, list]:
     """ngspice deck text and the instance list [(name, arc, load)]."""
-    L = [f"* compare bench {cell} {corner}", f".lib {model_lib()} {corner}", f".include {pexnet}",
-         ".option scale=1e-6", f".temp {temp}", f"Vhi vhi 0 {vdd}", "Vgnd vgnd 0 0",
+    L = _header(pexnet, corner, temp) + [f"Vhi vhi 0 {vdd}", "Vgnd vgnd 0 0",
          f"Vin vin 0 PWL(0 0 {T0}n 0 {T0 + RAMP / 1000:.5f}n {vdd} {T0 + HALF}n {vdd} "
          f"{T0 + HALF + RAMP / 1000:.5f}n 0)"]
     insts, n = [], 0
@@ -143,7 +141,7 @@ def deck(cell, ports, ins, out, arclist, pexnet, corner, vdd, temp) -> tuple[str
             L.append(f"meas tran l{n}_{k} find v(o{n}) at={T0 + (k + 1) * HALF - 0.01}n")
         L.append(f"meas tran q{n} integ i(vp{n}) from={T0 - 0.1}n to={TSTOP - 0.1}n")
         L.append(f"meas tran r{n} integ i(vb{n}) from={T0 - 0.1}n to={TSTOP - 0.1}n")
-    L += ["let bench_done = 1", "print bench_done", "quit", ".endc", ".end"]
+    L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", insts
 
 
@@ -151,7 +149,7 @@ def bench(cell: str, corner: str, work: Path, vdir: Path | None = None, gds_dir:
     """Extract and simulate one cell at one corner; {'delay': {load: ps}, 'energy': fJ,
     'errors': [...]}."""
     r = rules_mod.load()
-    vdd, temp = r[f"sim.{corner}.vdd"], r[f"sim.{corner}.temp"]
+    vdd, temp = _corner(r, corner)
     work = Path(work).resolve() / cell / corner
     work.mkdir(parents=True, exist_ok=True)
     ins, out, tt = truth(cell, work, vdir)
@@ -166,12 +164,7 @@ def bench(cell: str, corner: str, work: Path, vdir: Path | None = None, gds_dir:
     text, insts = deck(cell, ports, ins, out, arclist, pexnet, corner, vdd, temp)
     sp = work / "bench.sp"
     sp.write_text(text)
-    shutil.copy(pdk() / "libs.tech" / "combined" / "spinit", work / ".spiceinit")
-    log = run([tool("ngspice"), "-b", str(sp)], work, work / "bench.log", env={"OMP_NUM_THREADS": "1"})
-    vals = {m.group(1).lower(): float(m.group(2))
-            for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
-    if "bench_done" not in vals:
-        raise RuntimeError(f"{work / 'bench.log'}: ngspice did not finish\n{log[-800:]}")
+    vals = _ngspice(sp)
     delay, energy = {ld: 0.0 for ld in LOADS}, 0.0
     tin = [T0 + RAMP / 2000, T0 + HALF + RAMP / 2000]
     for n, (i, side), load in insts:
@@ -182,7 +175,7 @@ def bench(cell: str, corner: str, work: Path, vdir: Path | None = None, gds_dir:
             x = vals.get(f"x{n}_{k}")
             if x is None:
                 errors.append(f"{arc} input {edge}: no transition")
-            elif lvl is None or (want and lvl < 0.9 * vdd) or (not want and lvl > 0.1 * vdd):
+            elif lvl is None or (want and lvl < r["sim.high_min"] * vdd) or (not want and lvl > r["sim.low_max"] * vdd):
                 errors.append(f"{arc} input {edge}: wrong level {lvl} V (model says {want})")
             else:
                 delay[load] = max(delay[load], (x * 1e9 - tin[k]) * 1e3)
