@@ -31,9 +31,10 @@ from . import netlist, vref
 from .common import REPO, VERILOG_DIR, cell_gds, need_file, pdk, run, tool
 from .sim import _corner, _header, _ngspice, pex
 
-SLEW_2080 = 50.0                    # ps, 20-80 % input slew
+_R = rules_mod.load()               # the bench settings are rule-table rows (compare.*)
+SLEW_2080 = _R["compare.slew"]      # ps, 20-80 % input slew
 RAMP = SLEW_2080 / 0.6              # ps, the linear 0-100 % ramp giving it
-LOADS = (5.0, 20.0)                 # fF
+LOADS = (_R["compare.load_small"], _R["compare.load_large"])   # fF
 T0, HALF = 0.2, 2.0                 # ns: input rises at T0, falls at T0 + HALF
 TSTOP = T0 + 2 * HALF
 CORNERS = ("tt", "ss")
