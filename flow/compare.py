@@ -11,6 +11,9 @@ at the small load. An output that does not switch, or ends at the wrong level, i
 ("no transition" / "wrong level"), never a number.
 
     python3 -m flow.compare [--out reports/compare.md] [-j N] [--cells a,b] [--corners tt,ss]
+
+Dynamic cells (flow/compare_dynamic.py) are benched beside their static twins when their GDS is
+in the GDS folder, or when named in --cells.
 """
 from __future__ import annotations
 
@@ -27,8 +30,8 @@ from pathlib import Path
 from umcheck import rules as rules_mod
 from umcheck.errors import InputError
 
-from . import netlist, vref
-from .common import REPO, VERILOG_DIR, cell_gds, need_file, pdk, run, tool
+from . import compare_dynamic, netlist, vref
+from .common import GDS_DIR, REPO, VERILOG_DIR, cell_gds, need_file, pdk, run, tool
 from .sim import _corner, _header, _ngspice, pex
 
 _R = rules_mod.load()               # the bench settings are rule-table rows (compare.*)
@@ -190,7 +193,10 @@ def _job(args):
     cell, corner, work, vdir, gds_dir = args
     t = time.time()
     try:
-        res = bench(cell, corner, work, vdir, gds_dir)
+        if cell in compare_dynamic.DYNAMIC:
+            res = compare_dynamic.bench(cell, corner, work, gds_dir, SLEW_2080, LOADS)
+        else:
+            res = bench(cell, corner, work, vdir, gds_dir)
     except InputError as e:
         return cell, corner, {"input_error": str(e)}, time.time() - t
     res["area"] = area(cell, gds_dir)
@@ -207,7 +213,46 @@ def _fmt(x, spec=".1f"):
     return "FAIL" if x is None else format(x, spec)
 
 
-def report(pairs, corners, res, version) -> str:
+def dynamic_section(dyn, corners, res) -> list[str]:
+    """Each laid-out PDL/SSS cell against its static twin; cells not laid out are named."""
+    L = ["## PDL/SSS vs static twins", "",
+         "Dynamic cell: worst of (input -> Y fall in evaluate, precharge clock edge -> Y rise); energy "
+         "of one clock cycle with Y discharging, supply plus clock pin charge x VDD (flow/compare_dynamic.py). "
+         "Static twin: worst input arc; energy of one input rise + fall cycle (above). "
+         "A dynamic cell pays its precharge every cycle whatever its inputs do.", ""]
+    laid = [c for c in dyn if (c, corners[0]) in res]
+    for c in corners:
+        if not laid:
+            break
+        L += [f"Corner {c}:", "",
+              "| dynamic | twin | area um2 | delay ps @5fF | delay ps @20fF | energy fJ/cycle (clock) "
+              "| ratios dyn/twin: area, delay @5fF, energy, energy x delay |",
+              "|---|---|---:|---:|---:|---:|---|"]
+        for cell in laid:
+            twin = compare_dynamic.DYNAMIC[cell][0]
+            a, b = res[(cell, c)], res.get((twin, c))
+            d = a["delay"]
+            if b is None:
+                L.append(f"| {cell} | {twin} (not in the library yet) | {a['area']:.3f} | {_fmt(d.get(LOADS[0]))} "
+                         f"| {_fmt(d.get(LOADS[1]))} | {_fmt(a['energy'])} ({_fmt(a.get('clock_energy'))}) | n/a |")
+                continue
+            def q(u, v):
+                return "n/a" if u is None or v is None or not v else f"{u / v:.2f}"
+            da, db_ = d.get(LOADS[0]), b["delay"].get(LOADS[0])
+            edp = q(None if da is None or a["energy"] is None else da * a["energy"],
+                    None if db_ is None or b["energy"] is None else db_ * b["energy"])
+            L.append(f"| {cell} | {twin} | {a['area']:.3f} / {b['area']:.3f} | {_fmt(da)} / {_fmt(db_)} "
+                     f"| {_fmt(d.get(LOADS[1]))} / {_fmt(b['delay'].get(LOADS[1]))} "
+                     f"| {_fmt(a['energy'])} ({_fmt(a.get('clock_energy'))}) / {_fmt(b['energy'])} "
+                     f"| {q(a['area'], b['area'])}, {q(da, db_)}, {q(a['energy'], b['energy'])}, {edp} |")
+        L.append("")
+    missing = [c for c in compare_dynamic.DYNAMIC if c not in laid]
+    if missing:
+        L += [f"Not measured (no layout in the GDS folder yet): {', '.join(missing)}.", ""]
+    return L
+
+
+def report(pairs, corners, res, version, dyn=()) -> str:
     L = ["# Comparison: umc static cells vs sky130_fd_sc_hd (post-extraction)", "",
          "Measured by `python3 -m flow.compare`. Delay: worst arc (max over inputs, sensitizing "
          "side-input values, input rise and fall), 50 %-50 %. Energy: VPWR+VPB supply energy over "
@@ -241,9 +286,8 @@ def report(pairs, corners, res, version) -> str:
     if fails:
         L += ["## Failures", ""] + [f"- {k[0]} {k[1]}: {e}" for k, e in fails[:40]] + [""]
     r = rules_mod.load()
-    L += ["## PDL/SSS vs static twins", "",
-          "PDL/SSS vs static twins: pending — dynamic layouts do not route yet (cells/dynamic.py PENDING)", "",
-          "## Claims to compare against later (not pass marks)", "",
+    L += dynamic_section(list(dyn), corners, res)
+    L += ["## Claims to compare against later (not pass marks)", "",
           "- paper: SSS nand8 36 % faster than CMOS",
           "- paper: PDL 1.8-3.7x less energy x delay than domino", "",
           "## Bench settings", "",
@@ -269,12 +313,13 @@ def main(argv=None) -> int:
     ap.add_argument("--work", default=str(REPO / "build" / "compare"))
     a = ap.parse_args(argv)
     t0 = time.time()
-    pairs = PAIRS
+    pairs, want = PAIRS, []
     if a.cells:
         want = a.cells.split(",")
-        bad = [c for c in want if c not in dict(PAIRS)]
+        bad = [c for c in want if c not in dict(PAIRS) and c not in compare_dynamic.DYNAMIC]
         if bad:
-            print(f"--cells: unknown {bad}; known: {','.join(dict(PAIRS))}", file=sys.stderr)
+            print(f"--cells: unknown {bad}; known: {','.join([*dict(PAIRS), *compare_dynamic.DYNAMIC])}",
+                  file=sys.stderr)
             return 2
         pairs = [p for p in PAIRS if p[0] in want]
     corners = a.corners.split(",")
@@ -284,6 +329,12 @@ def main(argv=None) -> int:
     vdir = Path(a.verilog).resolve() if a.verilog else None
     gds_dir = Path(a.gds_dir).resolve() if a.gds_dir else None
     cells = list(dict.fromkeys(c for p in pairs for c in p))
+    # dynamic cells with a layout in the GDS folder, and their static twins
+    dyn = [c for c in compare_dynamic.DYNAMIC if c in want] if a.cells else \
+        [c for c in compare_dynamic.DYNAMIC if (Path(gds_dir or GDS_DIR) / f"{c}.gds").exists()]
+    for c in dyn:
+        cells += [x for x in (c, compare_dynamic.DYNAMIC[c][0])
+                  if x not in cells and (Path(gds_dir or GDS_DIR) / f"{x}.gds").exists()]
     try:
         for t in ("magic", "ngspice", "iverilog", "vvp"):
             tool(t)
@@ -291,6 +342,7 @@ def main(argv=None) -> int:
         for c in cells:
             if c not in HD:
                 cell_gds(c, gds_dir)
+            if c not in HD and c not in compare_dynamic.DYNAMIC:
                 need_file(Path(vdir or VERILOG_DIR) / f"{c}.v", "Verilog model")
         version = ngspice_version()
     except InputError as e:
@@ -315,7 +367,7 @@ def main(argv=None) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=".compare.", suffix=".md")
     with os.fdopen(fd, "w") as f:
-        f.write(report(pairs, corners, res, version))
+        f.write(report(pairs, corners, res, version, dyn))
     os.replace(tmp, out)
     nfail = sum(bool(x["errors"]) for x in res.values())
     print(f"wrote {out}; {nfail} failed benches; time {time.time() - t0:.1f} s")

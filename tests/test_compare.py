@@ -38,7 +38,7 @@ def test_xor2_against_hd(umc_gds, tmp_path):
         assert d20 > d5, (cell, d5, d20)
     assert "umc_xor2_1 / sky130_fd_sc_hd__xor2_1" in text
     assert "ngspice" in text and "sky130.lib.spice" in text
-    assert "PDL/SSS vs static twins: pending" in text
+    assert "## PDL/SSS vs static twins" in text
 
 
 def test_wrong_side_input_fails(umc_gds, tmp_path):
@@ -81,3 +81,36 @@ def test_pdk_root_unset_exit_2(tmp_path):
     assert res.returncode == 2
     assert len(res.stderr.strip().splitlines()) == 1 and "PDK_ROOT" in res.stderr
     assert not out.exists()
+
+
+def test_pdl_and8_against_static_twin(umc_gds, tmp_path):
+    """The dynamic bench: pdl_and8 clocked, against and8_1; real delays and a clock share of the
+    energy."""
+    out = tmp_path / "compare.md"
+    res = _cli("--cells", "umc_pdl_and8", "--corners", "tt", "--out", str(out), "--work", str(tmp_path / "w"))
+    assert res.returncode == 0, res.stdout + res.stderr
+    text = out.read_text()
+    row = [l for l in text.splitlines() if l.startswith("| umc_pdl_and8 | umc_and8_1 |")]
+    assert len(row) == 1, text
+    f = [x.strip() for x in row[0].strip("|").split("|")]
+    d5 = [float(x) for x in f[3].split(" / ")]
+    d20 = [float(x) for x in f[4].split(" / ")]
+    assert all(10 < x < 2000 for x in d5 + d20) and d20[0] > d5[0] and d20[1] > d5[1], f
+    e = re.match(r"([\d.]+) \(([\d.]+)\) / ([\d.]+)", f[5])
+    edyn, eclk, etwin = map(float, e.groups())
+    assert 0 < eclk < edyn and etwin > 0, f
+
+
+def test_dynamic_wrong_precharge_value_fails(umc_gds, tmp_path):
+    """A planted wrong clocking model: pdl_and8's inputs declared low in precharge (they are high),
+    so the input rises in evaluate and Y never falls. The bench must say so, not print a delay."""
+    from flow import compare_dynamic
+    twin, clocks, pre, side = compare_dynamic.DYNAMIC["umc_pdl_and8"]
+    old = compare_dynamic.DYNAMIC["umc_pdl_and8"]
+    compare_dynamic.DYNAMIC["umc_pdl_and8"] = (twin, clocks, 1 - pre, side)
+    try:
+        x = compare_dynamic.bench("umc_pdl_and8", "tt", tmp_path, umc_gds.parent, 50.0, (5.0,))
+    finally:
+        compare_dynamic.DYNAMIC["umc_pdl_and8"] = old
+    assert x["delay"] == {} and x["energy"] is None
+    assert x["errors"] and all("no transition" in e for e in x["errors"]), x["errors"]
