@@ -11,7 +11,14 @@ set out [env UMC_OUT]
 set_thread_count [env NUM_CORES]
 read_lef [env UMC_TECH_LEF]
 read_lef [env UMC_SC_LEF]
-foreach lib [env UMC_LIBS] { read_liberty $lib }
+# every corner (name=liberty): the resizer repairs setup at the worst of them
+set corners {}
+foreach cl [env UMC_LIBS] { lappend corners [lindex [split $cl =] 0] }
+define_corners {*}$corners
+foreach cl [env UMC_LIBS] {
+    lassign [split $cl =] corner lib
+    read_liberty -corner $corner $lib
+}
 read_verilog [env UMC_NETLIST]
 link_design [env UMC_TOP]
 read_sdc [env UMC_SDC]
@@ -68,6 +75,10 @@ set_routing_layers -signal [env UMC_MIN_LAYER]-[env UMC_MAX_LAYER]
 global_placement -density [env UMC_DENSITY] -pad_left 1 -pad_right 1
 stage global_place
 
+# port buffers (as ORFS does): inputs see one small buffer each, outputs are driven by a
+# strong one whatever the logic behind them
+buffer_ports -inputs -buffer_cell [env UMC_IN_BUF]
+buffer_ports -outputs -buffer_cell [env UMC_OUT_BUF]
 estimate_parasitics -placement
 repair_design
 foreach tie [env UMC_TIES] { repair_tie_fanout $tie }
@@ -78,8 +89,17 @@ optimize_mirroring
 check_placement -verbose
 stage detailed_place
 
-# CTS: the block has no flip-flops (the PDL cells take clk/clkb from umc_clkinv_pair), so
-# there is no clock tree to build; the virtual clock only times I/O paths.
+estimate_parasitics -placement
+repair_timing -setup
+detailed_placement
+check_placement -verbose
+puts "WORST_SLACK_PLACED [sta::worst_slack_cmd max]"
+stage repair_timing
+
+# CTS: clock_tree_synthesis builds trees to register clock pins and the block has none: the
+# detector clock (umc_clkinv_pair, then the hand-built inv_2 -> 4 x inv_4 spine of the RTL)
+# is ordinary timed logic from port ck; the virtual clock times every I/O path.  The step
+# runs as soon as a design has registers.
 if {[llength [all_registers]] > 0} {
     clock_tree_synthesis -buf_list [env UMC_CTS_BUF] -root_buf [env UMC_CTS_BUF]
     detailed_placement
@@ -92,7 +112,17 @@ if {[llength [all_registers]] > 0} {
 global_route -allow_congestion -verbose
 stage global_route
 
-detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
+# setup repair again on global-route parasitics (the placement estimate is optimistic)
+estimate_parasitics -global_routing
+global_route -start_incremental
+repair_timing -setup
+detailed_placement
+global_route -end_incremental -allow_congestion
+estimate_parasitics -global_routing
+puts "WORST_SLACK_GROUTED [sta::worst_slack_cmd max]"
+stage repair_timing_grt
+
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 1
 set nviol [detailed_route_num_drvs]
 puts "DRT_VIOLATIONS $nviol"
 stage detailed_route

@@ -47,8 +47,10 @@ TOP = "umc_block"
 RTL = [BLOCK / "rtl" / "umc_block.v"]
 REF = BLOCK / "rtl" / "umc_block_ref.v"
 REF_TOP = "umc_block_ref"
+CLOCK = "ck"          # clock input of the dynamic detectors (via umc_clkinv_pair)
 SDC = BLOCK / "umc_block.sdc"
 FLOW_TCL = BLOCK / "flow.tcl"
+WIDE_MAP = BLOCK / "umc_wide_map.v"
 
 
 def nproc() -> int:
@@ -124,6 +126,43 @@ def _lib_classes(lib: Path) -> int:
     return len(funcs)
 
 
+def abc_liberty(lib: Path, out: Path) -> Path:
+    """A copy of `lib` for ABC only.  ABC's Liberty reader asserts that a table's own index
+    has as many points as its template's (sclLiberty.c, Scl_LibertyScanTable; measured: the
+    power template counts too); our templates
+    are 2-point placeholders and every table carries its own grid.  The copy gives each
+    template as many placeholder points as the first table that uses it; nothing else changes
+    and OpenROAD/OpenSTA read the real file."""
+    text = lib.read_text()
+    sizes = {}
+    for m in re.finditer(r'\b\w+\s*\(\s*"?(\w+)"?\s*\)'
+                         r'\s*\{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]*)"', text):
+        sizes.setdefault(m.group(1), (len(m.group(2).split(",")), len(m.group(3).split(","))))
+
+    def fix(m):
+        name, body = m.group(2), m.group(3)
+        for key, n in zip(("index_1", "index_2"), sizes.get(name, ())):
+            pts = ", ".join(str(i + 1) for i in range(n))
+            body = re.sub(rf'{key}\s*\(\s*"[^"]*"\s*\)', f'{key} ("{pts}")', body)
+        return m.group(1) + body
+    text = re.sub(r'((?:lu_table_template|power_lut_template)\s*\(\s*"?(\w+)"?\s*\)\s*\{)([^}]*)', fix, text)
+    out.write_text(text)
+    return out
+
+
+def pdl_cells(c: Ctx) -> list[str]:
+    """Dynamic cells the RTL can take (`define UMC_<NAME>): those with every view present."""
+    have = []
+    lib = c.libs["tt"].read_text()
+    cdl = c.cdl.read_text()
+    for name in ("umc_pdl_and8",):
+        if (name in c.cells and re.search(rf'cell\s*\(\s*"?{name}"?\s*\)', lib)
+                and re.search(rf"^\.subckt\s+{name}\b", cdl, re.M | re.I)
+                and any(m.stem == name for m in c.models)):
+            have.append(name)
+    return have
+
+
 def stage_synth(c: Ctx):
     d = c.out / "synth"
     d.mkdir(parents=True, exist_ok=True)
@@ -132,10 +171,15 @@ def stage_synth(c: Ctx):
     tmp.mkdir(exist_ok=True)
     env = dict(os.environ, TMPDIR=str(tmp))  # Yosys' Liberty cache does not follow edits
     rtl = " ".join(str(p) for p in RTL)
+    c.defines = [f"UMC_{n[len('umc_'):].upper()}" for n in pdl_cells(c)]
+    defs = " ".join(f"-D{x}" for x in c.defines)
     pre = d / "pre.il"
+    # coarse synthesis, then the wide reductions onto the 8-input static cells (ABC maps no
+    # gate of more than 6 inputs), then fine synthesis to generic gates
     run([tool("yosys"), "-q", "-p",
-         f"read_liberty -lib {lib}; read_verilog {rtl}; hierarchy -check -top {TOP}; "
-         f"synth -flatten -top {TOP}; tee -q -o {d}/stat_pre.txt stat; write_rtlil {pre}"],
+         f"read_liberty -lib {lib}; read_verilog {defs} {rtl}; hierarchy -check -top {TOP}; "
+         f"synth -flatten -top {TOP} -run :fine; techmap -map {WIDE_MAP}; opt -fast; "
+         f"synth -top {TOP} -run fine:; tee -q -o {d}/stat_pre.txt stat; write_rtlil {pre}"],
         d, d / "synth_pre.log", env=env)
     stat = (d / "stat_pre.txt").read_text()
     logic = re.findall(r"\$_\w+_", stat)
@@ -144,7 +188,10 @@ def stage_synth(c: Ctx):
         if _lib_classes(lib) < 3:
             raise RuntimeError(f"{lib}: RTL needs logic mapping ({sorted(set(logic))}) but the "
                                "Liberty has fewer than 3 function classes for ABC")
-        script += [f"dfflibmap -liberty {lib}", f"abc -liberty {lib}"]
+        alib = abc_liberty(lib, d / "abc.lib")
+        # dynamic cells only where the RTL puts them: ABC must not map logic onto them
+        script += [f"dfflibmap -liberty {lib}",
+                   f"abc -liberty {alib} " + " ".join(f"-dont_use {g}" for g in P.DYNAMIC_GLOBS)]
     hi, lo = P.TIEHI, P.TIELO
     buf = P.MIN_BUF
     script += [
@@ -159,7 +206,11 @@ def stage_synth(c: Ctx):
     c.netlist = d / f"{TOP}.v"
     if re.search(r"^\s*assign\b", c.netlist.read_text(), flags=re.M):
         raise RuntimeError(f"{c.netlist}: netlist still has assign statements")
-    c.results["synth"] = {"abc": bool(logic)}
+    text = c.netlist.read_text()
+    if re.search(r"^\s*\\?\$", text, flags=re.M):
+        raise RuntimeError(f"{c.netlist}: generic cells left after mapping")
+    c.results["synth"] = {"abc": bool(logic), "defines": c.defines,
+                          "cells": count_cells(c.netlist)}
 
 
 # ---------------------------------------------------------------- pnr
@@ -176,7 +227,7 @@ def stage_pnr(c: Ctx):
         # loaded machine (measured); passive waiting costs nothing when the cores are free
         "OMP_WAIT_POLICY": os.environ.get("OMP_WAIT_POLICY", "PASSIVE"),
         "UMC_TECH_LEF": str(c.tech_lef), "UMC_SC_LEF": str(c.sc_lef),
-        "UMC_LIBS": " ".join(str(c.libs[k]) for k in ("tt",)),
+        "UMC_LIBS": " ".join(f"{k}={c.libs[k]}" for k in ("tt", "ss")),
         "UMC_NETLIST": str(c.netlist), "UMC_SDC": str(SDC), "UMC_SETRC": str(need(P.set_rc_tcl(), "setRC.tcl")),
         "UMC_SITE": P.SITE, "UMC_UTIL": str(c.util), "UMC_DENSITY": str(min(0.9, c.util + 0.15)),
         "UMC_MARGIN_SITES": str(P.MARGIN_SITES), "UMC_MARGIN_ROWS": str(P.MARGIN_ROWS),
@@ -186,7 +237,8 @@ def stage_pnr(c: Ctx):
         "UMC_PIN_HOR": P.PIN_HOR_LAYER, "UMC_PIN_VER": P.PIN_VER_LAYER,
         "UMC_MIN_LAYER": P.MIN_ROUTE_LAYER, "UMC_MAX_LAYER": P.MAX_ROUTE_LAYER,
         "UMC_TIES": " ".join(f"{a}/{b}" for a, b in (P.TIEHI, P.TIELO)),
-        "UMC_CTS_BUF": P.MIN_BUF[0], "UMC_FILL_CELLS": " ".join(P.FILL_CELLS),
+        "UMC_CTS_BUF": P.MIN_BUF[0],
+        "UMC_IN_BUF": P.IN_BUF, "UMC_OUT_BUF": P.OUT_BUF, "UMC_FILL_CELLS": " ".join(P.FILL_CELLS),
         "UMC_RCX": str(P.flow_home() / "platforms" / "sky130hs" / "rcx_patterns.rules"),
     })
     log = d / "openroad.log"
@@ -271,11 +323,35 @@ def stage_sta(c: Ctx):
     c.results["sta"] = res
 
 
+def directed_vectors(seed: int = 6) -> list[dict]:
+    """Vectors random ones almost never hit: {ap, a} == {bp, b} (and one bit off), a == 0,
+    b == 0, b all ones (and one bit off), a and b one apart; parity bits valid (odd) or not."""
+    import random
+    rng = random.Random(seed)
+    m = (1 << 32) - 1
+
+    def odd(x):                       # the parity bit making {p, x} odd
+        return 1 - bin(x).count("1") % 2
+    v = [{"a": 0, "b": 0, "ap": 1, "bp": 1}, {"a": m, "b": m, "ap": 1, "bp": 1},
+         {"a": 0, "b": 0, "ap": 1, "bp": 0}, {"a": m, "b": m}]
+    for i in range(32):
+        x, y = rng.getrandbits(32), rng.getrandbits(32)
+        p = rng.getrandbits(1)
+        v += [{"a": x, "b": x, "ap": p, "bp": p}, {"a": x, "b": x, "ap": p, "bp": 1 - p},
+              {"a": x, "b": x ^ (1 << i), "ap": odd(x), "bp": odd(x ^ (1 << i))},
+              {"a": 0, "b": y, "ap": 1, "bp": odd(y)}, {"a": x, "b": 0, "ap": odd(x), "bp": 1},
+              {"a": x, "b": m, "ap": odd(x), "bp": 1}, {"a": x, "b": m ^ (1 << i), "ap": p, "bp": p},
+              {"a": x, "b": (x + 1) & m, "ap": odd(x), "bp": odd((x + 1) & m)},
+              {"a": (x + 1) & m, "b": x, "ap": p, "bp": p}, {"a": 1 << i, "b": 1 << i}]
+    return v
+
+
 def stage_sim(c: Ctx):
     from block import signoff
     d = c.out / "sim"
     d.mkdir(parents=True, exist_ok=True)
-    res = signoff.simulate(c.routed_v, TOP, REF, REF_TOP, c.models, d)
+    res = signoff.simulate(c.routed_v, TOP, REF, REF_TOP, c.models, d, clock=CLOCK,
+                           extra=directed_vectors())
     c.results["sim"] = res
     if res["mismatches"] != 0 or res["vectors"] == 0:
         c.fail.append(f"sim: {res['mismatches']} mismatching vectors of {res['vectors']} ({res['log']})")
@@ -368,7 +444,8 @@ def report(c: Ctx, total: float):
         lines.append(s["text"].rstrip())
     if "sim" in c.results:
         s = c.results["sim"]
-        lines.append(f"sim: {s['vectors']} vectors, {s['mismatches']} mismatches")
+        lines.append(f"sim: {s['vectors']} vectors x {s.get('phases', 1)} clock phases, "
+                     f"{s['mismatches']} mismatches")
     lines.append("")
     lines.append(f"{'stage':<28}{'seconds':>9}")
     for name, t in c.times:

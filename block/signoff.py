@@ -311,10 +311,19 @@ def _ports(path: Path, top: str):
 
 
 def simulate(netlist: Path, top: str, ref: Path, ref_top: str, models: list[Path], work: Path,
-             vectors: int = 2000, seed: int = 6) -> dict:
-    """Icarus: the routed netlist (cell models) against the behavioural reference."""
+             vectors: int = 2000, seed: int = 6, clock: str | None = None,
+             extra: list[dict] | None = None, defines: list[str] | None = None) -> dict:
+    """Icarus: the routed netlist (cell models) against the behavioural reference.
+
+    Every vector is applied with `clock` low (precharge of the dynamic cells: inputs may only
+    change then), the outputs compared, then `clock` raised (evaluate) and the outputs compared
+    again before the next vector; without a clock each vector is compared once.  `extra`:
+    vectors given as {port: value} (ports left out are 0), applied first.  `defines`: Verilog
+    macros for the netlist (e.g. the RTL itself with UMC_PDL_AND8)."""
     ports = _ports(ref, ref_top)
-    ins = [(n, w) for k, n, w in ports if k == "input"]
+    if clock is not None and not any(k == "input" and n == clock and w == 1 for k, n, w in ports):
+        raise InputError(ref, 0, f"{ref_top} has no 1-bit input {clock}")
+    ins = [(n, w) for k, n, w in ports if k == "input" and n != clock]
     outs = [(n, w) for k, n, w in ports if k == "output"]
     if not ins or not outs:
         raise InputError(ref, 0, "reference has no inputs or no outputs")
@@ -323,51 +332,79 @@ def simulate(netlist: Path, top: str, ref: Path, ref_top: str, models: list[Path
     decl = [f"  reg  [{nin-1}:0] vin;", f"  wire [{nout-1}:0] got, exp;"]
     conn_dut, conn_ref = [], []
     lo = 0
+    offset = {}
     for n, w in ins:
         conn_dut.append(f".{n}(vin[{lo + w - 1}:{lo}])")
+        offset[n] = (lo, w)
         lo += w
+    if clock is not None:
+        decl.append(f"  reg  {clock};")
+        conn_dut.append(f".{clock}({clock})")
     conn_ref = list(conn_dut)
     lo = 0
     for n, w in outs:
         conn_dut.append(f".{n}(got[{lo + w - 1}:{lo}])")
         conn_ref.append(f".{n}(exp[{lo + w - 1}:{lo}])")
         lo += w
+    vecs = []
+    for e in extra or []:
+        v = 0
+        for n, val in e.items():
+            if n not in offset:
+                raise InputError(ref, 0, f"vector names {n!r}, not a data input of {ref_top}")
+            o, w = offset[n]
+            v |= (val & ((1 << w) - 1)) << o
+        vecs.append(v)
     rng = random.Random(seed)
-    vecs = [0, (1 << nin) - 1] + [1 << i for i in range(nin)] + [((1 << nin) - 1) ^ (1 << i) for i in range(nin)]
+    vecs += [0, (1 << nin) - 1] + [1 << i for i in range(nin)] + [((1 << nin) - 1) ^ (1 << i) for i in range(nin)]
     vecs += [rng.getrandbits(nin) for _ in range(max(0, vectors - len(vecs)))]
     vfile = work / "vectors.hex"
     vfile.write_text("\n".join(f"{v:x}" for v in vecs) + "\n")
+    check = """      if (got !== exp) begin
+        bad = bad + 1;
+        if (phase) bad1 = bad1 + 1;
+        if (bad <= 10) $display("MISMATCH phase=%0d vin=%h got=%h exp=%h", phase, vin, got, exp);
+      end"""
+    if clock is None:
+        body = f"      vin = mem[i]; phase = 0;\n      #5;\n{check}"
+    else:
+        body = (f"      {clock} = 1'b0; phase = 0;\n      #1 vin = mem[i];\n      #4;\n{check}\n"
+                f"      {clock} = 1'b1; phase = 1;\n      #5;\n{check}")
     tb = work / "tb.v"
     tb.write_text(f"""`timescale 1ns/1ps
 module tb;
 {chr(10).join(decl)}
   reg [{nin-1}:0] mem [0:{len(vecs)-1}];
-  integer i, bad;
+  integer i, bad, bad1, phase;
   {top} dut ({', '.join(conn_dut)});
   {ref_top} ref ({', '.join(conn_ref)});
   initial begin
     $readmemh("{vfile}", mem);
-    bad = 0;
+    bad = 0; bad1 = 0;
     for (i = 0; i < {len(vecs)}; i = i + 1) begin
-      vin = mem[i];
-      #5;
-      if (got !== exp) begin
-        bad = bad + 1;
-        if (bad <= 10) $display("MISMATCH vin=%h got=%h exp=%h", vin, got, exp);
-      end
+{body}
     end
     $display("SIM_VECTORS %0d", i);
     $display("SIM_MISMATCHES %0d", bad);
+    $display("SIM_MISMATCHES_EVALUATE %0d", bad1);
     $finish;
   end
 endmodule
 """)
     vvp = work / "tb.vvp"
-    _run([_tool("iverilog"), "-g2005", "-o", vvp, "-s", "tb", tb, netlist, ref] + list(models),
+    _run([_tool("iverilog"), "-g2005", "-o", vvp, "-s", "tb"] + [f"-D{d}" for d in defines or []]
+         + [tb, netlist, ref] + list(models),
          work, work / "iverilog.log")
     text = _run([_tool("vvp"), "-n", vvp], work, work / "sim.log")
     v = re.search(r"SIM_VECTORS (\d+)", text)
     b = re.search(r"SIM_MISMATCHES (\d+)", text)
     if not v or not b:
         raise RuntimeError(f"{work}/sim.log: no SIM_VECTORS/SIM_MISMATCHES line")
-    return {"vectors": int(v.group(1)), "mismatches": int(b.group(1)), "log": str(work / "sim.log")}
+    e = re.search(r"SIM_MISMATCHES_EVALUATE (\d+)", text)
+    res = {"vectors": int(v.group(1)), "mismatches": int(b.group(1)), "log": str(work / "sim.log"),
+           "phases": 1 if clock is None else 2}
+    if clock is not None:
+        # mismatches with the clock high (evaluate) and low (precharge; inputs just changed)
+        res["evaluate_mismatches"] = int(e.group(1))
+        res["precharge_mismatches"] = res["mismatches"] - res["evaluate_mismatches"]
+    return res

@@ -55,7 +55,32 @@ def test_lvs_match(block):
 def test_sim_equal(block):
     _, res, _ = block
     assert res["sim"]["vectors"] >= 1000
+    assert res["sim"]["phases"] == 2            # precharge and evaluate both compared
     assert res["sim"]["mismatches"] == 0
+
+
+def test_every_library_cell_in_routed_netlist(block):
+    """The block exercises the whole library: every cell of cells/build.py in the routed
+    netlist (logic from synthesis or the RTL, taps and fill from the flow)."""
+    sys.path.insert(0, str(ROOT / "cells"))
+    from cells.build import cell_names
+    _, res, _ = block
+    missing = [c for c in cell_names() if not res["cells"].get(c)]
+    assert not missing, f"library cells not in the routed block: {missing}"
+
+
+def test_synthesis_chose_the_logic(block):
+    """Most of the logic is chosen by Yosys/ABC, not instantiated by hand: the synthesized
+    netlist holds cells the RTL never names, the 8-input static ones among them (wide map)."""
+    _, res, _ = block
+    rtl = "".join(p.read_text() for p in flow.RTL)
+    hand = set(re.findall(r"^\s*(umc_\w+)\s+\w+\s*\(", rtl, re.M))
+    chosen = {c for c, n in res["synth"]["cells"].items() if n and c not in hand}
+    assert res["synth"]["abc"]
+    assert {"umc_nand8_1", "umc_conb_1"} <= chosen, chosen
+    assert len(chosen) >= 6, chosen
+    synthesized = sum(n for c, n in res["synth"]["cells"].items() if c in chosen)
+    assert synthesized > 4 * sum(n for c, n in res["synth"]["cells"].items() if c in hand)
 
 
 def test_sta_both_corners(block):
@@ -107,6 +132,85 @@ def test_sim_catches_planted_fault(block, tmp_path):
     bad.write_text(bad_v)
     res = signoff.simulate(bad, "umc_block", flow.REF, flow.REF_TOP, flow.P.verilog_models(), tmp_path)
     assert res["mismatches"] > 0
+
+
+def test_sim_catches_swapped_clock_pair(block, tmp_path):
+    """The clocked check: CLK and CLKB of umc_clkinv_pair swapped in the routed netlist
+    makes the detectors evaluate in the wrong phase."""
+    _, _, out = block
+    v = (out / "pnr" / "umc_block.routed.v").read_text()
+    m = re.search(r"umc_clkinv_pair \S+ \((.*?)\);", v, re.S)
+    assert m
+    body = m.group(1).replace(".CLK(", ".TMP(").replace(".CLKB(", ".CLK(").replace(".TMP(", ".CLKB(")
+    bad = tmp_path / "bad.v"
+    bad.write_text(v[:m.start(1)] + body + v[m.end(1):])
+    res = signoff.simulate(bad, "umc_block", flow.REF, flow.REF_TOP, flow.P.verilog_models(), tmp_path,
+                           clock=flow.CLOCK, extra=flow.directed_vectors())
+    assert res["evaluate_mismatches"] > 0 and res["precharge_mismatches"] > 0
+
+
+def _rtl_sim(tmp_path, text=None, defines=()):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    rtl = flow.RTL[0]
+    if text is not None:
+        rtl = tmp_path / "rtl.v"
+        rtl.write_text(text)
+    return signoff.simulate(rtl, flow.TOP, flow.REF, flow.REF_TOP, flow.P.verilog_models(), tmp_path,
+                            clock=flow.CLOCK, extra=flow.directed_vectors(), defines=list(defines))
+
+
+def test_rtl_with_pdl_and8_equals_reference(tmp_path):
+    """The dynamic step: the RTL with `define UMC_PDL_AND8 (umc_pdl_and8 clocked from
+    umc_clkinv_pair, its Verilog model) equals the reference in both phases, and the check
+    sees a PDL cell clocked with the wrong polarity."""
+    ok = _rtl_sim(tmp_path / "ok", defines=["UMC_PDL_AND8"])
+    assert ok["vectors"] >= 1000 and ok["mismatches"] == 0
+    text = flow.RTL[0].read_text()
+    pins = ".A7(a[7]), .CLK(clk), .CLKB(clkb)"
+    assert text.count(pins) == 1
+    bad = _rtl_sim(tmp_path / "bad", text.replace(pins, ".A7(a[7]), .CLK(clkb), .CLKB(clk)"),
+                   defines=["UMC_PDL_AND8"])
+    assert bad["mismatches"] > 0
+
+
+def test_sim_sees_precharge_fault(tmp_path):
+    """A detector that is right in evaluate but not precharged (its terms not clock-gated)
+    fails only in the precharge phase."""
+    text = flow.RTL[0].read_text()
+    old = "wire [31:0] t_eq = ~(clk_bit & (a ^ b));"
+    assert old in text
+    bad = _rtl_sim(tmp_path, text.replace(old, "wire [31:0] t_eq = ~(a ^ b);"))
+    assert bad["precharge_mismatches"] > 0 and bad["evaluate_mismatches"] == 0
+
+
+def test_abc_liberty_copy_changes_only_template_index(tmp_path):
+    lib = flow.P.liberty("tt")
+    out = flow.abc_liberty(lib, tmp_path / "abc.lib")
+    a, b = lib.read_text().splitlines(), out.read_text().splitlines()
+    assert len(a) == len(b)
+    changed = [(x, y) for x, y in zip(a, b) if x != y]
+    assert changed and all(re.match(r"\s*index_[12]\s*\(", x) for x, _ in changed)
+    tables = {len(m.split(",")) for m in re.findall(r'index_1\s*\("([^"]*)"\)', lib.read_text())}
+    assert all(len(re.search(r'"([^"]*)"', y).group(1).split(",")) in tables for _, y in changed)
+
+
+def test_pdl_define_needs_every_view(tmp_path):
+    """UMC_PDL_AND8 is set only when LEF, Liberty, CDL and Verilog model all have the cell."""
+    from types import SimpleNamespace
+    lib, cdl, model = tmp_path / "x.lib", tmp_path / "x.cdl", tmp_path / "umc_pdl_and8.v"
+    lib.write_text('library (x) {\n  cell ("umc_pdl_and8") {\n  }\n}\n')
+    cdl.write_text(".SUBCKT umc_pdl_and8 A0 Y\n.ENDS\n")
+    model.write_text("module umc_pdl_and8; endmodule\n")
+    full = dict(cells=["umc_pdl_and8"], libs={"tt": lib}, cdl=cdl, models=[model])
+    assert flow.pdl_cells(SimpleNamespace(**full)) == ["umc_pdl_and8"]
+    for key, empty in (("cells", []), ("models", [])):
+        assert flow.pdl_cells(SimpleNamespace(**dict(full, **{key: empty}))) == []
+    lib2 = tmp_path / "y.lib"
+    lib2.write_text('library (x) {\n  cell ("umc_and8_1") {\n  }\n}\n')
+    assert flow.pdl_cells(SimpleNamespace(**dict(full, libs={"tt": lib2}))) == []
+    cdl2 = tmp_path / "y.cdl"
+    cdl2.write_text(".SUBCKT umc_and8_1 A0 Y\n.ENDS\n")
+    assert flow.pdl_cells(SimpleNamespace(**dict(full, cdl=cdl2))) == []
 
 
 def test_netlist_to_spice_rejects_unknown_cell(block, tmp_path):

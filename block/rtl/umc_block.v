@@ -1,70 +1,111 @@
-// umc_block (issue 6), today's cut: a structural netlist of every logic cell in the library.
-// It becomes the 32-bit zero/equality detector + comparator with parity once the static
-// and PDL cells land; the flow reads the cell list from the views, so only this RTL changes.
-//   y  = ~a  through inv_1 -> inv_2 -> inv_4 (three inversions)
-//   x  =  a  through buf_2 -> buf_4, and a second copy xb through inv_1 -> inv_1
-//   clk/clkb = ck / ~ck from umc_clkinv_pair (the PDL clock generator)
-//   hi/lo    = constants: Yosys maps them to umc_conb_1 (hilomap), OpenROAD repairs tie fanout
-// The static path (16-bit a vs b):
-//   eq   = (a == b): per-bit xnor2_1 (bits 0-7) / xnor2_2 (8-15), and8_1 / nand8_1, nand2 + inv
-//   zero = (a == 0): nor2_1 pairs into and8_1
-//   pa   = ^a: par4 x4, xor3_1, xor2_1;   pbn = ~^b[3:0]: xnor2_1, xor2_1, xor2_2
-module umc_block #(parameter W = 16) (
-    input  [W-1:0] a,
-    input  [15:0]  b,
-    output         eq,
-    output         zero,
-    output         pa,
-    output         pbn,
-    input          ck,
-    output [W-1:0] y,
-    output [W-1:0] x,
-    output [W-1:0] xb,
-    output         clk,
-    output         clkb,
-    output [1:0]   hi,
-    output [1:0]   lo
+// umc_block (issue 6): a 32-bit compare unit for parity-protected operands.
+//
+//   eq     = ({ap, a} == {bp, b})   dynamic wide detector  } valid while ck = 1 (evaluate),
+//   za     = (a == 0)               dynamic wide detector  } precharged to 1 while ck = 0
+//   gt, lt = (a > b), (a < b)       static, synthesized (Brent-Kung compare, ABC)
+//   zb, mb = (b == 0), (b == ~0)    static, synthesized; the 8-input static family
+//   perr_a, perr_b                  static, synthesized: odd-parity check of {ap, a}, {bp, b}
+//   pne    = ap ^ bp                parity bits differ: the operands differ (static)
+//   pf                              odd parity bit of the static flags {gt, lt, zb, mb}
+// Inputs a, ap, b, bp may change only while ck = 0.
+//
+// Yosys/ABC synthesize everything but these hand instances (block/README.md has the table):
+//   umc_clkinv_pair    clock pair of the dynamic cells (CLK = ck, CLKB = !ck): synthesis
+//                      builds no clocks, and ABC maps single-output cells only
+//   umc_inv_2, _inv_4  clock spine CLK -> inv_2 -> one inv_4 per byte lane to the 65 gating
+//                      terms (clock_tree_synthesis only builds trees to register sinks)
+//   umc_and8_1 x 10    the wide detectors, module umc_block_and8: the place of umc_pdl_and8
+//   umc_xor2_2 (pne), umc_xnor2_1 x 2 + umc_xnor2_2 (pf tree): port stages sized by hand;
+//                      ABC maps by area and takes the _1 (or par4) of every function
+// Synthesis itself puts: umc_and8_1 / umc_nand8_1 on 8-input reductions (block/umc_wide_map.v:
+// ABC maps no gate of more than 6 inputs), umc_conb_1 on constants (hilomap), inv_1, nand2,
+// nor2, xor2_1, xor3_1, par4 (ABC); the flow adds buf_2 / buf_4 port buffers, taps and fill.
+//
+// Dynamic detector: each wide-AND input is high while ck = 0 (term = !(clk & miss)), as the
+// cascade rule of umc_pdl_and8 demands (inputs 'H' in precharge, docs/dynamic.md); a second
+// level of the same cell takes the four byte results (precharged high too) and the parity
+// bits' term, its spare inputs tied high.
+// `define UMC_PDL_AND8 (block/run.py sets it once lef/, lib/, cdl/ and verilog/ all have
+// umc_pdl_and8) puts the dynamic cell in umc_block_and8; without it the static umc_and8_1
+// computes the same function in both phases (its inputs are forced high in precharge) and
+// CLKB is left unused.
+module umc_block (
+    input  [31:0] a,
+    input         ap,
+    input  [31:0] b,
+    input         bp,
+    input         ck,
+    output        eq,
+    output        za,
+    output        gt,
+    output        lt,
+    output        perr_a,
+    output        perr_b,
+    output        zb,
+    output        mb,
+    output        pne,
+    output        pf
 );
-    genvar i;
-    generate for (i = 0; i < W; i = i + 1) begin : g_bit
-        wire n1, n2, n3, n4;
-        umc_inv_1 u_i1 (.A(a[i]), .Y(n1));
-        umc_inv_2 u_i2 (.A(n1),   .Y(n2));
-        umc_inv_4 u_i4 (.A(n2),   .Y(y[i]));
-        umc_buf_2 u_b2 (.A(a[i]), .X(n3));
-        umc_buf_4 u_b4 (.A(n3),   .X(x[i]));
-        umc_inv_1 u_j1 (.A(n3),   .Y(n4));
-        umc_inv_1 u_j2 (.A(n4),   .Y(xb[i]));
-    end endgenerate
-    // ---- static path ------------------------------------------------------------------
-    wire [15:0] e;
-    wire [7:0]  z;
-    genvar k;
-    generate for (k = 0; k < 8; k = k + 1) begin : g_eq
-        umc_xnor2_1 u_xl (.A(a[k]),     .B(b[k]),     .Y(e[k]));
-        umc_xnor2_2 u_xh (.A(a[k + 8]), .B(b[k + 8]), .Y(e[k + 8]));
-        umc_nor2_1  u_z  (.A(a[2 * k]), .B(a[2 * k + 1]), .Y(z[k]));
-    end endgenerate
-    wire eq_lo, neq_hi, eq_hi, eqn;
-    umc_and8_1  u_eql (.A0(e[0]), .A1(e[1]), .A2(e[2]), .A3(e[3]), .A4(e[4]), .A5(e[5]), .A6(e[6]), .A7(e[7]), .Y(eq_lo));
-    umc_nand8_1 u_eqh (.A0(e[8]), .A1(e[9]), .A2(e[10]), .A3(e[11]), .A4(e[12]), .A5(e[13]), .A6(e[14]), .A7(e[15]), .Y(neq_hi));
-    umc_inv_1   u_eqi (.A(neq_hi), .Y(eq_hi));
-    umc_nand2_1 u_eqn (.A(eq_lo), .B(eq_hi), .Y(eqn));
-    umc_inv_2   u_eqo (.A(eqn), .Y(eq));
-    umc_and8_1  u_zr  (.A0(z[0]), .A1(z[1]), .A2(z[2]), .A3(z[3]), .A4(z[4]), .A5(z[5]), .A6(z[6]), .A7(z[7]), .Y(zero));
-    wire [3:0] p;
-    wire p3, pb;
-    umc_par4    u_p0 (.A(a[0]),  .B(a[1]),  .C(a[2]),  .D(a[3]),  .Y(p[0]));
-    umc_par4    u_p1 (.A(a[4]),  .B(a[5]),  .C(a[6]),  .D(a[7]),  .Y(p[1]));
-    umc_par4    u_p2 (.A(a[8]),  .B(a[9]),  .C(a[10]), .D(a[11]), .Y(p[2]));
-    umc_par4    u_p3 (.A(a[12]), .B(a[13]), .C(a[14]), .D(a[15]), .Y(p[3]));
-    umc_xor3_1  u_x3 (.A(p[0]), .B(p[1]), .C(p[2]), .Y(p3));
-    umc_xor2_1  u_x2 (.A(p3), .B(p[3]), .Y(pa));
-    wire pb0;
-    umc_xnor2_1 u_n3 (.A(b[0]), .B(b[1]), .Y(pb0));
-    umc_xor2_1  u_n4 (.A(pb0), .B(b[2]), .Y(pb));
-    umc_xor2_2  u_o2 (.A(pb), .B(b[3]), .Y(pbn));
+    // ---- clock pair of the dynamic detectors (hand-instantiated) ----
+    wire clk, clkb;
     umc_clkinv_pair u_ck (.A(ck), .CLK(clk), .CLKB(clkb));
-    assign hi = 2'b11;
-    assign lo = 2'b00;
+
+    // ---- clock spine of the detector terms (hand-built: 64 gating inputs, no register
+    // sinks for clock_tree_synthesis): CLK -> inv_2 -> one inv_4 per byte lane ----
+    wire clk_n;
+    wire [3:0] clk_lane;
+    umc_inv_2 u_ckn (.A(clk), .Y(clk_n));
+    genvar k;
+    generate for (k = 0; k < 4; k = k + 1) begin : g_lane
+        umc_inv_4 u (.A(clk_n), .Y(clk_lane[k]));
+    end endgenerate
+    wire [31:0] clk_bit = {{8{clk_lane[3]}}, {8{clk_lane[2]}}, {8{clk_lane[1]}}, {8{clk_lane[0]}}};
+
+    // ---- dynamic wide detectors: terms high in precharge, low on a miss in evaluate ----
+    wire [31:0] t_eq = ~(clk_bit & (a ^ b));
+    wire [31:0] t_za = ~(clk_bit & a);
+    wire t_p = ~(clk_lane[0] & pne);           // the parity bits: eq compares 33 bits
+    umc_block_and32 u_eq (.t(t_eq), .t32(t_p), .clk(clk), .clkb(clkb), .y(eq));
+    umc_block_and32 u_za (.t(t_za), .t32(1'b1), .clk(clk), .clkb(clkb), .y(za));
+
+    // ---- static path: synthesized ----
+    assign gt = a > b;
+    assign lt = a < b;
+    // parity (odd: {ap, a} holds an odd number of ones): synthesized
+    assign perr_a = ~^{ap, a};
+    assign perr_b = ~^{bp, b};
+    assign zb = ~|b;
+    assign mb = &b;
+
+    // ---- port stages sized by hand (drive 2; ABC maps by area and never picks the _2 of a
+    // function it has in _1) ----
+    // parity bits differ: the (valid) operands differ, known statically before evaluate
+    umc_xor2_2  u_pne (.A(ap), .B(bp), .Y(pne));
+    // odd parity bit of the static result flags {gt, lt, zb, mb}, as the operands carry:
+    // pf = ~^{gt, lt, zb, mb} = xnor(xnor(gt, lt), xnor(zb, mb)), a tree of XNORs
+    wire pf_gl, pf_zm;
+    umc_xnor2_1 u_pf_gl (.A(gt), .B(lt), .Y(pf_gl));
+    umc_xnor2_1 u_pf_zm (.A(zb), .B(mb), .Y(pf_zm));
+    umc_xnor2_2 u_pf    (.A(pf_gl), .B(pf_zm), .Y(pf));
+endmodule
+
+// 32-input AND of precharged-high terms: four byte detectors, then one of their results.
+module umc_block_and32 (input [31:0] t, input t32, input clk, input clkb, output y);
+    wire [3:0] byt;
+    genvar k;
+    generate for (k = 0; k < 4; k = k + 1) begin : g_byte
+        umc_block_and8 u (.a(t[8*k +: 8]), .clk(clk), .clkb(clkb), .y(byt[k]));
+    end endgenerate
+    umc_block_and8 u_all (.a({3'b111, t32, byt}), .clk(clk), .clkb(clkb), .y(y));
+endmodule
+
+// THE place of the dynamic cell.
+module umc_block_and8 (input [7:0] a, input clk, input clkb, output y);
+`ifdef UMC_PDL_AND8
+    umc_pdl_and8 u (.A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]), .A4(a[4]), .A5(a[5]),
+                    .A6(a[6]), .A7(a[7]), .CLK(clk), .CLKB(clkb), .Y(y));
+`else
+    umc_and8_1   u (.A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]), .A4(a[4]), .A5(a[5]),
+                    .A6(a[6]), .A7(a[7]), .Y(y));
+`endif
 endmodule

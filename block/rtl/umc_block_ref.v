@@ -1,29 +1,30 @@
-// Behavioural reference of umc_block: the routed netlist must equal it on every vector.
-module umc_block_ref #(parameter W = 16) (
-    input  [W-1:0] a,
-    input  [15:0]  b,
-    output         eq,
-    output         zero,
-    output         pa,
-    output         pbn,
-    input          ck,
-    output [W-1:0] y,
-    output [W-1:0] x,
-    output [W-1:0] xb,
-    output         clk,
-    output         clkb,
-    output [1:0]   hi,
-    output [1:0]   lo
+// Behavioural reference of umc_block: the routed netlist must equal it in both clock phases.
+// ck = 0 (precharge): the dynamic detectors eq, za read 1; ck = 1 (evaluate): their function.
+module umc_block_ref (
+    input  [31:0] a,
+    input         ap,
+    input  [31:0] b,
+    input         bp,
+    input         ck,
+    output        eq,
+    output        za,
+    output        gt,
+    output        lt,
+    output        perr_a,
+    output        perr_b,
+    output        zb,
+    output        mb,
+    output        pne,
+    output        pf
 );
-    assign eq = (a[15:0] == b);
-    assign zero = (a[15:0] == 16'd0);
-    assign pa = ^a[15:0];
-    assign pbn = ~^b[3:0];
-    assign y = ~a;
-    assign x = a;
-    assign xb = a;
-    assign clk = ck;
-    assign clkb = ~ck;
-    assign hi = 2'b11;
-    assign lo = 2'b00;
+    assign eq = ck ? ({ap, a} == {bp, b}) : 1'b1;
+    assign za = ck ? (a == 32'd0) : 1'b1;
+    assign gt = a > b;
+    assign lt = a < b;
+    assign perr_a = ~^{ap, a};      // odd parity: {ap, a} must hold an odd number of ones
+    assign perr_b = ~^{bp, b};
+    assign zb = (b == 32'd0);
+    assign mb = (b == 32'hffffffff);
+    assign pne = ap ^ bp;
+    assign pf = ~^{gt, lt, zb, mb};
 endmodule

@@ -21,6 +21,10 @@ FILL_CELLS = ["umc_fill_4", "umc_fill_2", "umc_fill_1"]
 TIEHI = ("umc_conb_1", "HI")
 TIELO = ("umc_conb_1", "LO")
 MIN_BUF = ("umc_buf_2", "A", "X")
+# port buffers of a block (flow.tcl buffer_ports): small on inputs, strong on outputs
+IN_BUF, OUT_BUF = "umc_buf_2", "umc_buf_4"
+# clocked (dynamic) cells: instantiated by hand in the RTL, never chosen by synthesis
+DYNAMIC_GLOBS = ["umc_pdl_*", "umc_sss_*"]
 CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
 POWER_NET, GROUND_NET = "VPWR", "VGND"
 # routing layers of the signal router (li1 is used inside cells and for pin access)

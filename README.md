@@ -89,9 +89,13 @@ crossing (our minimum is 2) and 22 npc notches across abutments.
 - Characterization (`make lib`): 2056 / 3252 / 3998 CPU-s for tt / ss / ff (22 cells, loaded
   machine), ~17 min a corner on 2 cores (target 5 min, not met; par4 and the 8-input cells
   dominate).
-- Block (`make block`): 160 logic cells (every library cell), 554 with taps and fill, 64.3 x
-  73.3 um, 47 %: route 0 violations, both DRCs 0, LVS match, STA at tt and ss, Icarus sim
-  equal: ~20 s.
+- Block (`make block`, `block/README.md`): a 32-bit compare unit (equality and zero
+  detectors clocked through umc_clkinv_pair, Brent-Kung compare, odd-parity checks, b zero /
+  all-ones) synthesized by Yosys/ABC to our Liberty, hand instances only where synthesis cannot
+  choose; 468 logic cells, 1131 with taps and fill, every library cell; 91.7 x 99.9 um die,
+  4300 um2, 61 %; route 0 violations, Magic and KLayout DRC 0, LVS match, STA worst slack
+  +1.27 ns tt / +0.08 ns ss (vclk 5 ns), Icarus equal in both clock phases on 2000 vectors;
+  120 s wall on 2 cores (`taskset -c 2,3`), detailed route 85 s of it.
 - Cell build: one process per routed cell; ~4 min CPU, wall = the slowest cell.
 - Tests: `.ci/run` prints a per-file time table and the damage table at the end.
 

@@ -13,9 +13,9 @@ ORFS was not needed: `block/flow.tcl` (~100 lines) runs floorplan (die origin 0,
 written from the li1/met1/met2 track rows of rules/umc.rules: the sky130hs grid) -> tapcell
 (`umc_tap_1` every `tap.pitch` of the rule table) -> pdngen (`platform/umc/pdn.tcl`: met1
 followpins `rail.met1_width` wide, met4 straps = power pins) -> place_pins (met2/met3) ->
-global_placement -> repair_design + repair_tie_fanout (umc_conb_1) -> detailed_placement ->
-CTS (skipped: the block has no flip-flops; the PDL cells take clk/clkb from umc_clkinv_pair,
-a virtual clock times the I/O paths) -> global_route -> detailed_route (must end at 0) ->
+global_placement -> buffer_ports (buf_2 in, buf_4 out) -> repair_design + repair_tie_fanout
+(umc_conb_1) -> detailed_placement -> repair_timing (tt+ss) -> CTS (only with registers; see
+below) -> global_route -> repair_timing on GRT parasitics -> detailed_route (must end at 0) ->
 filler_placement (umc_fill_4/2/1) -> RC extraction (sky130hs rcx rules, read at run time) ->
 DEF, routed Verilog (with and without power), SPEF.
 
@@ -40,22 +40,77 @@ The layer RC table is `$FLOW_HOME/platforms/sky130hs/setRC.tcl`, sourced at run 
   uniquely", no property errors, same port set.
 * OpenSTA with our Liberty at tt and ss and the routed SPEF: worst path printed.
 * Icarus: routed netlist + verilog/umc_*.v against the behavioural reference
-  `rtl/umc_block_ref.v` on 2000 vectors (all-0/1, walking ones/zeros, random); the testbench
-  is generated from the reference's port list.
+  `rtl/umc_block_ref.v` in both clock phases (below); the testbench is generated from the
+  reference's port list.
 * tests/test_block.py plants a met1 sliver (both DRC decks), swaps two pins of one inverter
   in the schematic (LVS) and swaps an inverter for a buffer in the netlist (simulation).
 
-## The design (`rtl/`)
-Today: a structural netlist of the cells that exist (16 bits of inv_1->inv_2->inv_4,
-buf_2->buf_4, inv_1->inv_1, one clkinv_pair, constants mapped by Yosys `hilomap` to
-umc_conb_1).  Yosys reads the RTL against the tt Liberty (`-lib`), flattens, and runs
-`abc -liberty` only if generic logic is left (ABC needs >= 3 function classes: the flow says so
-if the Liberty cannot map the RTL).  Adding cells needs only RTL changes: the flow takes the
-cell list from the LEF, the CDL and the Verilog models, and prints library cells the block
-does not use.  Target: a 32-bit zero/equality detector and comparator with parity — static
-path on xor/xnor/par4/cmp2/nand8/nor8/and8/eq8 through Yosys (or instantiated), wide
-detectors on PDL cells instantiated in the RTL, clocked from umc_clkinv_pair; update
-`rtl/umc_block_ref.v` to the same function.
+## The design (`rtl/`): a 32-bit compare unit for parity-protected operands
+Ports: `a[31:0], ap, b[31:0], bp` (odd parity bits), `ck`; outputs below.  Inputs change only
+while `ck = 0` (precharge); `eq`, `za` are valid while `ck = 1` (evaluate) and read 1 in
+precharge; the static outputs are valid in both phases.
+
+| output | function | how it is built |
+|---|---|---|
+| eq | `{ap,a} == {bp,b}` | dynamic wide detector: 33 clock-gated terms -> 4 + 1 wide ANDs |
+| za | `a == 0` | dynamic wide detector, same structure |
+| gt, lt | `a > b`, `a < b` | synthesized (Yosys Brent-Kung `$lcu`, ABC) |
+| zb, mb | `b == 0`, `b == ~0` | synthesized: 8-input reductions -> umc_nand8_1 / umc_and8_1 |
+| perr_a, perr_b | `~^{ap,a}`, `~^{bp,b}` (odd-parity error) | synthesized (par4, xor3_1) |
+| pne | `ap ^ bp` (operands surely differ) | hand port stage umc_xor2_2 |
+| pf | odd parity bit of `{gt,lt,zb,mb}` | hand tree 2 x umc_xnor2_1 + umc_xnor2_2 |
+
+**Cells by hand, and why** (everything else is chosen by synthesis or the flow):
+* `umc_clkinv_pair` (clock pair CLK = ck, CLKB = !ck): synthesis builds no clocks, and ABC maps
+  single-output cells only.
+* `umc_inv_2` -> 4 x `umc_inv_4`: clock spine to the 65 gating terms.  `clock_tree_synthesis`
+  builds trees to register clock pins only and the block has none (flow.tcl still runs it when
+  a design has registers).  Its delay also orders the edges right for the dynamic cell: the
+  terms are released after the cell enters evaluate and forced high after it precharges.
+* 10 x `umc_and8_1` in `umc_block_and8`: the wide-detector slot, where `umc_pdl_and8` goes.
+* `umc_xor2_2`, `umc_xnor2_1` x 2, `umc_xnor2_2` (pne, pf): ABC maps by area and takes the
+  smallest cell of a function (never a _2 of a _1 it has), and covers XOR trees with par4 /
+  xor3_1; OpenROAD's repair_design/repair_timing did not size these up either (measured).
+
+**Synthesis / flow choose**: inv_1, nand2_1, nor2_1, xor2_1, xor3_1, par4 (ABC); and8_1 /
+nand8_1 on 8-input reductions (`umc_wide_map.v`: ABC maps no gate of more than 6 inputs);
+conb_1 (hilomap, then repair_tie_fanout); buf_2 / buf_4 (buffer_ports on inputs / outputs,
+repair_timing); inv_4 upsizing (repair_timing); tap_1, fill_1/2/4 (tapcell, filler_placement).
+`tests/test_block.py::test_every_library_cell_in_routed_netlist` fails if any cell of
+`cells/build.py cell_names()` is missing from the routed netlist.
+
+**Synthesis script** (`stage_synth`): `synth -flatten -run :fine`, `techmap umc_wide_map.v`,
+`synth -run fine:`, then `abc -liberty build/block/synth/abc.lib -dont_use umc_pdl_* -dont_use
+umc_sss_*`, `hilomap`, `insbuf`.  `abc.lib` is the tt Liberty with only its
+`lu_table_template`/`power_lut_template` index point counts made equal to the tables' (7):
+ABC asserts on the 2-point placeholders (`sclLiberty.c` Scl_LibertyScanTable); OpenROAD and
+OpenSTA read the real file.  (char/ could write 7-point templates and this copy would go.)
+
+**Timing**: tt and ss Liberty both loaded in OpenROAD (`define_corners`); `repair_timing -setup`
+after detailed placement and again on global-route parasitics (incremental GRT); the vclk
+(5 ns, 0.5 ns I/O delays) path is a[0] -> Brent-Kung compare -> pf.
+
+### The dynamic step (umc_pdl_and8)
+The detector terms are `!(clk & miss)`: high in precharge, as the cascade rule of
+umc_pdl_and8 requires ('H' inputs, docs/dynamic.md); the second level takes the four byte
+results (precharged high), the parity-bit term and three tied-high inputs.  `umc_block_and8`
+holds an `ifdef UMC_PDL_AND8`; `block/run.py` sets the define when `umc_pdl_and8` is in the
+LEF, the tt Liberty, the CDL and `verilog/` (`pdl_cells()`), and tells ABC never to use
+`umc_pdl_*`/`umc_sss_*`.  With the static stand-in, `umc_and8_1` computes the same function in
+both phases (inputs forced high in precharge), so the reference does not change.  Already
+checked today: `test_rtl_with_pdl_and8_equals_reference` simulates the RTL with the define and
+`verilog/umc_pdl_and8.v` against the reference (0 mismatches), and a PDL cell clocked with
+swapped CLK/CLKB fails it.  Still to see when the views land: LVS of the cell, its Liberty
+arcs in STA (CLK -> Y), and DRT pin access.
+
+### Simulation (Icarus)
+`signoff.simulate(..., clock="ck")`: every vector is applied with ck = 0 (inputs change 1 ns
+after the falling edge), outputs compared (precharge), ck raised, outputs compared again
+(evaluate): 2000 vectors x 2 phases, 324 of them directed (equal words and one bit off, zero,
+all ones, a = b +- 1, valid and invalid parity), the rest walking ones/zeros and random.
+Mismatches are counted per phase.  Planted faults: CLK/CLKB of the clock pair swapped in the
+routed netlist (fails in both phases), a detector without clock gating (fails in precharge
+only), a PDL cell on the wrong clock polarity.
 
 ## Development stand-ins
 Missing views can be taken from `$UMC_VIEWS` (e.g. LEF/Liberty/CDL stand-ins generated under
