@@ -34,6 +34,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -145,6 +146,7 @@ class Inst:
     stated: bool = False
     src: dict = field(default_factory=dict)    # pin -> Wave
     checks: list = field(default_factory=list)  # (meas name, kind, limit, what)
+    group: str = ""                # deck key (default: from test and param, see _decks)
 
 
 def _clock_edges(k, T, ov, pol):
@@ -200,52 +202,62 @@ def _stimulus(inst, spec, cycles, T, vdd, r, ov=0.0, pol="hi", noise=None, hold_
     return windows
 
 
-def build_instances(cells, r, vdd, sweep=False):
+def _eval_checks(inst, spec, windows):
+    """Every evaluate (cycle >= 1) ends with Y = the function; Y never dips in a hold cycle."""
+    for k, (t0, t1, vec) in enumerate(windows):
+        if k == 0:
+            continue
+        y = spec.func(vec)
+        inst.checks.append((f"{inst.name}_e{k}", "find", t1 - 0.02, y, f"cycle {k} end of evaluate"))
+        if y == 1:
+            inst.checks.append((f"{inst.name}_g{k}", "min", (t0, t1), None, f"cycle {k} hold"))
+
+
+MARGINS = ("function", "hold", "noise", "overlap")     # 'function' includes the swing
+
+
+def _noise_checks(inst, windows):
+    t0, t1, _ = windows[-1]
+    inst.checks.append((f"{inst.name}_min", "min", (t0, t1), None, "noise cycle"))
+    inst.checks.append((f"{inst.name}_end", "find", t1 - 0.02, 1, "end of noise cycle"))
+
+
+def build_instances(cells, r, vdd, sweep=False, only=MARGINS):
     T = r["dyn.period"]
     n = r["dyn.sweep_n"]
     out = []
-    flip, hmin = r["dyn.flip"] * vdd, r["dyn.hold_min"] * vdd
-
-    def add_checks(inst, spec, windows, end_check=True, glitch_from=1):
-        for k, (t0, t1, vec) in enumerate(windows):
-            if k == 0:
-                continue
-            y = spec.func(vec)
-            m = f"{inst.name}_e{k}"
-            inst.checks.append((m, "find", t1 - 0.02, y, f"cycle {k} end of evaluate"))
-            if y == 1 and k >= glitch_from:
-                inst.checks.append((f"{inst.name}_g{k}", "min", (t0, t1), None, f"cycle {k} hold"))
-
+    add_checks = _eval_checks
     for cell in cells:
         spec = SPECS[cell]
         stated_ov = r[f"dyn.{spec.key}.overlap"]
         stated_nz = r[f"dyn.{spec.key}.noise"]
         # function + swing (zero overlap)
-        inst = Inst(f"f_{spec.key}", cell, "func")
-        w = _stimulus(inst, spec, spec.cycles, T, vdd, r)
-        add_checks(inst, spec, w)
-        for k, (t0, t1, vec) in enumerate(w):
-            inst.checks.append((f"{inst.name}_p{k}", "find", t0 - 0.02, 1, f"cycle {k} end of precharge"))
-        out.append(inst)
-        # overlap: sweep + stated, both polarities
+        if "function" in only:
+            inst = Inst(f"f_{spec.key}", cell, "func")
+            w = _stimulus(inst, spec, spec.cycles, T, vdd, r)
+            add_checks(inst, spec, w)
+            for k, (t0, t1, vec) in enumerate(w):
+                inst.checks.append((f"{inst.name}_p{k}", "find", t0 - 0.02, 1, f"cycle {k} end of precharge"))
+            out.append(inst)
+        # overlap: sweep + stated, both polarities (the stated runs of all cells share a deck per polarity)
         half = T / 2
-        for pol in ("lo", "hi"):
+        for pol in ("lo", "hi") if "overlap" in only else ():
             pts = ([(half * j / n, False) for j in range(n)] if sweep else []) + [(stated_ov, True)]
             for j, (ov, st) in enumerate(pts):
-                inst = Inst(f"o{pol}{j}_{spec.key}", cell, f"ov_{pol}", ov, st)
+                inst = Inst(f"o{pol}{j}_{spec.key}", cell, f"ov_{pol}", ov, st, group=f"ov_{pol}_stated" if st else "")
                 w = _stimulus(inst, spec, spec.cycles, T, vdd, r, ov, pol)
                 add_checks(inst, spec, w)
                 out.append(inst)
         # noise: sweep + stated
         pts = ([(vdd * 0.6 * (j + 1) / n, False) for j in range(n)] if sweep else []) + [(stated_nz, True)]
-        for j, (h, st) in enumerate(pts):
+        for j, (h, st) in enumerate(pts if "noise" in only else ()):
             inst = Inst(f"n{j}_{spec.key}", cell, "noise", h, st)
             w = _stimulus(inst, spec, [spec.disch, None], T, vdd, r, noise=h)
-            t0, t1, _ = w[-1]
-            inst.checks.append((f"{inst.name}_min", "min", (t0, t1), None, "noise cycle"))
-            inst.checks.append((f"{inst.name}_end", "find", t1 - 0.02, 1, "end of noise cycle"))
+            _noise_checks(inst, w)
             out.append(inst)
         # hold
+        if "hold" not in only:
+            continue
         inst = Inst(f"h_{spec.key}", cell, "hold", r["dyn.hold_time"], True)
         w = _stimulus(inst, spec, [spec.disch, None], T, vdd, r, hold_T=r["dyn.hold_time"])
         t0, t1, _ = w[-1]
@@ -257,21 +269,18 @@ def build_instances(cells, r, vdd, sweep=False):
 
 
 # ---- deck, run, judge --------------------------------------------------------------------------
-def deck_text(cells, nets: dict, corner, r, insts, schematic: dict):
+def deck_text(nets: dict, corner, r, insts, schematic: dict):
+    """One ngspice deck for `insts`: the held-evaluate instances get a transient of their own
+    (coarse maximum step), the rest one fine transient; a deck holds one or the other."""
     vdd, temp = corner_env(r, corner)
+    cells = sorted({i.cell for i in insts})
     lib = pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
     L = [f"* dynamic-cell margins, corner {corner}", f".lib {lib} {corner}"]
-    for p in sorted({str(Path(v).resolve()) for v in nets.values()}):
+    for p in sorted({str(Path(nets[c]).resolve()) for c in cells}):
         L.append(f".include {p}")
     L += [".option scale=1e-6", f".temp {temp}",
           f"Vvpwr VPWR 0 {vdd}", "Vvgnd VGND 0 0", "Vvpb VPB 0 {}".format(vdd), "Vvnb VNB 0 0"]
-    ports = {c: netlist.subckt(Path(nets[c]), c)["ports"] for c in cells}
-    for c in cells:
-        spec = SPECS[c]
-        need = spec.ins + list(spec.clocks) + ["Y", "VPWR", "VGND", "VPB", "VNB"]
-        missing = [p for p in need if p not in ports[c]]
-        if missing:
-            raise InputError(nets[c], 0, f"subckt {c} lacks ports {missing}")
+    ports = _ports(cells, nets)
     for inst in insts:
         spec = SPECS[inst.cell]
         conn = {}
@@ -283,25 +292,39 @@ def deck_text(cells, nets: dict, corner, r, insts, schematic: dict):
         conn["Y"] = f"{inst.name}_Y"
         L.append(f"C{inst.name} {inst.name}_Y 0 {r['sim.load']}f")
         L.append(f"X{inst.name} " + " ".join(conn.get(p, p) for p in ports[inst.cell]) + f" {inst.cell}")
-    # run 1: everything but the long held evaluate, at a fine step; run 2: the held evaluate
-    # (the same circuit; a coarse maximum step once the fast edges are over)
+    hold = [i for i in insts if i.test == "hold"]
     fast = [i for i in insts if i.test != "hold"]
-    tend = max(max(t for t, _ in w.pts) for i in fast for w in i.src.values()) + r["dyn.period"]
-    thold = max(i.dyn for i in insts if i.test == "hold") + 0.1
+    assert not (hold and fast), "a deck holds either held-evaluate instances or the rest"
     saves = [f"{i.name}_Y" for i in insts]
-    saves += [f"x{i.name}.{SPECS[i.cell].dyn_node}" for i in insts if i.test == "hold" and schematic.get(i.cell)]
-    L += [".control", "set noaskquit", "save " + " ".join(saves), f"tran 1p {tend:.4f}n 0 20p"]
-    for inst in fast:
-        L += _meas(inst)
-    L += [f"tran 1p {thold:.4f}n 0 {r['dyn.hold_time'] / 200:.4f}n"]
-    for inst in insts:
-        if inst.test == "hold":
+    saves += [f"x{i.name}.{SPECS[i.cell].dyn_node}" for i in hold if schematic.get(i.cell)]
+    L += [".control", "set noaskquit", "save " + " ".join(saves)]
+    if fast:
+        tend = max(max(t for t, _ in w.pts) for i in fast for w in i.src.values()) + r["dyn.period"]
+        L += [f"tran 1p {tend:.4f}n 0 20p"]
+        for inst in fast:
+            L += _meas(inst)
+    if hold:
+        # the held evaluate: a coarse maximum step once the fast edges are over
+        thold = max(i.dyn for i in hold) + 0.1
+        L += [f"tran 1p {thold:.4f}n 0 {r['dyn.hold_time'] / 200:.4f}n"]
+        for inst in hold:
             L += _meas(inst)
             if schematic.get(inst.cell):
                 node = SPECS[inst.cell].dyn_node
                 L.append(f"meas tran {inst.name}_dyn find v(x{inst.name}.{node}) at={inst.dyn:.5f}n")
     L += ["let margins_done = 1", "print margins_done", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def _ports(cells, nets):
+    ports = {c: netlist.subckt(Path(nets[c]), c)["ports"] for c in cells}
+    for c in cells:
+        spec = SPECS[c]
+        need = spec.ins + list(spec.clocks) + ["Y", "VPWR", "VGND", "VPB", "VNB"]
+        missing = [p for p in need if p not in ports[c]]
+        if missing:
+            raise InputError(nets[c], 0, f"subckt {c} lacks ports {missing}")
+    return ports
 
 
 def _meas(inst):
@@ -314,87 +337,177 @@ def _meas(inst):
     return L
 
 
-def run_corner(cells, nets, corner, r, work: Path, schematic, sweep=False):
-    vdd, _ = corner_env(r, corner)
-    insts = build_instances(cells, r, vdd, sweep)
-    work.mkdir(parents=True, exist_ok=True)
-    deck = work / f"margins.{corner}.sp"
-    deck.write_text(deck_text(cells, nets, corner, r, insts, schematic))
-    shutil.copy(pdk() / "libs.tech" / "combined" / "spinit", work / ".spiceinit")
-    log = work / f"margins.{corner}.log"
+def _decks(insts):
+    """Instances grouped into decks: ngspice steps every instance of a deck at the union of
+    their edges, so instances with the same clock edges (function and noise runs; one overlap
+    value) share a deck, and the 1000 ns held evaluate runs apart from the 20 ns runs."""
+    groups = {}
+    for i in insts:
+        if i.group:
+            key = i.group
+        elif i.test == "hold":
+            key = "hold"
+        elif i.test == "func" or (i.test == "noise" and i.stated):
+            key = "base"
+        elif i.test == "noise":      # swept heights: one deck per cell (parallel decks)
+            key = f"noise_{SPECS[i.cell].key}"
+        else:
+            key = f"{i.test}_{i.param:.5f}"
+        groups.setdefault(key, []).append(i)
+    return groups
+
+
+def _ngspice(deck: Path):
+    work = deck.parent
+    log = deck.with_suffix(".log")
     p = subprocess.run([tool("ngspice"), "-b", str(deck)], cwd=work, stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True, env={**__import__("os").environ, "OMP_NUM_THREADS": "1"})
+                       stderr=subprocess.STDOUT, text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
     log.write_text(p.stdout)
     vals = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
     if "margins_done" not in vals:
         raise RuntimeError(f"{log}: ngspice did not finish\n{p.stdout[-1500:]}")
-    return judge(cells, insts, vals, r, vdd, corner)
+    vals.pop("margins_done")
+    return vals
+
+
+def simulate(pool, jobs_by_corner, nets, r, work: Path, schematic, tag):
+    """jobs_by_corner: {corner: [Inst]}; every deck of every corner runs in `pool`;
+    returns {corner: {measure: value}}."""
+    futs = []
+    for corner, insts in jobs_by_corner.items():
+        d = work / corner
+        d.mkdir(parents=True, exist_ok=True)
+        shutil.copy(pdk() / "libs.tech" / "combined" / "spinit", d / ".spiceinit")
+        for key, group in _decks(insts).items():
+            deck = d / f"margins.{corner}.{tag}.{key}.sp"
+            deck.write_text(deck_text(nets, corner, r, group, schematic))
+            futs.append((corner, pool.submit(_ngspice, deck)))
+    vals = {c: {} for c in jobs_by_corner}
+    for corner, f in futs:
+        vals[corner].update(f.result())
+    return vals
+
+
+def verdict(inst, vals, r, vdd):
+    """The failed checks of one instance (empty: it passes)."""
+    flip, hmin = r["dyn.flip"] * vdd, r["dyn.hold_min"] * vdd
+    lo_max = (1 - r["dyn.hold_min"]) * vdd
+    bad = []
+    for m, kind, at, exp, what in inst.checks:
+        v = vals.get(m.lower())
+        if v is None:
+            bad.append(f"{what}: not measured")
+        elif kind == "min" and v < flip:
+            bad.append(f"{what}: Y dips to {v:.3f} V")
+        elif kind == "find" and exp == 1 and v < hmin:
+            bad.append(f"{what}: Y={v:.3f} V, expected 1")
+        elif kind == "find" and exp == 0 and v > lo_max:
+            bad.append(f"{what}: Y={v:.3f} V, expected 0")
+    return bad
+
+
+TESTS = (("ov_lo", "overlap_both_low"), ("ov_hi", "overlap_both_high"), ("noise", "noise"))
 
 
 def judge(cells, insts, vals, r, vdd, corner):
-    flip, hmin = r["dyn.flip"] * vdd, r["dyn.hold_min"] * vdd
-    lo_max = (1 - r["dyn.hold_min"]) * vdd
     res = {}
-
-    def verdict(inst):
-        bad = []
-        for m, kind, at, exp, what in inst.checks:
-            v = vals.get(m.lower())
-            if v is None:
-                bad.append(f"{what}: not measured")
-            elif kind == "min" and v < flip:
-                bad.append(f"{what}: Y dips to {v:.3f} V")
-            elif kind == "find" and exp == 1 and v < hmin:
-                bad.append(f"{what}: Y={v:.3f} V, expected 1")
-            elif kind == "find" and exp == 0 and v > lo_max:
-                bad.append(f"{what}: Y={v:.3f} V, expected 0")
-        return bad
-
     for cell in cells:
         spec = SPECS[cell]
         mine = [i for i in insts if i.cell == cell]
         out = {"vdd": vdd}
-        f = next(i for i in mine if i.test == "func")
-        bad = verdict(f)
-        out["function"] = {"ok": not bad, "why": bad[:3]}
-        vo = [vals.get(m.lower()) for m, kind, at, e, _ in f.checks if kind == "find" and e == 1]
-        vl = [vals.get(m.lower()) for m, kind, at, e, _ in f.checks if kind == "find" and e == 0]
-        sw = (min(vo) - max(vl)) / vdd if vo and vl and None not in vo + vl else float("nan")
-        out["swing"] = {"ok": sw >= r["dyn.swing_min"], "measured": sw, "stated": r["dyn.swing_min"],
-                        "why": [] if sw >= r["dyn.swing_min"] else [f"swing {sw:.4f} x VDD"]}
-        for test, key in (("ov_lo", "overlap"), ("ov_hi", "overlap"), ("noise", "noise")):
+        f = next((i for i in mine if i.test == "func"), None)
+        if f is not None:
+            _judge_function(out, f, vals, r, vdd)
+        for test, name in TESTS:
             sweep = sorted((i for i in mine if i.test == test and not i.stated), key=lambda i: i.param)
-            limit = None if sweep else "not swept"
+            st = next((i for i in mine if i.test == test and i.stated), None)
+            if st is None:
+                continue
+            limit, fail = (None, None) if sweep else ("not swept", None)
             for i in sweep:
-                if verdict(i):
+                if verdict(i, vals, r, vdd):
+                    fail = i.param
                     break
                 limit = i.param
-            st = next(i for i in mine if i.test == test and i.stated)
-            bad = verdict(st)
-            name = {"ov_lo": "overlap_both_low", "ov_hi": "overlap_both_high", "noise": "noise"}[test]
-            out[name] = {"ok": not bad, "stated": st.param, "limit": limit, "why": bad[:3]}
-        h = next(i for i in mine if i.test == "hold")
-        bad = verdict(h)
-        dn = vals.get(f"{h.name}_dyn")
-        if dn is not None:     # the dynamic node itself, where the netlist names it
-            if spec.dyn_high and dn < hmin:
-                bad.append(f"dynamic node {spec.dyn_node} droops to {dn:.3f} V")
-            if not spec.dyn_high and dn > lo_max:
-                bad.append(f"dynamic node {spec.dyn_node} rises to {dn:.3f} V")
-        out["hold"] = {"ok": not bad, "stated": h.param, "y_min": vals.get(f"{h.name}_min"),
-                       "dyn_node": vals.get(f"{h.name}_dyn"), "why": bad[:3]}
+            bad = verdict(st, vals, r, vdd)
+            # open: every swept point passed, the limit is at least the last one
+            out[name] = {"ok": not bad, "stated": st.param, "limit": limit, "first_fail": fail,
+                         "open": bool(sweep) and fail is None, "why": bad[:3]}
+        h = next((i for i in mine if i.test == "hold"), None)
+        if h is not None:
+            _judge_hold(out, h, spec, vals, r, vdd)
         res[cell] = out
     return res
+
+
+def _judge_function(out, f, vals, r, vdd):
+    bad = verdict(f, vals, r, vdd)
+    out["function"] = {"ok": not bad, "why": bad[:3]}
+    vo = [vals.get(m.lower()) for m, kind, at, e, _ in f.checks if kind == "find" and e == 1]
+    vl = [vals.get(m.lower()) for m, kind, at, e, _ in f.checks if kind == "find" and e == 0]
+    sw = (min(vo) - max(vl)) / vdd if vo and vl and None not in vo + vl else float("nan")
+    out["swing"] = {"ok": sw >= r["dyn.swing_min"], "measured": sw, "stated": r["dyn.swing_min"],
+                    "why": [] if sw >= r["dyn.swing_min"] else [f"swing {sw:.4f} x VDD"]}
+
+
+def _judge_hold(out, h, spec, vals, r, vdd):
+    lo_max = (1 - r["dyn.hold_min"]) * vdd
+    hmin = r["dyn.hold_min"] * vdd
+    bad = verdict(h, vals, r, vdd)
+    dn = vals.get(f"{h.name}_dyn")
+    if dn is not None:     # the dynamic node itself, where the netlist names it
+        if spec.dyn_high and dn < hmin:
+            bad.append(f"dynamic node {spec.dyn_node} droops to {dn:.3f} V")
+        if not spec.dyn_high and dn > lo_max:
+            bad.append(f"dynamic node {spec.dyn_node} rises to {dn:.3f} V")
+    out["hold"] = {"ok": not bad, "stated": h.param, "y_min": vals.get(f"{h.name}_min"),
+                   "dyn_node": vals.get(f"{h.name}_dyn"), "why": bad[:3]}
+
+
+def _refine_insts(res, corner, r, vdd):
+    """The second sweep level: dyn.sweep_n points evenly inside (limit, first failure) of
+    every coarse sweep that has both ends."""
+    T, n = r["dyn.period"], r["dyn.sweep_n"]
+    out = []
+    for cell, m in res.items():
+        spec = SPECS[cell]
+        for test, name in TESTS:
+            if name not in m:
+                continue
+            lo, hi = m[name]["limit"], m[name]["first_fail"]
+            if hi is None or isinstance(lo, str):
+                continue
+            lo = lo or 0.0
+            for j in range(n):
+                p = lo + (hi - lo) * (j + 1) / (n + 1)
+                # one deck per sweep index: the cells' edges differ a little, not by cycles
+                inst = Inst(f"r{test.replace('_', '')}{j}_{spec.key}", cell, test, p,
+                            group=f"r{test}_{j}" if test != "noise" else f"rnoise_{spec.key}")
+                if test == "noise":
+                    w = _stimulus(inst, spec, [spec.disch, None], T, vdd, r, noise=p)
+                    _noise_checks(inst, w)
+                else:
+                    w = _stimulus(inst, spec, spec.cycles, T, vdd, r, p, test[3:])
+                    _eval_checks(inst, spec, w)
+                out.append(inst)
+    return out
 
 
 def schematic_nets(cells):
     return {c: SCHEM_DIR / f"{c}.spice" for c in cells}
 
 
-def run(cells=None, nets=None, corners=CORNERS, work=None, rules_path=None, jobs=None, sweep=False):
-    """Returns ({corner: {cell: {margin: {...}}}}, ok)."""
+def run(cells=None, nets=None, corners=CORNERS, work=None, rules_path=None, jobs=None, sweep=False,
+        only=MARGINS):
+    """Returns ({corner: {cell: {margin: {...}}}}, ok).  `only`: the margins to test (MARGINS).
+    With sweep, each swept limit is refined by a second sweep of dyn.sweep_n points between it
+    and the first failing point (the limit stays the largest point that passes together with
+    every smaller point, on the finer grid).  Decks run `jobs` at a time (default 3)."""
     r = rules_mod.load(rules_path)
+    bad = [m for m in only if m not in MARGINS]
+    if bad or not only:
+        raise InputError("flow/margins.py", 0, f"unknown margins {bad}, expected some of {list(MARGINS)}")
     cells = list(cells or SPECS)
     for c in cells:
         if c not in SPECS:
@@ -403,13 +516,31 @@ def run(cells=None, nets=None, corners=CORNERS, work=None, rules_path=None, jobs
     for c in cells:
         if not Path(nets[c]).is_file():
             raise InputError(nets[c], 0, "missing netlist")
+    _ports(cells, nets)
     # the internal dynamic node is measured where the netlist names it (schematics do)
     schematic = {c: any(SPECS[c].dyn_node in [x.lower() for x in d[2]]
                         for d in netlist.subckt(Path(nets[c]), c)["devices"]) for c in cells}
     work = Path(work or BUILD / "margins").resolve()
-    with ThreadPoolExecutor(jobs or len(corners)) as tp:
-        futs = {c: tp.submit(run_corner, cells, nets, c, r, work / c, schematic, sweep) for c in corners}
-        res = {c: f.result() for c, f in futs.items()}
+    vdds = {c: corner_env(r, c)[0] for c in corners}
+    insts = {c: build_instances(cells, r, vdds[c], sweep, only) for c in corners}
+    with ThreadPoolExecutor(jobs or 3) as pool:
+        vals = simulate(pool, insts, nets, r, work, schematic, "main")
+        res = {c: judge(cells, insts[c], vals[c], r, vdds[c], c) for c in corners}
+        if sweep:
+            fine = {c: _refine_insts(res[c], c, r, vdds[c]) for c in corners}
+            fvals = simulate(pool, fine, nets, r, work, schematic, "refine")
+            for c in corners:
+                for cell in cells:
+                    for test, name in TESTS:
+                        m = res[c][cell].get(name)
+                        if m is None:
+                            continue
+                        pts = sorted((i for i in fine[c] if i.cell == cell and i.test == test), key=lambda i: i.param)
+                        for i in pts:
+                            if verdict(i, fvals[c], r, vdds[c]):
+                                m["first_fail"] = i.param
+                                break
+                            m["limit"] = i.param
     ok = all(m["ok"] for cr in res.values() for cell in cr.values() for k, m in cell.items() if k != "vdd")
     (work / "margins.json").write_text(json.dumps(res, indent=1))
     return res, ok
@@ -421,6 +552,8 @@ def report(res) -> str:
         for cell, m in cr.items():
             parts = []
             for k in ("function", "swing", "hold", "noise", "overlap_both_low", "overlap_both_high"):
+                if k not in m:
+                    continue
                 v = m[k]
                 s = "ok" if v["ok"] else "FAIL"
                 if k == "swing":
@@ -432,13 +565,36 @@ def report(res) -> str:
                 elif k != "function":
                     u = "V" if k == "noise" else "ns"
                     lim = v["limit"] if isinstance(v["limit"], str) else (
-                        "none" if v["limit"] is None else f"{v['limit']:.3f}")
+                        "none" if v["limit"] is None else (">=" if v["open"] else "") + f"{v['limit']:.3f}")
                     s += f" (stated {v['stated']:.3f}{u}, limit {lim}{u})"
                 if not v["ok"]:
                     s += " [" + "; ".join(v["why"]) + "]"
                 parts.append(f"{k}: {s}")
             lines.append(f"{corner} {cell}: " + " | ".join(parts))
     return "\n".join(lines)
+
+
+def limits_table(res, r) -> str:
+    """Markdown table of the measured limits (a sweep run): per cell and corner the noise
+    limit and the overlap limit (the smaller of both-low and both-high), and the stated figures."""
+    def f(v, key):
+        m = v.get(key)
+        if m is None or isinstance(m["limit"], str):
+            return "-"
+        if m["limit"] is None:
+            return "none"
+        return (">= " if m["open"] else "") + f"{m['limit']:.3f}"
+
+    L = ["| cell | corner | VDD V | noise limit V | overlap both-low limit ns | overlap both-high limit ns |"
+         " stated noise V | stated overlap ns |", "|---|---|---|---|---|---|---|---|"]
+    cells = list(next(iter(res.values())))
+    for cell in cells:
+        key = SPECS[cell].key
+        for corner, cr in res.items():
+            v = cr[cell]
+            L.append(f"| {cell} | {corner} | {v['vdd']:.2f} | {f(v, 'noise')} | {f(v, 'overlap_both_low')} | "
+                     f"{f(v, 'overlap_both_high')} | {r[f'dyn.{key}.noise']:.2f} | {r[f'dyn.{key}.overlap']:.2f} |")
+    return "\n".join(L)
 
 
 def main(argv=None):
@@ -450,6 +606,9 @@ def main(argv=None):
     ap.add_argument("--rules")
     ap.add_argument("--work")
     ap.add_argument("--sweep", action="store_true", help="also sweep noise height and overlap for the measured limits")
+    ap.add_argument("--only", default=",".join(MARGINS), help="margins to test (default: all of %(default)s)")
+    ap.add_argument("--jobs", type=int, default=3, help="ngspice decks run at once (default 3)")
+    ap.add_argument("--table", action="store_true", help="also print the measured limits as a Markdown table")
     a = ap.parse_args(argv)
     try:
         cells = a.cells or list(SPECS)
@@ -467,11 +626,14 @@ def main(argv=None):
                 raise InputError(gds, 0, "missing GDS")
             for c in cells:
                 nets[c], _ = pex(gds, c, work / "pex" / c)
-        res, ok = run(cells, nets, [c for c in a.corners.split(",") if c], work, a.rules, sweep=a.sweep)
+        res, ok = run(cells, nets, [c for c in a.corners.split(",") if c], work, a.rules, a.jobs, a.sweep,
+                      tuple(m for m in a.only.split(",") if m))
     except InputError as e:
         print(f"{e}", file=sys.stderr)
         return 2
     print(report(res))
+    if a.table:
+        print(limits_table(res, rules_mod.load(a.rules)))
     print("margins: " + ("all pass" if ok else "FAIL"))
     return 0 if ok else 1
 

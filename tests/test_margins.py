@@ -61,37 +61,42 @@ def test_and8_keeper_removed_fails_hold(tmp_path):
     assert not ok and not res["ss"]["umc_pdl_and8"]["hold"]["ok"], res["ss"]["umc_pdl_and8"]["hold"]
 
 
-@pytest.mark.pending(reason="the stated dyn.*.noise / .overlap figures sit far below the measured limits, "
-                     "so a damaged copy still passes; kept out of CI until the figures are set from a sweep")
+def _run_only(tmp_path, cells, corners, only, nets=None, rules_path=None):
+    return margins.run(cells, nets, corners, tmp_path / "w", rules_path, only=only)
+
+
 def test_keeper_shrunk_fails_noise(tmp_path):
-    # the NOR8 keeper's W/L cut 6x (L 0.15 -> 0.9): the stated noise pulse flips the output
+    # the NOR8 keeper's W/L cut 6x (L 0.15 -> 0.9): at ff (the corner of the lowest noise limit)
+    # the stated noise pulse flips the output (measured limit of this copy: 0.666 V at ff)
     net = _copy(tmp_path, "umc_pdl_nor8",
                 lambda t: re.sub(r"^(XPK .* w=\S+) l=0\.15", r"\1 l=0.9", t, flags=re.M))
-    res, ok = _run(tmp_path, ["umc_pdl_nor8"], margins.CORNERS, {"umc_pdl_nor8": net})
-    bad = [c for c in margins.CORNERS if not res[c]["umc_pdl_nor8"]["noise"]["ok"]]
-    assert not ok and bad, {c: res[c]["umc_pdl_nor8"]["noise"] for c in margins.CORNERS}
+    res, ok = _run_only(tmp_path, ["umc_pdl_nor8"], ["ff"], ("noise",), {"umc_pdl_nor8": net})
+    nz = res["ff"]["umc_pdl_nor8"]["noise"]
+    assert nz["stated"] == rules.load()["dyn.pdl_nor8.noise"], nz
+    assert not ok and not nz["ok"], nz
+    assert any("noise cycle" in w for w in nz["why"]), nz
 
 
-@pytest.mark.pending(reason="the stated dyn.*.noise / .overlap figures sit far below the measured limits, "
-                     "so a damaged copy still passes; kept out of CI until the figures are set from a sweep")
 def test_overlap_beyond_stated_fails(tmp_path):
-    # a copy of the rule table whose stated overlaps are widened by 30 % of a clock phase
+    # a copy of the rule table whose stated overlaps are widened by 30 % of a clock phase:
+    # at ss every cell misses the end value or dips in a hold cycle
     r = rules.load()
     half = r["dyn.period"] / 2
     text = (ROOT / "rules" / "umc.rules").read_text()
-    for key in ("pdl_nor8", "pdl_and8", "sss_nand8"):
-        k = f"dyn.{key}.overlap"
+    cells = sorted(margins.SPECS)
+    for cell in cells:
+        k = f"dyn.{margins.SPECS[cell].key}.overlap"
         text, n = re.subn(rf"^({re.escape(k)}\s+)(\S+)", lambda m: f"{m[1]}{r[k] + 0.3 * half:.3f}", text, flags=re.M)
         assert n == 1
     p = tmp_path / "umc.rules"
     p.write_text(text)
-    cells = ["umc_pdl_nor8", "umc_pdl_and8", "umc_sss_nand8"]
-    res, ok = _run(tmp_path, cells, margins.CORNERS, rules_path=p)
+    res, ok = _run_only(tmp_path, cells, ["ss"], ("overlap",), rules_path=p)
     assert not ok
     for cell in cells:
-        bad = [(c, k) for c in margins.CORNERS for k in ("overlap_both_low", "overlap_both_high")
-               if not res[c][cell][k]["ok"]]
-        assert bad, (cell, {c: res[c][cell] for c in margins.CORNERS})
+        m = res["ss"][cell]
+        assert m["overlap_both_high"]["stated"] > r[f"dyn.{margins.SPECS[cell].key}.overlap"], m
+        bad = [k for k in ("overlap_both_low", "overlap_both_high") if not m[k]["ok"]]
+        assert bad, (cell, m)
 
 
 def test_reduced_swing_fails(tmp_path):
