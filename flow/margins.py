@@ -1,5 +1,6 @@
-"""Margin tests of the dynamic cells (PDL, SSS) at tt, ss and ff: one ngspice session per
-corner holds every test instance of every cell (models loaded once).
+"""Margin tests of the dynamic cells (PDL, SSS) at tt, ss and ff.  Test instances run in small
+ngspice decks, a few at once (see _decks: instances with the same clock edges share a deck, the
+1000 ns held evaluate has its own), since ngspice steps every instance at every edge of its deck.
 
 Clocking model (docs/dynamic.md): CLK = A, CLKB = !A; precharge while CLK=0 / CLKB=1,
 evaluate while CLK=1 / CLKB=0; period dyn.period, 50 % duty, edges sim.slew long.
@@ -22,11 +23,12 @@ Margins (stated figures in rules/umc.rules, `dyn.*`):
              CLKB/CLK; every evaluate ends (at the earlier of CLK falling / CLKB rising) with Y
              equal to the function and a hold cycle never dips below dyn.flip*VDD.
 * swing   -- the zero-overlap run: (min VOH - max VOL) >= dyn.swing_min*VDD.
-Besides the pass/fail at the stated figure, each corner reports the measured limit
-(largest sweep point that passes together with every smaller one).
+Besides the pass/fail at the stated figure, --sweep reports the measured limit per corner
+(largest sweep point that passes together with every smaller one; a second sweep refines it
+inside the interval to the first failing point).
 
 Usage:  python3 -m flow.margins [--cells ...] [--corners tt,ss,ff] [--netlist CELL=PATH ...]
-        [--gds umc.gds] [--rules table] [--work dir]
+        [--gds umc.gds] [--rules table] [--work dir] [--sweep] [--table] [--only noise,...] [--jobs 3]
 --netlist takes any netlist with the cell's .subckt (schematic or extracted; ports matched
 by name); --gds extracts every cell from a GDS with flow.sim.pex first.
 """

@@ -33,6 +33,11 @@ def _run(tmp_path, cells, corners, nets=None, rules_path=None):
     return margins.run(cells, nets, corners, tmp_path / "w", rules_path)
 
 
+def _run_only(tmp_path, cells, corners, only, nets=None, rules_path=None):
+    """Only the margins under test (a damaged copy is judged by the margin it breaks)."""
+    return margins.run(cells, nets, corners, tmp_path / "w", rules_path, only=only)
+
+
 def test_schematics_meet_stated_margins(tmp_path):
     res, ok = _run(tmp_path, None, margins.CORNERS)
     print(margins.report(res))
@@ -48,7 +53,7 @@ def test_schematics_meet_stated_margins(tmp_path):
 def test_keeper_removed_fails_hold(tmp_path):
     # the NOR8 without its keeper: its dynamic node leaks away during the held evaluate
     net = _copy(tmp_path, "umc_pdl_nor8", lambda t: re.sub(r"^XPK .*\n", "", t, flags=re.M))
-    res, ok = _run(tmp_path, ["umc_pdl_nor8"], ["ss"], {"umc_pdl_nor8": net})
+    res, ok = _run_only(tmp_path, ["umc_pdl_nor8"], ["ss"], ("hold",), {"umc_pdl_nor8": net})
     h = res["ss"]["umc_pdl_nor8"]["hold"]
     assert not ok and not h["ok"], h
     assert any("dynamic node" in w or "Y" in w for w in h["why"]), h
@@ -57,12 +62,8 @@ def test_keeper_removed_fails_hold(tmp_path):
 def test_and8_keeper_removed_fails_hold(tmp_path):
     # the AND8's keeper stack cut off (gate grounded): Z charges up through the leaking pfets
     net = _copy(tmp_path, "umc_pdl_and8", lambda t: t.replace("XNK1 Z Y k1", "XNK1 Z VGND k1"))
-    res, ok = _run(tmp_path, ["umc_pdl_and8"], ["ss"], {"umc_pdl_and8": net})
+    res, ok = _run_only(tmp_path, ["umc_pdl_and8"], ["ss"], ("hold",), {"umc_pdl_and8": net})
     assert not ok and not res["ss"]["umc_pdl_and8"]["hold"]["ok"], res["ss"]["umc_pdl_and8"]["hold"]
-
-
-def _run_only(tmp_path, cells, corners, only, nets=None, rules_path=None):
-    return margins.run(cells, nets, corners, tmp_path / "w", rules_path, only=only)
 
 
 def test_keeper_shrunk_fails_noise(tmp_path):
@@ -102,7 +103,7 @@ def test_overlap_beyond_stated_fails(tmp_path):
 def test_reduced_swing_fails(tmp_path):
     # the SSS feedback device always on (gate tied high): Y no longer reaches VPWR
     net = _copy(tmp_path, "umc_sss_nand8", lambda t: t.replace("XM1 Y F VGND", "XM1 Y VPWR VGND"))
-    res, ok = _run(tmp_path, ["umc_sss_nand8"], ["tt"], {"umc_sss_nand8": net})
+    res, ok = _run_only(tmp_path, ["umc_sss_nand8"], ["tt"], ("function",), {"umc_sss_nand8": net})
     s = res["tt"]["umc_sss_nand8"]["swing"]
     assert not ok and not s["ok"] and s["measured"] < rules.load()["dyn.swing_min"], s
 
@@ -178,3 +179,45 @@ def test_model_function_is_not_trivial():
     assert s["umc_sss_nand8"].func(o) == 0 and s["umc_sss_nand8"].func({**o, "A6": 0}) == 1
     e = margins._ab(0x3C, 0x3C)
     assert s["umc_pdl_eq8"].func(e) == 1 and s["umc_pdl_eq8"].func(margins._ab(0x3C, 0x3D)) == 0
+
+
+def _fake_vals(insts, vdd, fails):
+    """Measured values that pass every check, except the instances `fails(inst)` picks: their
+    hold/noise minima dip to 0 V."""
+    vals = {}
+    for i in insts:
+        for m, kind, at, exp, _ in i.checks:
+            v = vdd if (kind == "min" or exp == 1) else 0.0
+            if kind == "min" and fails(i):
+                v = 0.0
+            vals[m.lower()] = v
+    return vals
+
+
+def test_sweep_limit_and_refinement_points():
+    # the limit logic alone (no simulation): noise fails above 0.5 V, overlap both-high above
+    # 0.3 ns, both-low never: limit = last passing coarse point, refinement strictly inside
+    # (limit, first failure), an all-pass sweep reported open; a failure planted below the
+    # limit (non-monotonic) ends the limit there
+    r = rules.load()
+    vdd = 1.8
+    cell = "umc_pdl_nor8"
+    insts = margins.build_instances([cell], r, vdd, sweep=True)
+
+    def fails(i):
+        return (i.test == "noise" and i.param > 0.5) or (i.test == "ov_hi" and i.param > 0.3)
+    res = margins.judge([cell], insts, _fake_vals(insts, vdd, fails), r, vdd, "tt")[cell]
+    n, half = r["dyn.sweep_n"], r["dyn.period"] / 2
+    step = vdd * 0.6 / n
+    assert res["noise"]["limit"] == pytest.approx(step * int(0.5 / step))
+    assert res["noise"]["first_fail"] == pytest.approx(step * (int(0.5 / step) + 1))
+    assert res["overlap_both_high"]["limit"] == pytest.approx(half * 2 / n)
+    assert res["overlap_both_low"]["open"] and not res["noise"]["open"]
+    fine = margins._refine_insts({cell: res}, "tt", r, vdd)
+    for test, name in (("noise", "noise"), ("ov_hi", "overlap_both_high")):
+        pts = [i.param for i in fine if i.test == test]
+        assert len(pts) == n and all(res[name]["limit"] < p < res[name]["first_fail"] for p in pts)
+    assert not [i for i in fine if i.test == "ov_lo"]
+    planted = margins.judge([cell], insts, _fake_vals(insts, vdd, lambda i: fails(i) or (
+        i.test == "noise" and abs(i.param - step) < 1e-9)), r, vdd, "tt")[cell]
+    assert planted["noise"]["limit"] is None and planted["noise"]["first_fail"] == pytest.approx(step)

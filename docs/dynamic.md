@@ -54,23 +54,64 @@ reduced-swing node); the swing margin is still tested. The cell has one clock pi
 
 ## Margins (flow/margins.py; `python3 -m flow.margins [--sweep] [--netlist CELL=PATH] [--gds G]`)
 Period dyn.period = 2.0 ns, 50 % duty, edges 0.05 ns, load 5 fF; corners tt (1.80 V, 25 C),
-ss (1.60 V, 100 C), ff (1.95 V, -40 C); one ngspice session per corner with every test instance.
+ss (1.60 V, 100 C), ff (1.95 V, -40 C). Test instances run in small ngspice decks, at most
+`--jobs` (3) at once: instances with the same clock edges share a deck (function + stated noise of
+every cell; one overlap value; the stated overlaps of one polarity), the 1000 ns held evaluate has
+a deck of its own (it used to re-simulate every other instance for 1000 ns). `--only` picks margins.
 Clocked inputs move dyn.in_delay = 0.05 ns after the edge of the clock of the gate that drives
 them (NOR8/SSS inputs follow CLKB, AND8 inputs follow CLK, EQ8 data change mid-precharge).
 - **hold**: evaluate held dyn.hold_time = 1000 ns with every evaluation device off and its
   inputs at the worst legal level (0 at 0.10 VDD, 1 at 0.90 VDD); Y >= 0.90 VDD throughout-end,
   never < 0.50 VDD, and the dynamic node (schematic) >= 0.90 VDD (X) / <= 0.10 VDD (Z, F).
-- **noise**: a pulse of dyn.<cell>.noise = 0.30 V, flat 0.20 ns, on every noise input at once
+- **noise**: a pulse of dyn.<cell>.noise (stated, see Measured), flat 0.20 ns, on every noise input at once
   (all 8 A inputs; SSS: its one low input A0 with the rest high) in a hold cycle that follows a
   discharging cycle: Y never < 0.50 VDD, ends >= 0.90 VDD.
-- **overlap**: dyn.<cell>.overlap = 0.10 ns (SSS: 0.05 ns, its 8-high stack is slow at ss) both-low (CLKB high pulse narrowed) and both-high
+- **overlap**: dyn.<cell>.overlap (stated, see Measured) both-low (CLKB high pulse narrowed) and both-high
   (widened) at every edge: every evaluate ends with the right Y, no hold cycle dips < 0.50 VDD.
 - **swing**: (min VOH - max VOL) >= 0.98 VDD.
-`--sweep` adds sweeps (dyn.sweep_n points) of noise height and overlap and reports the limit.
+`--sweep` adds sweeps of noise height (dyn.sweep_n points, 0.6 VDD x j/n, j = 1..n) and overlap
+(0.. half period x (n-1)/n) and reports the limit: the largest point that passes with every smaller
+one. Where a sweep has a failing point, a second sweep of dyn.sweep_n points fills the interval
+(limit, first failure), so the limit has 1/(n+1) of the coarse step (about 15 mV, 14 ps).
+A limit written ">= x" means every swept point passed (x is the top of the sweep range).
+`--table` prints the table below.
 
 Damaged copies that the tests show failing (tests/test_margins.py): NOR8 keeper removed and
-AND8 keeper cut off (hold), NOR8 keeper W/L / 6 (noise), stated overlap + 0.3 phase (overlap),
-SSS feedback device stuck on (swing).
+AND8 keeper cut off (hold, ss), NOR8 keeper W/L / 6 (noise at the stated figure, ff; this copy's
+measured noise limit is 0.690 / 0.720 / 0.666 V at tt / ss / ff against 0.765 / 0.800 / 0.747 V),
+stated overlap + 0.3 phase for all four cells (overlap, ss), SSS feedback device stuck on (swing, tt).
 
 ## Measured
-See the report of the lead's run; schematic results of this session are in the hand-back report.
+`python3 -m flow.margins --sweep --table` on the schematics, and on the Magic R+C extraction of
+the pdl_and8 layout (built as tests/test_dynamic_layout.py builds it; `--gds`), 2026-12-16.
+Noise limit: pulse height (V) on the noise inputs; overlap limit (ns) per polarity.
+
+**Stated figure** (rules/umc.rules) = the smallest limit over the three corners (overlap: over
+both polarities; pdl_and8: over schematic and extracted layout) less a 5 % guard band, rounded down
+to 0.01. (The guard band is not a rule row: a new `dyn.*` key needs a schema entry in
+umcheck/rules.py, outside this change.) A higher stated figure is a tighter spec.
+
+| cell | netlist | corner | VDD V | noise limit V | overlap both-low ns | overlap both-high ns | stated noise V | stated overlap ns |
+|---|---|---|---|---|---|---|---|---|
+| umc_pdl_nor8 | schematic | tt | 1.80 | 0.765 | >= 0.875 | 0.403 | 0.70 | 0.34 |
+| umc_pdl_nor8 | schematic | ss | 1.60 | 0.800 | 0.861 | **0.361** | | |
+| umc_pdl_nor8 | schematic | ff | 1.95 | **0.747** | >= 0.875 | 0.417 | | |
+| umc_pdl_and8 | schematic | tt | 1.80 | 0.870 | >= 0.875 | 0.431 | 0.73 | 0.34 |
+| umc_pdl_and8 | schematic | ss | 1.60 | **0.773** | >= 0.875 | 0.417 | | |
+| umc_pdl_and8 | schematic | ff | 1.95 | 0.942 | >= 0.875 | 0.431 | | |
+| umc_pdl_and8 | extracted | tt | 1.80 | 0.915 | 0.472 | 0.389 | | |
+| umc_pdl_and8 | extracted | ss | 1.60 | 0.813 | 0.458 | **0.361** | | |
+| umc_pdl_and8 | extracted | ff | 1.95 | 0.975 | >= 0.875 | 0.389 | | |
+| umc_pdl_eq8 | schematic | tt | 1.80 | 0.840 | >= 0.875 | 0.431 | 0.78 | 0.39 |
+| umc_pdl_eq8 | schematic | ss | 1.60 | 0.880 | >= 0.875 | **0.417** | | |
+| umc_pdl_eq8 | schematic | ff | 1.95 | **0.829** | >= 0.875 | 0.431 | | |
+| umc_sss_nand8 | schematic | tt | 1.80 | >= 1.080 | >= 0.875 | 0.250 | 0.91 | 0.07 |
+| umc_sss_nand8 | schematic | ss | 1.60 | **>= 0.960** | 0.458 | **0.083** | | |
+| umc_sss_nand8 | schematic | ff | 1.95 | >= 1.170 | >= 0.875 | 0.333 | | |
+
+Bold: the worst corner the stated figure comes from. The SSS noise limit is open (every swept
+height up to 0.6 VDD passes, the single low input A0 rises against 7 high ones), so 0.91 V is
+derived from a lower bound. The extracted pdl_and8 has a lower both-high overlap limit than its
+schematic (0.361 vs 0.417 ns at ss): its stated overlap is the figure both meet.
+Sweep wall time (8 cores shared with other jobs, load 20-60): schematics, 3 corners, 29 min;
+extracted pdl_and8 21 min; before the deck split the schematic sweep did not finish in 25 min.
