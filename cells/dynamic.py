@@ -100,6 +100,9 @@ PENDING = {
 
 SNAP = {k: 480 for k in PENDING}
 
+# cells whose input pins get their access planned before routing (cells/stick.py plan)
+PLAN = {"umc_pdl_nor8", "umc_sss_nand8", "umc_pdl_eq8"}
+
 
 def devices(spec):
     """(gate net, row, width) of every device of a spec: the check against the schematic."""
@@ -118,7 +121,8 @@ def build(ly, t, only=None):
     for name, (spec, pins) in {**CELLS, **(PENDING if only else {})}.items():
         if only and name not in only:
             continue
-        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0), ripup=True))
+        out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0), ripup=True,
+                                plan=name in PLAN))
     return out
 
 

@@ -51,12 +51,15 @@ def _round_up(v: int, step: int) -> int:
 
 
 def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: int = 0,
-                 ripup: bool = False, seed: int = 1) -> Cell:
+                 ripup: bool = False, seed: int = 1, plan: bool = False) -> Cell:
     """snap: move a gate driven by a pin right by up to this many nm onto a li1 track column.
     ripup: route with rip-up and reroute, A* search, met1 kept m1.2/2 off the side edges and
     pin access crossings that no met1 comes near (reserved while routing); without it the
     plain router (pin access counted on li1 only).  seed: the router's net-order shuffle
-    (the route is a pure function of the source and this seed)."""
+    (the route is a pure function of the source and this seed).  plan: before routing, give
+    each input pin whose gate pad sits on a li1 track column its pin.min_access crossings (the
+    pad and a straight li1 stub to the next track row, their met1 landings reserved) so the
+    signal nets route around them (opt-in: it changes the layout)."""
     n = t.r.nm
     hw = t.half
     enc = n("licon.5a")
@@ -274,6 +277,10 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
     fixed_m1 = {"VGND": [(0, -mh, cell.w, mh)], "VPWR": [(0, t.h - mh, cell.w, t.h + mh)],
                 "~edge": [(-2 * n("m1.2"), -mh, e_m1 - n("m1.2"), t.h + mh),
                           (cell.w - e_m1 + n("m1.2"), -mh, cell.w + 2 * n("m1.2"), t.h + mh)]}
+    if plan:
+        for p, (stubs, keeps) in _plan_access(t, spec, pins, pre, fixed_li, fixed_m1, rows, sites).items():
+            pre[p].extend(stubs)
+            fixed_m1[KEEP + p] = keeps
     r = Router(t, cell.w, lat_rows, cols, fixed_li, fixed_m1)
     r.astar = ripup
     r.m1_aware = True           # pin crossings count only where their met1 landing stays clear
@@ -396,6 +403,56 @@ def _emit(cell, r, n, hw):
     for net, vias in r.vias.items():
         for x, y in vias:
             cell.rect("mcon", x - hw, y - hw, x + hw, y + hw)
+
+
+def _plan_access(t, spec, pins, pre, fixed_li, fixed_m1, rows, sites):
+    """Pin access planned before routing: for each pin driving a gate whose pad centre is on a
+    li1 track column, pin.min_access crossings on that column -- the pad's own and the next
+    track rows above or below, reached by a straight li1 stub from the pad -- where the stub
+    keeps li.3 from every other net's li1 and the met1 landings keep m1.2 from every other
+    net's met1 and planned landing.  Pins without such a pad are left to the router.
+    Returns pin -> (li1 stubs, met1 landings)."""
+    n = t.r.nm
+    hw, sp, msp = t.half, n("li.3"), n("m1.2")
+    m_hw, m_ext = hw + n("m1.4"), hw + n("m1.5")
+    need = t.r["pin.min_access"]
+    tracks = {t.col(k) for k in range(sites)}
+
+    def hit(a, b, s):
+        return a[0] - s < b[2] and b[0] - s < a[2] and a[1] - s < b[3] and b[1] - s < a[3]
+
+    def land(x, y):
+        return (x - m_ext, y - m_hw, x + m_ext, y + m_hw)
+
+    li_all = [(k, (b.left, b.bottom, b.right, b.top)) for k, bs in pre.items() for b in bs]
+    li_all += [(k, b) for k, bs in fixed_li.items() for b in bs]
+    m1_all = [(k, b) for k, bs in fixed_m1.items() for b in bs]
+    out = {}
+    for p in pins:
+        pads = [c.pad_xy for c in spec if isinstance(c, G) and c.net == p and c.pad_xy[0] in tracks]
+        done = False
+        for x, yc in pads:
+            i = rows.index(yc)
+            # the pad's own row, then one row at a time away from it, below first
+            for d in (-1, 1):
+                pts = [(x, rows[i + d * k]) for k in range(need) if 0 <= i + d * k < len(rows)]
+                if len(pts) < need:
+                    continue
+                ys = [y for _, y in pts]
+                stub = (x - hw, min(ys) - hw, x + hw, max(ys) + hw)
+                keeps = [land(*q) for q in pts]
+                if any(k != p and hit(stub, b, sp) for k, b in li_all):
+                    continue
+                if any(hit(m, b, msp) for m in keeps for k, b in m1_all):
+                    continue
+                out[p] = ([db.Box(*stub)], keeps)
+                li_all.append((p, stub))
+                m1_all += [(KEEP + p, m) for m in keeps]
+                done = True
+                break
+            if done:
+                break
+    return out
 
 
 def _li5_box(box, net, pre, e, sp):
