@@ -42,12 +42,14 @@ def nstack(gate, top, n, w):
 
 def pdl_nor8():
     """X: precharge XPC (CLK), 8 parallel nfets, keeper XPK (gate XB); XB = !X (XP1/XN8)
-    with reset XNR (CLKB); Y = !XB (XP2/XN9)."""
-    out = [C("Y", "Y"), G("XB", 0.63, 0.84), C("VGND", "VPWR"), G("X", 0.63, 0.84), C("XB", "XB"),
-           G("CLKB", 0.63, None), C("VGND", None)]
+    with reset XNR (CLKB); Y = !XB (XP2/XN9).  Order: Y | XNR | XB = !X | XPK, XPC (their X
+    drains at the two ends, beside the nfet bank's X drains) | nfet bank."""
+    yinv = [C("Y", "Y"), G("XB", 0.63, 0.84, "top"), C("VGND", "VPWR")]
+    reset = [C("XB", None), G("CLKB", 0.42, None), C("VGND", None)]
+    xbinv = [C("VGND", "VPWR"), G("X", 0.42, 0.84), C("XB", "XB")]
+    keep = [C(None, "X"), G("XB", None, 0.63), C(None, "VPWR")]
     pre = [C(None, "VPWR"), G("CLK", None, 0.84), C(None, "X")]
-    keep = [C(None, "VPWR"), G("XB", None, 0.63), C(None, "X")]
-    return chain(out, pre, keep, nfet_bank(A8, "X", 0.42))
+    return chain(yinv, reset, xbinv, keep + [C(None, None)] + pre, nfet_bank(A8, "X", 0.42))
 
 
 def wide_and(gates):

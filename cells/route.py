@@ -357,6 +357,9 @@ class Router:
                     return
                 except RouteError as e:
                     last = e
+                    if os.environ.get("UMC_ROUTE_DEBUG"):
+                        print(f"  failed: rip-up {ripup}, try {attempt + 1}, {spent} net routings: {e.args[0]}",
+                              flush=True)
                     # move the failed net first and shuffle the rest
                     fixed = [n for n in order if n.name in ("VGND", "VPWR")]
                     failed = [n for n in order if n.name == e.args[1] and n not in fixed]

@@ -97,70 +97,82 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
     top_ok = top_row - hw - n("licon.9") >= p_top
     pad_pad = 2 * t.pad_hw + n("poly.2")
     pad_gate = t.pad_hw + n("fet.length") // 2 + n("poly.2")
-    xs = []
-    last = {}            # pad row -> (x, net) of the last pad in it
-    last_gate = None     # (x, net)
-    last_vpwr = None     # x of the last VPWR contact (its li1 stub crosses the top track)
-    x = None
-    for i, col in enumerate(spec):
-        if i == 0:
-            if not isinstance(col, C):
-                raise ValueError(f"{name}: the first column must be a contact")
-            x = edge + enc + hw
-        else:
-            prev = spec[i - 1]
-            d = max(need(prev, col, "n"), need(prev, col, "p"))
-            if isinstance(prev, G) and isinstance(col, G):
-                d = max(d, g2g)
-            x = xs[-1] + d
-        if isinstance(col, G):
-            if snap and col.net in pins:
-                x = max(x, _round_up(x - t.col_off, t.col_pitch) + t.col_off if
-                        _round_up(x - t.col_off, t.col_pitch) + t.col_off - x <= snap else x)
+    floor: dict[int, int] = {}   # plan: column -> lowest x (a diffusion break placed before snapping)
+    while True:
+        xs = []
+        last = {}            # pad row -> (x, net) of the last pad in it
+        last_gate = None     # (x, net)
+        last_vpwr = None     # x of the last VPWR contact (its li1 stub crosses the top track)
+        x = None
+        for i, col in enumerate(spec):
+            if i == 0:
+                if not isinstance(col, C):
+                    raise ValueError(f"{name}: the first column must be a contact")
+                x = edge + enc + hw
+            else:
+                prev = spec[i - 1]
+                d = max(need(prev, col, "n"), need(prev, col, "p"))
+                if isinstance(prev, G) and isinstance(col, G):
+                    d = max(d, g2g)
+                x = xs[-1] + d
+            x = max(x, floor.get(i, x))
+            if isinstance(col, G):
+                if snap and col.net in pins:
+                    x = max(x, _round_up(x - t.col_off, t.col_pitch) + t.col_off if
+                            _round_up(x - t.col_off, t.col_pitch) + t.col_off - x <= snap else x)
 
-            def x_for(row):
-                xx = x
-                if row in last and last[row][1] != col.net:
-                    xx = max(xx, last[row][0] + pad_pad)
-                if last_gate and last_gate[1] != col.net:
-                    xx = max(xx, last_gate[0] + pad_gate)
-                return xx
-            stub = 2 * hw + n("li.3")          # a top pad's li1 beside a VPWR stub
-            top_x = max(x_for("top"), last_vpwr + stub) if last_vpwr is not None else x_for("top")
-            # a gate without a pfet pads on the band: a top pad would need poly across the pfet row
-            options = [("band", x_for("band"))] + ([("top", top_x)] if top_ok and col.wp is not None else [])
-            if col.pad:
-                options = [o for o in options if o[0] == col.pad]
-                if not options:
-                    raise ValueError(f"{name}: no top pad row above pfets of W {max(pw)}")
-            row, x = min(options, key=lambda o: (o[1], o[0] != "band"))
-            col.pad_row = row
-            last[row] = (x, col.net)
-            last_gate = (x, col.net)
-        elif col.p == "VPWR":
-            if "top" in last:
-                x = max(x, last["top"][0] + 2 * hw + n("li.3"))
-            last_vpwr = x
-        xs.append(x)
-    # diffusion breaks: the gap between the last diffusion before a break and the next one
-    for row in ("n", "p"):
-        last_end = None
-        i = 0
-        while i < len(spec):
-            k = kind(spec[i], row)
-            if k == "N":
-                i += 1
-                continue
-            start = xs[i] - (hw + enc if k == "C" else n("fet.length") // 2 + n("poly.7"))
-            if last_end is not None and start - last_end < gap and kind(spec[i - 1], row) == "N":
-                shift = gap - (start - last_end)
-                xs[i:] = [v + shift for v in xs[i:]]
-            j = i
-            while j + 1 < len(spec) and kind(spec[j + 1], row) != "N":
-                j += 1
-            k2 = kind(spec[j], row)
-            last_end = xs[j] + (hw + enc if k2 == "C" else n("fet.length") // 2 + n("poly.7"))
-            i = j + 1
+                def x_for(row):
+                    xx = x
+                    if row in last and last[row][1] != col.net:
+                        xx = max(xx, last[row][0] + pad_pad)
+                    if last_gate and last_gate[1] != col.net:
+                        xx = max(xx, last_gate[0] + pad_gate)
+                    return xx
+                stub = 2 * hw + n("li.3")          # a top pad's li1 beside a VPWR stub
+                top_x = max(x_for("top"), last_vpwr + stub) if last_vpwr is not None else x_for("top")
+                # a gate without a pfet pads on the band: a top pad would need poly across the pfet row
+                options = [("band", x_for("band"))] + ([("top", top_x)] if top_ok and col.wp is not None else [])
+                if col.pad:
+                    options = [o for o in options if o[0] == col.pad]
+                    if not options:
+                        raise ValueError(f"{name}: no top pad row above pfets of W {max(pw)}")
+                row, x = min(options, key=lambda o: (o[1], o[0] != "band"))
+                col.pad_row = row
+                last[row] = (x, col.net)
+                last_gate = (x, col.net)
+            elif col.p == "VPWR":
+                if "top" in last:
+                    x = max(x, last["top"][0] + 2 * hw + n("li.3"))
+                last_vpwr = x
+            xs.append(x)
+        # diffusion breaks: the gap between the last diffusion before a break and the next one
+        redo = False
+        for row in ("n", "p"):
+            if redo:
+                break
+            last_end = None
+            i = 0
+            while i < len(spec):
+                k = kind(spec[i], row)
+                if k == "N":
+                    i += 1
+                    continue
+                start = xs[i] - (hw + enc if k == "C" else n("fet.length") // 2 + n("poly.7"))
+                if last_end is not None and start - last_end < gap and kind(spec[i - 1], row) == "N":
+                    shift = gap - (start - last_end)
+                    if plan:            # place again from here, so the pins' gates snap after the break
+                        floor[i] = xs[i] + shift
+                        redo = True
+                        break
+                    xs[i:] = [v + shift for v in xs[i:]]
+                j = i
+                while j + 1 < len(spec) and kind(spec[j + 1], row) != "N":
+                    j += 1
+                k2 = kind(spec[j], row)
+                last_end = xs[j] + (hw + enc if k2 == "C" else n("fet.length") // 2 + n("poly.7"))
+                i = j + 1
+        if not redo:
+            break
     xs = [((v + 2) // 5) * 5 for v in xs]
     right = max(xs[i] + (hw + enc) for i, c in enumerate(spec) if isinstance(c, C))
     sites = -(-(right + edge) // t.site_w)
