@@ -104,6 +104,8 @@ SNAP = {k: 480 for k in PENDING}
 
 # cells whose input pins get their access planned before routing (cells/stick.py plan)
 PLAN = {"umc_pdl_nor8", "umc_sss_nand8", "umc_pdl_eq8"}
+# ... and whose pins' gates behind a diffusion break snap again (cells/stick.py resnap)
+RESNAP = {"umc_pdl_nor8"}
 
 
 def devices(spec):
@@ -124,7 +126,7 @@ def build(ly, t, only=None):
         if only and name not in only:
             continue
         out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0), ripup=True,
-                                plan=name in PLAN))
+                                plan=name in PLAN, resnap=name in RESNAP))
     return out
 
 

@@ -51,7 +51,8 @@ def _round_up(v: int, step: int) -> int:
 
 
 def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: int = 0,
-                 ripup: bool = False, seed: int = 1, plan: bool = False) -> Cell:
+                 ripup: bool = False, seed: int = 1, plan: bool = False,
+                 resnap: bool = False) -> Cell:
     """snap: move a gate driven by a pin right by up to this many nm onto a li1 track column.
     ripup: route with rip-up and reroute, A* search, met1 kept m1.2/2 off the side edges and
     pin access crossings that no met1 comes near (reserved while routing); without it the
@@ -59,7 +60,8 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
     (the route is a pure function of the source and this seed).  plan: before routing, give
     each input pin whose gate pad sits on a li1 track column its pin.min_access crossings (the
     pad and a straight li1 stub to the next track row, their met1 landings reserved) so the
-    signal nets route around them (opt-in: it changes the layout)."""
+    signal nets route around them (opt-in: it changes the layout).  resnap: place again after
+    a diffusion break so the pins' gates behind it still snap onto track columns (opt-in)."""
     n = t.r.nm
     hw = t.half
     enc = n("licon.5a")
@@ -97,7 +99,7 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
     top_ok = top_row - hw - n("licon.9") >= p_top
     pad_pad = 2 * t.pad_hw + n("poly.2")
     pad_gate = t.pad_hw + n("fet.length") // 2 + n("poly.2")
-    floor: dict[int, int] = {}   # plan: column -> lowest x (a diffusion break placed before snapping)
+    floor: dict[int, int] = {}   # resnap: column -> lowest x (a diffusion break placed before snapping)
     while True:
         xs = []
         last = {}            # pad row -> (x, net) of the last pad in it
@@ -160,7 +162,7 @@ def compile_cell(ly, t: Template, name: str, spec: list, pins: list[str], snap: 
                 start = xs[i] - (hw + enc if k == "C" else n("fet.length") // 2 + n("poly.7"))
                 if last_end is not None and start - last_end < gap and kind(spec[i - 1], row) == "N":
                     shift = gap - (start - last_end)
-                    if plan:            # place again from here, so the pins' gates snap after the break
+                    if resnap:          # place again from here, so the pins' gates snap after the break
                         floor[i] = xs[i] + shift
                         redo = True
                         break
