@@ -103,7 +103,7 @@ PENDING = {
 SNAP = {k: 480 for k in PENDING}
 
 # cells whose input pins get their access planned before routing (cells/stick.py plan)
-PLAN = {"umc_pdl_nor8", "umc_sss_nand8", "umc_pdl_eq8"}
+PLAN = {"umc_pdl_nor8", "umc_sss_nand8"}
 # ... and whose pins' gates behind a diffusion break snap again (cells/stick.py resnap)
 RESNAP = {"umc_pdl_nor8"}
 

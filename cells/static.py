@@ -117,11 +117,13 @@ PENDING = {
     "umc_eq8_1": (lambda: chain(*[xnor2(f"A{i}", f"B{i}", f"e{i}", f"x{i}") for i in range(8)],
                                 and8([f"e{i}" for i in range(8)], "Y", "a")),
                   A8 + B8 + ["Y"]),
-    # stage order chosen for the fewest nets over any column (5; the order of the logic was 7)
-    "umc_cmp2": (lambda: chain(xnor2("A1", "B1", "e1", "x"), inv("B1", "b1n"), nand(["A1", "b1n"], "g1n"),
-                               nand(["g1n", "g0n"], "GT"), nand(["e1", "A0", "b0n"], "g0n"),
-                               inv("B0", "b0n"), xnor2("A0", "B0", "e0", "y"),
-                               nand(["e1", "e0"], "eqn"), inv("eqn", "EQ")),
+    # does not route (issue 5): also tried with planned pin access (stick plan) -- this order,
+    # the order of fewest nets over a column (5 instead of 7), and an XOR form (two XOR2, OAI21
+    # for GT, NOR2 for EQ); 120 plain net orders each and the rip-up passes fail or take > 10 min
+    "umc_cmp2": (lambda: chain(inv("B1", "b1n"), nand(["A1", "b1n"], "g1n"),
+                               xnor2("A1", "B1", "e1", "x"), xnor2("A0", "B0", "e0", "y"),
+                               inv("B0", "b0n"), nand(["e1", "A0", "b0n"], "g0n"),
+                               nand(["g1n", "g0n"], "GT"), nand(["e1", "e0"], "eqn"), inv("eqn", "EQ")),
                  ["A1", "A0", "B1", "B0", "GT", "EQ"]),
 }
 
@@ -133,9 +135,6 @@ RIPUP = {"umc_nand2_1", "umc_xnor2_1", "umc_xor2_2", "umc_xnor3_1", "umc_and8_1"
 SNAP = {k: 480 for k in ("umc_nand2_1", "umc_nor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2")}
 
 
-# cells whose input pins get their access planned before routing (cells/stick.py plan)
-PLAN = {"umc_cmp2", "umc_eq8_1"}
-
 # router shuffle seed per cell (default 1): the first seed under which the cell routes
 SEED = {"umc_xnor2_1": 2}
 
@@ -146,7 +145,7 @@ def build(ly, t, only=None):
         if only and name not in only:
             continue
         out.append(compile_cell(ly, t, name, spec(), pins, snap=SNAP.get(name, 0), ripup=name in RIPUP,
-                                seed=SEED.get(name, 1), plan=name in PLAN))
+                                seed=SEED.get(name, 1)))
     return out
 
 
