@@ -117,6 +117,9 @@ PENDING = {
     "umc_eq8_1": (lambda: chain(*[xnor2(f"A{i}", f"B{i}", f"e{i}", f"x{i}") for i in range(8)],
                                 and8([f"e{i}" for i in range(8)], "Y", "a")),
                   A8 + B8 + ["Y"]),
+    # does not route (issue 5): also tried with planned pin access (stick plan) -- this order,
+    # the order of fewest nets over a column (5 instead of 7), and an XOR form (two XOR2, OAI21
+    # for GT, NOR2 for EQ); 120 plain net orders each and the rip-up passes fail or take > 10 min
     "umc_cmp2": (lambda: chain(inv("B1", "b1n"), nand(["A1", "b1n"], "g1n"),
                                xnor2("A1", "B1", "e1", "x"), xnor2("A0", "B0", "e0", "y"),
                                inv("B0", "b0n"), nand(["e1", "A0", "b0n"], "g0n"),
