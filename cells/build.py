@@ -11,11 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import klayout.db as db  # noqa: E402
 
-from cells import chain, special, static  # noqa: E402
+from cells import chain, dynamic, special, static  # noqa: E402
 from cells.template import Template, new_layout  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
-FAMILIES = [chain, special, static]
+FAMILIES = [chain, special, static, dynamic]
 
 
 def cell_names() -> list[str]:

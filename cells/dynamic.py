@@ -84,7 +84,9 @@ def sss_nand8():
     return chain(logic, fb, fb2)
 
 
-CELLS: dict = {}
+CELLS: dict = {
+    "umc_pdl_and8": (lambda: wide_and(A8), A8 + ["CLK", "CLKB", "Y"]),
+}
 
 # Specs written; they join CELLS (the library) once they also have the clocked views
 # (Liberty clock arcs and constraints, issue 4).  LAID: those whose layout the rip-up router

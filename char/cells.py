@@ -44,9 +44,12 @@ class Cell:
     width: float                    # um, from prBoundary
     height: float
     arcs: list[Arc] = field(default_factory=list)
+    dynamic: bool = False           # a clocked dynamic cell (char/dynamic.py), no truth table
 
     @property
     def kind(self) -> str:
+        if self.dynamic:
+            return "dynamic"
         if not self.outs:
             return "physical"
         return "logic" if self.ins else "tie"
@@ -89,6 +92,9 @@ def boundary(gds: Path, name: str) -> tuple[float, float]:
 
 
 def load(name: str, gds_dir: Path, work: Path, vdir=None) -> Cell:
+    from . import dynamic
+    if dynamic.is_dynamic(name):          # clocked: no truth table (char/dynamic.py)
+        return dynamic.load(name, gds_dir, vdir)
     r = rules_mod.load()
     gds = Path(gds_dir) / f"{name}.gds"
     w, h = boundary(gds, name)

@@ -24,7 +24,7 @@ from flow.sim import pex  # noqa: E402
 from umcheck import rules as rules_mod  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
-from . import bench, cells as cells_mod, liberty  # noqa: E402
+from . import bench, cells as cells_mod, dynamic, liberty  # noqa: E402
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 WORK = REPO / "build" / "char"
@@ -96,6 +96,29 @@ def _task_grid(name, gds_dir, corner, pexnet, part, pr):
     return tabs, time.time() - t0
 
 
+def _load(name, gds_dir, work):
+    if dynamic.is_dynamic(name):
+        return dynamic.load(name, gds_dir)
+    return cells_mod.load(name, gds_dir, work)
+
+
+def _task_dyn_probe(name, gds_dir, corner, pexnet):
+    t0 = time.time()
+    r = rules_mod.load()
+    work = WORK / "run" / corner / name
+    work.mkdir(parents=True, exist_ok=True)
+    cell = dynamic.load(name, gds_dir)
+    return dynamic.probe(cell, Path(pexnet), corner, work, r), time.time() - t0
+
+
+def _task_dyn_part(name, gds_dir, corner, pexnet, pr, part):
+    t0 = time.time()
+    r = rules_mod.load()
+    work = WORK / "run" / corner / name
+    cell = dynamic.load(name, gds_dir)
+    return (part, dynamic.run_part(cell, Path(pexnet), corner, work, r, pr, part)), time.time() - t0
+
+
 def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
     """Every (corner, cell) through probe parts, then grid parts, on the pool; the results
     {corner: {cell: res}} and the CPU seconds per (corner, cell)."""
@@ -112,6 +135,11 @@ def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
             if cell.kind == "physical":
                 results[corner][n] = None
                 cpu[(corner, n)] = 0.0
+                continue
+            if cell.kind == "dynamic":
+                state[(corner, n)] = {"left": 1, "parts": [], "cpu": 0.0}
+                f = ex.submit(_task_dyn_probe, n, str(gds_dir), corner, nets[n])
+                pending[f] = ("dprobe", corner, n, None)
                 continue
             ch = _chunks(cell)
             parts = list(range(len(ch)))
@@ -131,6 +159,22 @@ def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
             val, dt = f.result()
             st["cpu"] += dt
             cell = meta[n]
+            if kind in ("dprobe", "dpart"):
+                if kind == "dprobe":
+                    st["pr"] = val
+                    parts = dynamic.jobs(r)
+                    st["left"] = len(parts)
+                    for q in parts:
+                        g = ex.submit(_task_dyn_part, n, str(gds_dir), corner, nets[n], val, q)
+                        pending[g] = ("dpart", corner, n, q)
+                    continue
+                st["parts"].append(val)
+                st["left"] -= 1
+                if st["left"] == 0:
+                    results[corner][n] = dynamic.assemble(cell, r, st["pr"], st["parts"])
+                    cpu[(corner, n)] = st["cpu"]
+                    log(f"  {corner} {n:20s} {st['cpu']:6.1f} s of jobs")
+                continue
             if kind == "probe":
                 st["probe"].append(val)
                 st["left"] -= 1
@@ -168,7 +212,9 @@ def build_gds(out: Path):
         raise RuntimeError(f"cells/build.py failed: {last}")
 
 
-def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=None, log=print):
+def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=None, log=print, merge=None):
+    """merge: a folder of existing umc__<corner>.lib files; the characterized cells' groups
+    replace (or join, in library order) those of the file, the header is rewritten."""
     r = rules_mod.load()
     jobs = jobs or len(os.sched_getaffinity(0))
     t_all = time.time()
@@ -176,7 +222,7 @@ def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=No
         gds_dir = WORK / "gds"
         build_gds(gds_dir)
     names = cells_mod.discover(gds_dir, only)
-    meta = {n: cells_mod.load(n, gds_dir, WORK / "meta" / n) for n in names}
+    meta = {n: _load(n, gds_dir, WORK / "meta" / n) for n in names}
     logic = [n for n in names if meta[n].kind != "physical"]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         nets = dict(zip(logic, ex.map(_task_pex, logic, [str(gds_dir)] * len(logic))))
@@ -188,6 +234,11 @@ def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=No
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_suffix(".lib.tmp")
         liberty.write(tmp, corner, [meta[n] for n in names], results[corner], provenance(corner, r), r)
+        if merge is not None:
+            base = Path(merge) / path.name
+            if not base.is_file():
+                raise RuntimeError(f"{base}: missing (nothing to merge into)")
+            tmp.write_text(merged(base.read_text(), tmp.read_text()))
         os.replace(tmp, path)
         written.append(path)
         log(f"{corner}: {len(names)} cells, {sum(cpu[(corner, n)] for n in names):.1f} s of cell jobs, "
@@ -219,6 +270,22 @@ def compare(new: Path, old: Path, cells=None) -> list[str]:
     return bad
 
 
+def merged(base: str, part: str) -> str:
+    """`base` Liberty text with the header and the cell groups of `part` (cells in name order)."""
+    a, b = _groups(base), _groups(part)
+    cells = sorted(set(a) - {"header"} | set(b) - {"header"})
+    head = b["header"][1]
+    while head and head[-1] == "":
+        head = head[:-1]
+    L = list(head)
+    for c in cells:
+        lines = list((b if c in b else a)[c][1])
+        while lines and lines[-1] in ("", "}"):
+            lines.pop()
+        L += [""] + lines
+    return "\n".join(L) + "\n}\n"
+
+
 def _groups(text: str) -> dict:
     """'header' and each cell -> (first line number, lines)."""
     res, cur = {"header": (1, [])}, "header"
@@ -241,6 +308,8 @@ def main(argv=None):
     ap.add_argument("--out", default=None, help="output folder (default lib/)")
     ap.add_argument("--gds", default=None, help="use the <cell>.gds of this folder instead of building")
     ap.add_argument("--check", action="store_true", help="rebuild into build/char/check and compare with lib/")
+    ap.add_argument("--merge", action="store_true", help="with --cells: write those cells' groups (and the "
+                    "header) into the existing lib/ files (or --out), keeping every other cell")
     a = ap.parse_args(argv)
     corners = a.corner or list(CORNERS)
     try:
@@ -256,6 +325,12 @@ def main(argv=None):
             print(f"check: {'OK, identical' if not bad else f'{len(bad)} difference(s)'} "
                   f"({len(written)} corner(s){', cells ' + ' '.join(a.cells) if a.cells else ''})")
             return 1 if bad else 0
+        if a.merge:
+            if not a.cells:
+                raise ValueError("--merge needs --cells")
+            out = Path(a.out) if a.out else REPO / "lib"
+            characterize(corners, a.cells, a.jobs, out, a.gds, merge=out)
+            return 0
         out = Path(a.out) if a.out else (WORK / "partial" if a.cells else REPO / "lib")
         characterize(corners, a.cells, a.jobs, out, a.gds)
     except InputError as e:

@@ -61,6 +61,8 @@ SCHEMA: dict[str, str] = {
     "char.leak_settle": "ns", "char.test_tol": "ratio",
     "char.probe_step": "ps", "char.max_sides": "count", "char.steps_per_edge": "count",
     "char.settle_trans": "ratio",
+    "char.dyn_lead": "ns", "char.dyn_eval": "ns", "char.dyn_droop": "ratio", "char.dyn_pushout": "ratio",
+    "char.dyn_resolution": "ps", "char.dyn_offsets": "count", "char.dyn_cons_n": "count",
     # dynamic: PDL/SSS margin tests (flow/margins.py, docs/dynamic.md)
     "dyn.ff.vdd": "V", "dyn.ff.temp": "C", "dyn.period": "ns", "dyn.in_delay": "ns",
     "dyn.hold_time": "ns", "dyn.hold_min": "ratio", "dyn.flip": "ratio", "dyn.swing_min": "ratio",
