@@ -326,7 +326,7 @@ def dynamic_page(cell: cells_mod.Cell, libs: dict, png_note: str) -> str:
         L.append(f"| {desc} | " + " | ".join(vals) + " |")
     L += ["", "## Delays", "",
           "At grid points (slew index, load index) of each corner's tables; ps, 50-50 %. Clock arcs: "
-          "worst over which input is low.", "",
+          "worse of the first or the last data pin low.", "",
           "| corner | arc | slew (ps) | load (fF) | delay (ps) | transition (ps) |", "|---|---|---|---|---|---|"]
     for c in CORNERS:
         cg = _cell_of(libs.get(c), cell.name)
@@ -335,7 +335,7 @@ def dynamic_page(cell: cells_mod.Cell, libs: dict, png_note: str) -> str:
             continue
         for out, rel, sense, t in libread.timing_groups(libs[c], cell.name):
             tt = t.attrs.get("timing_type")
-            if rel not in (CLK, d[0]):
+            if out != "Y" or rel not in (CLK, d[0]):
                 continue
             name = "cell_fall" if t.find("cell_fall") else "cell_rise"
             tr = "fall_transition" if name == "cell_fall" else "rise_transition"
@@ -345,8 +345,8 @@ def dynamic_page(cell: cells_mod.Cell, libs: dict, png_note: str) -> str:
                 L.append(f"| {c} | {rel} ({tt}) -> Y {'fall' if name == 'cell_fall' else 'rise'} | "
                          f"{_fmt(i1[a] * 1e3)} | {_fmt(i2[b] * 1e3)} | {_fmt(v[a][b] * 1e3)} | {_fmt(tv[a][b] * 1e3)} |")
     L += ["", "## Setup and hold of a rising data input (ps)", "",
-          "Rows: clock slew; columns: data slew (20-80 %). Worst over the data pins "
-          "(each pin has its own table in the Liberty).", ""]
+          "Rows: clock slew; columns: data slew (20-80 %). Every data pin carries the worse of "
+          "the first and the last data pin (the simulated ones).", ""]
     for c in CORNERS:
         cg = _cell_of(libs.get(c), cell.name)
         if cg is None:

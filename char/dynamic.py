@@ -33,7 +33,7 @@ leak    steady states: precharge (inputs high), evaluate held (inputs high, Y=1)
 """
 from __future__ import annotations
 
-import math
+import re
 from pathlib import Path
 
 from flow.common import verilog_ports
@@ -145,9 +145,22 @@ class Bench:
         self.m(name, f"integ i(va{k}_{pin}) from={t0:.6g}n to={t1:.6g}n")
 
     def run(self, path: Path, trans: list[str]):
-        """trans: lines between the .control start and the measurements (tran/alter...);
-        measurement lines are placed after each `tran` by the caller via self.meas."""
+        """trans: the .control lines (tran, alter, measurements).  A deck identical to the one
+        already at `path` whose log finished is not simulated again (the benches are
+        bit-reproducible: one thread per session), so an interrupted run resumes."""
         L = self.D.L + self.D.control() + trans + ['echo "RES done 1"', "quit", ".endc", ".end"]
+        text = "\n".join(L) + "\n"
+        log = path.with_suffix(".log")
+        if path.is_file() and log.is_file() and path.read_text() == text:
+            out = log.read_text()
+            if "RES done 1" in out:
+                vals = {}
+                for m in re.finditer(r"^RES (\S+) (\S+)", out, re.M):
+                    try:
+                        vals[m[1]] = float(m[2])
+                    except ValueError:
+                        pass
+                return vals
         return run_ngspice(path, L)
 
 
@@ -254,22 +267,35 @@ def _est(fit, c):
     return fit[0] + fit[1] * c
 
 
-def char_grid(cell, pexnet, corner, work, r, pr, slew_idx, tag="") -> dict:
-    """Tables over (slew_idx x every load): {(family, pin): {key: {(s, l): value}}}, quiet
-    energies and pin charges {(s): ...}."""
+LOAD_GROUPS = ((0, 1, 2, 3), (4, 5), (6,))     # grid loads simulated in one session (one window)
+
+
+def load_groups(r) -> list[tuple]:
+    n = int(r["char.grid_n"])
+    gs = [tuple(i for i in g if i < n) for g in LOAD_GROUPS] + [tuple(range(7, n))]
+    return [g for g in gs if g]
+
+
+def char_grid(cell, pexnet, corner, work, r, pr, slew_idx, load_idx=None, tag="") -> dict:
+    """Tables over (slew_idx x load_idx): {(family, pin): {key: {(s, l): value}}}, quiet
+    energies and pin charges {(s): ...} (from the smallest load's run).  One session per slew;
+    the windows follow the largest load of load_idx."""
     slews = grid(r)
-    loads = load_grid(r, pr["cmax"])
+    allloads = load_grid(r, pr["cmax"])
+    load_idx = list(range(len(allloads))) if load_idx is None else list(load_idx)
     mid = slews[len(slews) // 2]
     V = corner_of(corner)[2]
     out = {"arcs": {}, "quiet": {}, "q": {}}
     for s in slew_idx:
         slew = slews[s]
         fits = pr["fit"].values()
-        win = max(max(_est(f["d"], c) + r["char.settle_trans"] * _est(f["t"], c) for f in fits) for c in loads)
+        win = max(max(_est(f["d"], allloads[li]) + r["char.settle_trans"] * _est(f["t"], allloads[li])
+                      for f in fits) for li in load_idx)
         win = max(win, 0.2) + _ramp(slew)
-        B, plan, T = _arc_bench(cell, pexnet, corner, r, slew, loads[0], mid, win)
+        B, plan, T = _arc_bench(cell, pexnet, corner, r, slew, allloads[load_idx[0]], mid, win)
         tr = []
-        for li, c in enumerate(loads):
+        for li in load_idx:
+            c = allloads[li]
             for kind, p, k in plan:
                 if kind != "quiet":
                     tr.append(f"alter cl{k} = {c * 1e-12:.6g}")
@@ -281,7 +307,8 @@ def char_grid(cell, pexnet, corner, work, r, pr, slew_idx, tag="") -> dict:
             tr += B.meas
         path = Path(work) / f"grid_{corner}{tag}_s{s}.sp"
         vals = B.run(path, tr)
-        for li, c in enumerate(loads):
+        for li in load_idx:
+            c = allloads[li]
             n0 = f"s{s}l{li}"
             qk = [k for kd, p, k in plan if kd == "quiet"][0]
             eq_r = -_get(vals, f"{n0}k{qk}qre", path) * V * 1e12
@@ -496,7 +523,7 @@ def leakage(cell, pexnet, corner, work, r) -> list[float]:
 def jobs(r) -> list[tuple]:
     """The parts of one cell and corner after the probe: grid parts, constraint points, leakage."""
     n = int(r["char.grid_n"])
-    parts = [("grid", tuple(range(i, min(i + 2, n)))) for i in range(0, n, 2)]
+    parts = [("grid", ((s,), g)) for g in reversed(load_groups(r)) for s in range(n)]
     m = int(r["char.dyn_cons_n"])
     parts += [("cons", (ic, ia)) for ic in range(m) for ia in range(m)]
     parts.append(("leak", ()))
@@ -506,7 +533,7 @@ def jobs(r) -> list[tuple]:
 def run_part(cell, pexnet, corner, work, r, pr, part):
     kind, arg = part
     if kind == "grid":
-        return char_grid(cell, pexnet, corner, work, r, pr, arg, tag=f"_{arg[0]}")
+        return char_grid(cell, pexnet, corner, work, r, pr, arg[0], arg[1], tag=f"_l{arg[1][0]}")
     if kind == "cons":
         return constraints(cell, pexnet, corner, work, r, pr, *arg)
     return leakage(cell, pexnet, corner, work, r)
@@ -537,7 +564,7 @@ def assemble(cell, r, pr, results: list[tuple]) -> dict:
     for e in ("f", "r"):
         fam = f"clk_{e}"
         # the clock arcs: worst over the low input (every A_k) per entry
-        T[fam] = {x: tab(lambda s, l, i=i: max(arcs[(fam, p)][(s, l)][i] for p in pins))
+        T[fam] = {x: tab(lambda s, l, i=i: max(arcs[(fam, p)][(s, l)][i] for p in clock_pins_low(cell)))
                   for x, i in (("d", 0), ("t", 1), ("e", 2), ("db", 3))}
     sim = clock_pins_low(cell)
     worst = {x: tab(lambda s, l, i=i: max(arcs[("data_f", p)][(s, l)][i] for p in sim))

@@ -88,8 +88,8 @@ set_input_delay {in_delay} -clock ck [get_ports a]
 set_output_delay 0.5 -clock ck [get_ports y]
 set_input_transition 0.1 [get_ports {{a ck}}]
 set_load 0.01 [get_ports y]
-report_checks -path_delay max -to [get_pins u/A0] -rise_to -format full_clock_expanded -digits 4
-report_checks -path_delay min -to [get_pins u/A0] -rise_to -format full_clock_expanded -digits 4
+report_checks -path_delay max -rise_to [get_pins u/A0] -format full_clock_expanded -digits 4
+report_checks -path_delay min -rise_to [get_pins u/A0] -format full_clock_expanded -digits 4
 report_checks -path_delay max -from [get_ports a] -through [get_pins u/Y] -format full_clock_expanded -digits 4
 report_checks -path_delay max -from [get_pins u/CLK] -fall_through [get_pins u/Y] -format full_clock_expanded -digits 4""", tmp)
 
@@ -110,8 +110,11 @@ def test_sta_times_a_path_through_the_dynamic_cell(corner, tmp_path):
     setup, hold, through, launch = parts
     # setup/hold of A0 against the evaluate edge at u/CLK, clock through umc_clkinv_pair
     for rep, kind in ((setup, "setup"), (hold, "hold")):
-        assert "Endpoint: u (rising edge-triggered flip-flop clocked by ck)" in rep, rep
-        assert "uc/CLK (umc_clkinv_pair)" in rep and "u/CLK (umc_pdl_and8)" in rep, rep
+        # the evaluate edge: CLK rising (clock ck) or CLKB falling (ck inverted by the pair)
+        assert ("Endpoint: u (rising edge-triggered flip-flop clocked by ck)" in rep
+                and "uc/CLK (umc_clkinv_pair)" in rep and "u/CLK (umc_pdl_and8)" in rep) or \
+               ("Endpoint: u (falling edge-triggered flip-flop clocked by ck')" in rep
+                and "uc/CLKB (umc_clkinv_pair)" in rep and "u/CLKB (umc_pdl_and8)" in rep), rep
         assert re.search(rf"library {kind} time", rep), rep
     # the data path continues through the cell: a -> ub -> u/A0 -> u/Y (fall) -> ui -> y
     for inst in ("ub/X (umc_buf_2)", "v u/Y (umc_pdl_and8)", "ui/Y (umc_inv_1)"):
@@ -119,7 +122,8 @@ def test_sta_times_a_path_through_the_dynamic_cell(corner, tmp_path):
     # Y launched by the evaluate edge
     assert "v u/Y (umc_pdl_and8)" in launch and "u/CLK (umc_pdl_and8)" in launch, launch
     # the library setup time is the Liberty's table value at the clock and data slews
-    ls = _num(r"([-\d.]+)\s+[-\d.]+\s+library setup time", setup)
+    # (OpenSTA prints the shift of the required time, -setup)
+    ls = -_num(r"([-\d.]+)\s+[-\d.]+\s+library setup time", setup)
     t = [t for p, t in _groups(libread.parse(lib), CELL)[1]
          if p == "A0" and t.attrs["related_pin"] == "CLK" and t.attrs["timing_type"] == "setup_rising"][0]
     i1, i2, v = libread.table(t.one("rise_constraint"))
@@ -128,13 +132,13 @@ def test_sta_times_a_path_through_the_dynamic_cell(corner, tmp_path):
     text = lib.read_text()
     i = text.index(f'cell ("{CELL}")')
     j = text.index("\n    cell (", i + 1) if "\n    cell (" in text[i + 1:] else len(text)
-    body = re.sub(r'(timing_type : "setup_rising";\s*rise_constraint \("umc_constraint"\) \{.*?values\()(.*?)(\);)',
+    body = re.sub(r'(timing_type : "setup_(?:rising|falling)";\s*rise_constraint \("umc_constraint"\) \{.*?values\()(.*?)(\);)',
                   lambda m: m[1] + re.sub(r"-?\d+\.?\d*(?:e[-+]?\d+)?",
                                           lambda x: f"{float(x[0]) + 1:.6g}", m[2]) + m[3],
                   text[i:j], flags=re.S)
     bad = tmp_path / "bad.lib"
     bad.write_text(text[:i] + body + text[j:])
-    ls2 = _num(r"([-\d.]+)\s+[-\d.]+\s+library setup time", _sta_checks(bad, tmp_path).split("Startpoint:")[1])
+    ls2 = -_num(r"([-\d.]+)\s+[-\d.]+\s+library setup time", _sta_checks(bad, tmp_path).split("Startpoint:")[1])
     assert abs((ls2 - ls) - 1.0) < 0.02, (ls, ls2)
 
 
