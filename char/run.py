@@ -260,6 +260,10 @@ def compare(new: Path, old: Path, cells=None) -> list[str]:
         if k not in a or k not in b:
             bad.append(f"{old}: cell {k} only in {'the rebuild' if k in a else 'lib/'}")
             continue
+        if k != "header":          # a group's end differs by its place (last cell: the library's '}')
+            for g in (a, b):
+                while g[k][1] and g[k][1][-1] in ("", "}"):
+                    g[k][1].pop()
         for n, (x, y) in enumerate(zip(a[k][1], b[k][1])):
             if x != y:
                 bad.append(f"{old}:{b[k][0] + n}: lib/ {y.strip()!r} vs rebuilt {x.strip()!r}")
