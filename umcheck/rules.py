@@ -61,6 +61,8 @@ SCHEMA: dict[str, str] = {
     "char.leak_settle": "ns", "char.test_tol": "ratio",
     "char.probe_step": "ps", "char.max_sides": "count", "char.steps_per_edge": "count",
     "char.settle_trans": "ratio",
+    "char.dyn_lead": "ns", "char.dyn_eval": "ns", "char.dyn_droop": "ratio", "char.dyn_pushout": "ratio",
+    "char.dyn_resolution": "ps", "char.dyn_offsets": "count", "char.dyn_cons_n": "count",
     # compare: the comparison bench against the kit's hd cells (flow/compare.py, issue 5)
     "compare.slew": "ps", "compare.load_small": "fF", "compare.load_large": "fF",
     # dynamic: PDL/SSS margin tests (flow/margins.py, docs/dynamic.md)
