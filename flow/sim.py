@@ -154,6 +154,74 @@ def _sim_part(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r, tag, ba
     return not bad, "; ".join(bad[:4]) or f"{len(vecs)} vectors ok", info
 
 
+def sim_clocked(top, ports, ins, clocks, pre, outs, vecs, epre, eev, pexnet, corner, work, r):
+    """A dynamic cell: one clock cycle (period dyn.period) per vector, precharge first with the
+    data inputs at their precharge values, the vector applied dyn.in_delay after the evaluate
+    edge (as a gate before it would drive it), back to the precharge values dyn.in_delay after
+    the next precharge edge. Every cycle checks the outputs at the end of precharge and at the
+    end of evaluate against the model. Decks of sim.chunk cycles, as sim_logic."""
+    ch = int(r["sim.chunk"])
+    oks, msgs, info = [], [], {}
+    for k, s0 in enumerate(range(0, len(vecs), ch)):
+        ok, msg, inf = _sim_clocked_part(top, ports, ins, clocks, pre, outs, vecs[s0:s0 + ch], epre[s0:s0 + ch],
+                                         eev[s0:s0 + ch], pexnet, corner, work, r, f".c{k}", s0)
+        oks.append(ok)
+        if not ok:
+            msgs.append(msg)
+        for key, v in inf.items():
+            info[key] = max(info.get(key, v), v)
+    return all(oks), "; ".join(msgs)[:600] or f"{len(vecs)} clock cycles ok ({len(oks)} decks)", info
+
+
+def _sim_clocked_part(top, ports, ins, clocks, pre, outs, vecs, epre, eev, pexnet, corner, work, r, tag, base):
+    vdd, temp = _corner(r, corner)
+    T, sl, dly = r["dyn.period"], r["sim.slew"], r["dyn.in_delay"]
+    h = T / 2
+    missing = [p for p in ins + clocks + outs + list(POWER) if p not in ports]
+    if missing:
+        return False, f"extracted subckt lacks ports {missing}", {}
+    L = _header(pexnet, corner, temp) + _supplies(vdd)
+    for c in clocks:                      # CLK: 0 in precharge, 1 in evaluate; CLKB the inverse
+        lo, hi = (0, vdd) if c == "CLK" else (vdd, 0)
+        pts = [(0.0, lo)]
+        for k in range(len(vecs)):
+            pts += [(k * T + h, lo), (k * T + h + sl, hi), ((k + 1) * T, hi), ((k + 1) * T + sl, lo)]
+        L.append(f"V{c} {c} 0 PWL(" + " ".join(f"{t:.4f}n {v:.3f}" for t, v in pts) + ")")
+    for j, pin in enumerate(ins):
+        pts, cur = [(0.0, pre[pin])], pre[pin]
+        for k, v in enumerate(vecs):
+            for t, want in ((k * T + dly, pre[pin]), (k * T + h + dly, v[j])):
+                if want != cur:
+                    pts += [(t, cur), (t + sl, want)]
+                    cur = want
+        L.append(f"Vin_{pin} {pin} 0 PWL(" + " ".join(f"{t:.4f}n {b * vdd:.3f}" for t, b in pts) + ")")
+    for o in outs:
+        L.append(f"Cload_{o} {o} 0 {r['sim.load']}f")
+    L.append(_inst("Xdut", top, ports))
+    L += [".control", f"tran 2p {len(vecs) * T:.4f}n 0 {r['sim.tmax']}p"]
+    for k in range(len(vecs)):
+        for o in outs:
+            L.append(f"meas tran p_{o}_{k} find v({o}) at={k * T + h - 0.01:.4f}n")
+            L.append(f"meas tran e_{o}_{k} find v({o}) at={(k + 1) * T - 0.01:.4f}n")
+    L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
+    deck = Path(work) / f"{top}.{corner}{tag}.sp"
+    deck.write_text("\n".join(L) + "\n")
+    vals = _ngspice(deck)
+    hi, lo = r["sim.high_min"] * vdd, r["sim.low_max"] * vdd
+    bad = []
+    for k, v in enumerate(vecs):
+        for phase, exp in (("p", epre[k]), ("e", eev[k])):
+            for o, e in zip(outs, exp):
+                got = vals.get(f"{phase}_{o}_{k}".lower())
+                where = f"cycle {base + k} {'precharge' if phase == 'p' else 'evaluate'} " \
+                        f"({','.join(f'{i}={b}' for i, b in zip(ins, v))})"
+                if got is None:
+                    bad.append(f"{where}: {o} not measured")
+                elif (e == 1 and got < hi) or (e == 0 and got > lo):
+                    bad.append(f"{where}: {o}={got:.3f} V, expected {e}")
+    return not bad, "; ".join(bad[:4]) or f"{len(vecs)} clock cycles ok", {}
+
+
 def sim_tie(top, ports, outs, exp, pexnet, corner, work, r):
     vdd, temp = _corner(r, corner)
     missing = [p for p in outs + list(POWER) if p not in ports]
@@ -209,7 +277,13 @@ def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=
     top = top or cell
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    ins, outs, vecs, exp = vref.expected(model or cell, work, vdir)
+    from .margins import SPECS as DYNAMIC
+    clocked = DYNAMIC.get(model or cell)
+    if clocked:
+        ins, outs, vecs, epre, eev = vref.expected_clocked(model or cell, work, list(clocked.clocks),
+                                                           clocked.pre, vdir)
+    else:
+        ins, outs, vecs, exp = vref.expected(model or cell, work, vdir)
     if not outs:
         # no signal outputs: connectivity extraction only (Magic's extresist has nothing to do)
         lvsnet = extract(gds, top, work)
@@ -234,6 +308,9 @@ def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=
     info, msgs, ok = {}, [], True
 
     def one(corner):
+        if clocked:
+            return sim_clocked(top, ports, ins, list(clocked.clocks), clocked.pre, outs, vecs, epre, eev,
+                               pexnet, corner, work, r)
         if ins:
             return sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r)
         return sim_tie(top, ports, outs, exp, pexnet, corner, work, r)

@@ -59,3 +59,21 @@ def test_fill_with_devices_fails(tmp_path):
     ok, msg, _ = sim.check_cell("umc_fill_1", helpers.good_gds() / "umc_inv_1.gds", tmp_path / "w",
                                 model="umc_fill_1", top="umc_inv_1")
     assert not ok and "devices" in msg, msg
+
+
+def test_dynamic_cell_clocked_walk_catches_wrong_model(tmp_path, umc_gds):
+    """pdl_and8 is walked one clock cycle per vector (precharge, then evaluate) against its
+    model; a model that evaluates OR instead of AND must fail in evaluate, not in precharge."""
+    from flow.margins import SPECS
+    s = SPECS["umc_pdl_and8"]
+    ins, outs, vecs, epre, eev = vref.expected_clocked("umc_pdl_and8", tmp_path, list(s.clocks), s.pre)
+    assert len(set(vecs)) == 256 and set(epre) == {(1,)} and sum(e[0] for e in eev) == 1  # only 0xFF evaluates high
+    v = tmp_path / "v"
+    v.mkdir()
+    src = (VDIR / "umc_pdl_and8.v").read_text()
+    bad = src.replace("!(A0 & A1 & A2 & A3 & A4 & A5 & A6 & A7)", "!(A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)")
+    assert bad != src
+    (v / "umc_pdl_and8.v").write_text(bad)
+    ok, msg, _ = sim.check_cell("umc_pdl_and8", umc_gds.parent / "umc_pdl_and8.gds", tmp_path / "w", vdir=v)
+    assert not ok, msg
+    assert "evaluate" in msg and "expected 1" in msg and "precharge (" not in msg, msg
