@@ -101,19 +101,17 @@ CELLS = {
     # static 8-input twins (rip-up router): AND8 = two NAND4 + NOR2; NAND8 = AND8 + INV
     "umc_and8_1": (lambda: and8(A8, "Y", "a"), A8 + ["Y"]),
     "umc_nand8_1": (lambda: chain(and8(A8, "z", "a"), inv("z", "Y")), A8 + ["Y"]),
+    # NOR8 = two NOR4 + NAND2 + INV (the NOR2 x4 + NAND4 form did not route)
+    "umc_nor8_1": (lambda: chain(nor(A8[0:4], "o0"), nor(A8[4:8], "o1"), nand(["o0", "o1"], "z"),
+                                 inv("z", "Y")), A8 + ["Y"]),
 }
 
-# Not in the library yet (issue 5 notes): eq8 and cmp2 do not route; nor8 and xnor3_1 route (below).  They join CELLS when they pass the whole chain.
+# Not in the library yet (issue 5 notes): eq8 and cmp2 do not route; xnor3_1 routes (below).  They join CELLS when they pass the whole chain.
 PENDING = {
     # routes (rip-up) and passes DRC, LVS and the extracted simulation, but its A->Y Liberty arc
     # is 30 % faster than a re-simulation of every side vector, and in the block its pin C
     # leaves one same-net met1 spacing violation the detailed router cannot repair
     "umc_xnor3_1": (lambda: chain(xor2("A", "B", "t", "a"), xnor2("t", "C", "Y", "b")), ["A", "B", "C", "Y"]),
-    # two NOR4 + NAND2 + INV: routes with rip-up (seeds 1-4, ~10 s, 16 sites) and passes Magic and
-    # KLayout DRC, LVS against a schematic of this topology and our layout rules; it joins
-    # CELLS with its schematic, Verilog model and views (the NOR2 x4 + NAND4 form did not route)
-    "umc_nor8_1": (lambda: chain(nor(A8[0:4], "o0"), nor(A8[4:8], "o1"), nand(["o0", "o1"], "z"),
-                                 inv("z", "Y")), A8 + ["Y"]),
     "umc_eq8_1": (lambda: chain(*[xnor2(f"A{i}", f"B{i}", f"e{i}", f"x{i}") for i in range(8)],
                                 and8([f"e{i}" for i in range(8)], "Y", "a")),
                   A8 + B8 + ["Y"]),
