@@ -127,7 +127,8 @@ PENDING = {
 RIPUP = {"umc_nand2_1", "umc_xnor2_1", "umc_xor2_2", "umc_xnor3_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2"}
 
 # cells whose input gates sit in stacks: move each pin's gate onto a li1 track column
-SNAP = {k: 480 for k in ("umc_nand2_1", "umc_nor2_1", "umc_and8_1", "umc_nand8_1", "umc_nor8_1", "umc_eq8_1", "umc_cmp2")}
+# (not nor8_1: snapped, its Y strap ends 0.07 um from the cell edge, li1 space 0.14 to a mirrored neighbour)
+SNAP = {k: 480 for k in ("umc_nand2_1", "umc_nor2_1", "umc_and8_1", "umc_nand8_1", "umc_eq8_1", "umc_cmp2")}
 
 
 # router shuffle seed per cell (default 1): the first seed under which the cell routes
