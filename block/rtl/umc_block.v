@@ -4,6 +4,7 @@
 //   za     = (a == 0)               dynamic wide detector  } precharged to 1 while ck = 0
 //   gt, lt = (a > b), (a < b)       static, synthesized (Brent-Kung compare, ABC)
 //   zb, mb = (b == 0), (b == ~0)    static, synthesized; the 8-input static family
+//   mbb[3:0] = per-byte (b == ~0)   static, synthesized (one umc_and8_1 each)
 //   perr_a, perr_b                  static, synthesized: odd-parity check of {ap, a}, {bp, b}
 //   pne    = ap ^ bp                parity bits differ: the operands differ (static)
 //   pf                              odd parity bit of the static flags {gt, lt, zb, mb}
@@ -43,6 +44,7 @@ module umc_block (
     output        perr_b,
     output        zb,
     output        mb,
+    output [3:0]  mbb,
     output        pne,
     output        pf
 );
@@ -74,8 +76,9 @@ module umc_block (
     // parity (odd: {ap, a} holds an odd number of ones): synthesized
     assign perr_a = ~^{ap, a};
     assign perr_b = ~^{bp, b};
-    assign zb = ~|b;
+    assign zb = !b;             // a zero detector: $logic_not, mapped onto umc_nor8_1 (block/umc_wide_map.v)
     assign mb = &b;
+    assign mbb = {&b[31:24], &b[23:16], &b[15:8], &b[7:0]};   // byte all-ones flags: umc_and8_1 each
 
     // ---- port stages sized by hand (drive 2; ABC maps by area and never picks the _2 of a
     // function it has in _1) ----

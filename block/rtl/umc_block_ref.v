@@ -14,6 +14,7 @@ module umc_block_ref (
     output        perr_b,
     output        zb,
     output        mb,
+    output [3:0]  mbb,
     output        pne,
     output        pf
 );
@@ -25,6 +26,7 @@ module umc_block_ref (
     assign perr_b = ~^{bp, b};
     assign zb = (b == 32'd0);
     assign mb = (b == 32'hffffffff);
+    assign mbb = {b[31:24] == 8'hff, b[23:16] == 8'hff, b[15:8] == 8'hff, b[7:0] == 8'hff};
     assign pne = ap ^ bp;
     assign pf = ~^{gt, lt, zb, mb};
 endmodule

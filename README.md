@@ -27,9 +27,9 @@ Python packages come from PyPI only: `klayout` (imported as `klayout.db`), `pyte
 |---|---|---|
 | inverter chain | umc_inv_1, umc_inv_2, umc_inv_4, umc_buf_2, umc_buf_4, umc_clkinv_pair | `cells/chain.py` |
 | physical | umc_tap_1 (WELLTAP), umc_fill_1/2/4 (SPACER) | `cells/special.py` |
-| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1 (7 sites, 11.19 um2), umc_xor2_2, umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_par4, umc_and8_1, umc_nand8_1 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
-| dynamic, laid out, not yet in the library views | umc_pdl_and8: DRC, LVS, layout rules and every margin test on its extracted netlist pass (`tests/test_dynamic_layout.py`); no Liberty clock model yet | `cells/dynamic.py` (`LAID`) |
-| not yet in the library | static (`static.PENDING`): umc_eq8_1, umc_cmp2 (no route), umc_nor8_1 (routes; schematic, model and views to write), umc_xnor3_1 (its Liberty A->Y arc is 30 % off a re-simulation; one DRT violation at its pin C in the block); dynamic: umc_pdl_nor8, umc_pdl_eq8, umc_sss_nand8 (no route; circuits, schematics, models and margin tests exist: `docs/dynamic.md`, `flow/margins.py`) | |
+| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1 (7 sites, 11.19 um2), umc_xor2_2, umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_par4, umc_and8_1, umc_nand8_1, umc_nor8_1 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
+| dynamic (PDL, clocked views: `docs/dynamic_liberty.md`) | umc_pdl_and8 | `cells/dynamic.py` |
+| not yet in the library | static (`static.PENDING`): umc_eq8_1, umc_cmp2 (no route), umc_xnor3_1 (its Liberty A->Y arc is 30 % off a re-simulation; one DRT violation at its pin C in the block); dynamic: umc_pdl_eq8 (no route), umc_pdl_nor8 (routes, DRC/LVS/layout rules clean; its extracted netlist fails the stated CLK/CLKB overlap (both high, 0.34 ns) at ss: Y 1.10 V at the end of evaluate), umc_sss_nand8 (routes, DRC/LVS clean; its extracted netlist fails the ss margin: Y 0.74 V at the end of evaluate) | |
 
 Every cell is rebuilt from source by `cells/build.py` (GDS is never committed) and passes,
 in CI: Magic DRC `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) with zero
@@ -90,14 +90,15 @@ crossing (our minimum is 2) and 22 npc notches across abutments.
   machine), ~17 min a corner on 2 cores (target 5 min, not met; par4 and the 8-input cells
   dominate).
 - Block (`make block`, `block/README.md`): a 32-bit compare unit (equality and zero
-  detectors clocked through umc_clkinv_pair, Brent-Kung compare, odd-parity checks, b zero /
-  all-ones) synthesized by Yosys/ABC to our Liberty, hand instances only where synthesis cannot
-  choose; 468 logic cells, 1131 with taps and fill, every library cell; 91.7 x 99.9 um die,
-  4300 um2, 61 %; route 0 violations, Magic and KLayout DRC 0, LVS match, STA worst slack
-  +1.27 ns tt / +0.08 ns ss (vclk 5 ns), Icarus equal in both clock phases on 2000 vectors;
-  120 s wall on 2 cores (`taskset -c 2,3`), detailed route 85 s of it.
+  detectors of umc_pdl_and8 clocked through umc_clkinv_pair, Brent-Kung compare, odd-parity
+  checks, b zero (umc_nor8_1) / all-ones (umc_nand8_1) / per-byte all-ones (umc_and8_1))
+  synthesized by Yosys/ABC to our Liberty, hand instances only where synthesis cannot choose;
+  483 logic cells, 1163 with taps and fill, every library cell; 94.1 x 99.9 um die, 4627 um2,
+  63 %; route 0 violations, Magic and KLayout DRC 0, LVS match (3164 devices), STA worst slack
+  +0.96 ns tt / **-0.36 ns ss** (vclk 5 ns, b[2] -> pf: not met at ss), Icarus equal in both
+  clock phases on 2000 vectors; ~140 s wall on 6 cores.
 - Cell build: one process per routed cell; ~4 min CPU, wall = the slowest cell.
 - Tests: `.ci/run` prints a per-file time table and the damage table at the end.
 
-Checks kept out of CI (pytest marker `pending`, deselected in `pyproject.toml`): the two
-PDL margin damage tests whose stated figures are still below the measured limits.
+Checks kept out of CI: none at present (pytest marker `pending`, deselected in `pyproject.toml`,
+is kept for a check that cannot pass yet).
