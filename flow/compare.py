@@ -289,7 +289,8 @@ def report(pairs, corners, res, version, dyn=()) -> str:
     L += dynamic_section(list(dyn), corners, res)
     L += ["## Claims to compare against later (not pass marks)", "",
           "- paper: SSS nand8 36 % faster than CMOS",
-          "- paper: PDL 1.8-3.7x less energy x delay than domino", "",
+          "- paper: PDL 1.8-3.7x less energy x delay than domino (no domino cell is built here: the "
+          "table above sets PDL beside static CMOS, not domino)", "",
           "## Bench settings", "",
           f"- simulator: {version}; models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` "
           "(section = corner), `.option scale=1e-6`",

@@ -48,12 +48,26 @@ Ratios ours/hd (area, delay @5fF, delay @20fF, energy):
 
 ## PDL/SSS vs static twins
 
-PDL/SSS vs static twins: pending — dynamic layouts do not route yet (cells/dynamic.py PENDING)
+Dynamic cell: worst of (input -> Y fall in evaluate, precharge clock edge -> Y rise); energy of one clock cycle with Y discharging, supply plus clock pin charge x VDD (flow/compare_dynamic.py). Static twin: worst input arc; energy of one input rise + fall cycle (above). A dynamic cell pays its precharge every cycle whatever its inputs do.
+
+Corner tt:
+
+| dynamic | twin | area um2 | delay ps @5fF | delay ps @20fF | energy fJ/cycle (clock) | ratios dyn/twin: area, delay @5fF, energy, energy x delay |
+|---|---|---:|---:|---:|---:|---|
+| umc_pdl_and8 | umc_and8_1 | 28.771 / 22.378 | 206.9 / 236.3 | 267.4 / 463.7 | 94.4 (9.1) / 52.6 | 1.29, 0.88, 1.80, 1.57 |
+
+Corner ss:
+
+| dynamic | twin | area um2 | delay ps @5fF | delay ps @20fF | energy fJ/cycle (clock) | ratios dyn/twin: area, delay @5fF, energy, energy x delay |
+|---|---|---:|---:|---:|---:|---|
+| umc_pdl_and8 | umc_and8_1 | 28.771 / 22.378 | 250.0 / 355.6 | 318.3 / 653.0 | 70.3 (7.1) / 42.2 | 1.29, 0.70, 1.67, 1.17 |
+
+Not measured (no layout in the GDS folder yet): umc_pdl_nor8, umc_sss_nand8.
 
 ## Claims to compare against later (not pass marks)
 
 - paper: SSS nand8 36 % faster than CMOS
-- paper: PDL 1.8-3.7x less energy x delay than domino
+- paper: PDL 1.8-3.7x less energy x delay than domino (no domino cell is built here: the table above sets PDL beside static CMOS, not domino)
 
 ## Bench settings
 
