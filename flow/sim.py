@@ -12,6 +12,7 @@ Verilog model, at the tt and ss corners of the rule table (sim.* rows).
 """
 from __future__ import annotations
 
+import bisect
 import re
 from concurrent.futures import ThreadPoolExecutor
 import shutil
@@ -74,6 +75,27 @@ def _ngspice(deck: Path) -> dict[str, float]:
     return vals
 
 
+def _samples(deck: Path, outs, times):
+    """Output voltages at the given times (ns), linearly interpolated from the waveform the
+    deck wrote with `wrdata` (what ngspice's `meas ... find v() at=` returns, without one
+    control-mode meas per sample: those cost ~1 s each, 10x the simulation itself)."""
+    data = deck.with_suffix(".wave")
+    rows = [list(map(float, l.split())) for l in data.read_text().splitlines() if l.strip()]
+    res = {}
+    for j, o in enumerate(outs):
+        t = [r[2 * j] for r in rows]
+        v = [r[2 * j + 1] for r in rows]
+        for key, at in times[o]:
+            x = at * 1e-9
+            i = bisect.bisect_left(t, x)
+            if i <= 0 or i >= len(t):
+                continue
+            t0, t1 = t[i - 1], t[i]
+            res[key] = v[i] if t1 == t0 else v[i - 1] + (v[i] - v[i - 1]) * (x - t0) / (t1 - t0)
+    data.unlink()
+    return res
+
+
 def sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r):
     """The walk in decks of at most sim.chunk vectors (each starts from the last vector of the
     previous deck, so every transition of the walk is simulated and every vector checked);
@@ -111,20 +133,19 @@ def _sim_part(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r, tag, ba
     for o in outs:
         L.append(f"Cload_{o} {o} 0 {r['sim.load']}f")
     L.append(_inst("Xdut", top, ports))
-    L += [".control", f"tran 2p {len(vecs) * T:.4f}n 0 {r['sim.tmax']}p"]
-    for k in range(len(vecs)):
-        ts = (k + 1) * T - 0.01
-        for o in outs:
-            L.append(f"meas tran s_{o}_{k} find v({o}) at={ts:.4f}n")
+    deck = Path(work) / f"{top}.{corner}{tag}.sp"
+    L += [".control", f"tran 2p {len(vecs) * T:.4f}n 0 {r['sim.tmax']}p",
+          f"wrdata {deck.with_suffix('.wave')} " + " ".join(f"v({o})" for o in outs)]
+    times = {o: [(f"s_{o}_{k}".lower(), (k + 1) * T - 0.01) for k in range(len(vecs))] for o in outs}
     # 50 % crossings after each input edge (delays; skew between outputs)
     for k in range(1, len(vecs)):
         for o in outs:
             if exp[k][outs.index(o)] != exp[k - 1][outs.index(o)]:
                 L.append(f"meas tran x_{o}_{k} when v({o})={vdd / 2:.4f} cross=1 td={k * T:.4f}n")
     L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
-    deck = Path(work) / f"{top}.{corner}{tag}.sp"
     deck.write_text("\n".join(L) + "\n")
     vals = _ngspice(deck)
+    vals.update(_samples(deck, outs, times))
     hi, lo = r["sim.high_min"] * vdd, r["sim.low_max"] * vdd
     bad, info = [], {}
     for k, v in enumerate(vecs):
@@ -198,15 +219,15 @@ def _sim_clocked_part(top, ports, ins, clocks, pre, outs, vecs, epre, eev, pexne
     for o in outs:
         L.append(f"Cload_{o} {o} 0 {r['sim.load']}f")
     L.append(_inst("Xdut", top, ports))
-    L += [".control", f"tran 2p {len(vecs) * T:.4f}n 0 {r['sim.tmax']}p"]
-    for k in range(len(vecs)):
-        for o in outs:
-            L.append(f"meas tran p_{o}_{k} find v({o}) at={k * T + h - 0.01:.4f}n")
-            L.append(f"meas tran e_{o}_{k} find v({o}) at={(k + 1) * T - 0.01:.4f}n")
-    L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
     deck = Path(work) / f"{top}.{corner}{tag}.sp"
+    L += [".control", f"tran 2p {len(vecs) * T:.4f}n 0 {r['sim.tmax']}p",
+          f"wrdata {deck.with_suffix('.wave')} " + " ".join(f"v({o})" for o in outs)]
+    times = {o: [x for k in range(len(vecs)) for x in ((f"p_{o}_{k}".lower(), k * T + h - 0.01),
+                                                     (f"e_{o}_{k}".lower(), (k + 1) * T - 0.01))] for o in outs}
+    L += ["let sim_done = 1", "print sim_done", "quit", ".endc", ".end"]
     deck.write_text("\n".join(L) + "\n")
     vals = _ngspice(deck)
+    vals.update(_samples(deck, outs, times))
     hi, lo = r["sim.high_min"] * vdd, r["sim.low_max"] * vdd
     bad = []
     for k, v in enumerate(vecs):
