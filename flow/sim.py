@@ -103,17 +103,20 @@ def sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r):
     ch = int(r["sim.chunk"])
     if len(vecs) <= ch + 1:
         return _sim_part(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r, "", 0)
-    oks, msgs, info = [], [], {}
-    for k, s0 in enumerate(range(0, len(vecs) - 1, ch)):
-        b = max(0, s0 - 1) if s0 else 0
-        ok, msg, inf = _sim_part(top, ports, ins, outs, vecs[b:s0 + ch + 1], exp[b:s0 + ch + 1],
-                                 pexnet, corner, work, r, f".p{k}", b)
-        oks.append(ok)
-        if not ok:
-            msgs.append(msg)
+    parts = [_sim_part(top, ports, ins, outs, vecs[b:s0 + ch + 1], exp[b:s0 + ch + 1],
+                       pexnet, corner, work, r, f".p{k}", b)
+             for k, s0 in enumerate(range(0, len(vecs) - 1, ch)) for b in [max(0, s0 - 1)]]
+    return _merge(parts, f"{len(vecs)} vectors")
+
+
+def _merge(parts, what):
+    """One result of a walk simulated in several decks."""
+    info = {}
+    for _, _, inf in parts:
         for key, v in inf.items():
             info[key] = max(info.get(key, v), v)
-    return all(oks), "; ".join(msgs)[:600] or f"{len(vecs)} vectors ok ({len(oks)} decks)", info
+    msgs = [m for ok, m, _ in parts if not ok]
+    return all(p[0] for p in parts), "; ".join(msgs)[:600] or f"{what} ok ({len(parts)} decks)", info
 
 
 def _sim_part(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r, tag, base):
@@ -182,16 +185,10 @@ def sim_clocked(top, ports, ins, clocks, pre, outs, vecs, epre, eev, pexnet, cor
     the next precharge edge. Every cycle checks the outputs at the end of precharge and at the
     end of evaluate against the model. Decks of sim.chunk cycles, as sim_logic."""
     ch = int(r["sim.chunk"])
-    oks, msgs, info = [], [], {}
-    for k, s0 in enumerate(range(0, len(vecs), ch)):
-        ok, msg, inf = _sim_clocked_part(top, ports, ins, clocks, pre, outs, vecs[s0:s0 + ch], epre[s0:s0 + ch],
-                                         eev[s0:s0 + ch], pexnet, corner, work, r, f".c{k}", s0)
-        oks.append(ok)
-        if not ok:
-            msgs.append(msg)
-        for key, v in inf.items():
-            info[key] = max(info.get(key, v), v)
-    return all(oks), "; ".join(msgs)[:600] or f"{len(vecs)} clock cycles ok ({len(oks)} decks)", info
+    parts = [_sim_clocked_part(top, ports, ins, clocks, pre, outs, vecs[s0:s0 + ch], epre[s0:s0 + ch],
+                               eev[s0:s0 + ch], pexnet, corner, work, r, f".c{k}", s0)
+             for k, s0 in enumerate(range(0, len(vecs), ch))]
+    return _merge(parts, f"{len(vecs)} clock cycles")
 
 
 def _sim_clocked_part(top, ports, ins, clocks, pre, outs, vecs, epre, eev, pexnet, corner, work, r, tag, base):
