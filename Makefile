@@ -1,15 +1,20 @@
 # umc: build and sign off the library; umcheck: check it.
 # `make` = cells + full sign-off + views check + umcheck.   `make test` = the test suite.
-PY      ?= python3
+# Everything Python runs in the project's own venv (.venv, made by `make install` with the
+# machine's python3, never installing into it); `make tools` checks every tool it calls.
+PYTHON  ?= python3
+VENV    := $(CURDIR)/.venv
+PY      := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 NPROC   := $(shell nproc)
 GDS     := build/gds/umc.gds
 REPORTS := build/reports
 
-.PHONY: all install cells drc lvs sim layout-rules signoff check lef lib lib-check block kitxor compare margins test bench-check clean
+.PHONY: all install tools cells drc lvs sim layout-rules signoff check lef lib lib-check block kitxor compare margins datasheets test bench-check unmet clean
 
 all: install signoff check
 
-cells: $(GDS)
+cells: install $(GDS)
 $(GDS): $(wildcard cells/*.py) rules/umc.rules
 	$(PY) cells/build.py --out build/gds
 
@@ -46,7 +51,10 @@ compare: cells
 	$(PY) -m flow.compare -j $(NPROC)
 
 margins: cells
-	$(PY) -m flow.margins
+	$(PY) -m flow.margins --sweep --table
+
+datasheets: cells
+	$(PY) -m char.datasheet --gds build/gds
 
 kitxor: cells
 	$(PY) -m umcheck.kitxor --gds $(GDS)
@@ -54,11 +62,25 @@ kitxor: cells
 bench-check:
 	$(PY) -m umcheck.bench
 
-install:
-	$(PY) -m pip install -q -e '.[test]'
+install: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -e '.[test]'
+	$(PY) -m pip list --disable-pip-version-check 2>/dev/null | grep -iE '^(klayout|pytest|pytest-xdist|umcheck) '
+	touch $@
 
-test: install cells
-	$(PY) -m pytest -q -n $(NPROC) --dist loadfile tests
+tools:
+	$(PYTHON) -m flow.tools --install --out build/tools.txt
+
+# the test suite, then the unmet list against the figures the tests measured (reports/unmet.md)
+test: install tools cells
+	rm -rf build/figures
+	$(PY) -m pytest -q -n $(NPROC) --dist loadfile tests; rc=$$?; \
+	  $(PY) -m umcheck.unmet --check > build/unmet.txt; u=$$?; tail -n 1 build/unmet.txt; \
+	  exit $$(( rc != 0 ? rc : u ))
+
+unmet:
+	$(PY) -m umcheck.unmet --check
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

@@ -10,6 +10,24 @@ sys.path.insert(0, str(ROOT))
 
 from flow.common import run_tree  # noqa: E402,F401  (tests import it from here)
 
+REQUIRED_ENV = {"PDK_ROOT": "the sky130A kit", "FLOW_HOME": "the ORFS flow (its sky130 platforms)"}
+
+
+def pytest_configure(config):
+    """The suite needs the kit and the flow: a missing one stops the run with one line."""
+    for var, what in REQUIRED_ENV.items():
+        v = os.environ.get(var)
+        if not v or not Path(v).is_dir():
+            raise pytest.UsageError(f"${var}: {'not set' if not v else v + ' is not a folder'} "
+                                    f"({what} is required; see README)")
+
+
+def need_files(*paths):
+    """Fail (never skip) when a file of the kit the test reads is missing."""
+    for p in paths:
+        if not os.path.exists(p):
+            pytest.fail(f"{p}: missing (the kit under $PDK_ROOT and the flow under $FLOW_HOME are required)")
+
 
 @pytest.fixture(scope="session")
 def umc_gds():

@@ -7,11 +7,15 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, need_files
 
-HD = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds",
+HD = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds",
                   "sky130_fd_sc_hd.gds")
-pytestmark = pytest.mark.skipif(not os.path.exists(HD), reason="kit GDS not installed")
+
+
+@pytest.fixture(autouse=True)
+def _kit():
+    need_files(HD)
 
 
 def _cli(*args):

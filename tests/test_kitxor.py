@@ -1,19 +1,20 @@
 """No cell of ours is a copy of a kit cell (XOR of diff, poly, li1, met1 against hd and hs)."""
-import os
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, need_files
 from umcheck import kitxor, rules
 
 PLANT = ROOT / "tests" / "cases" / "kitxor" / "plant_copy.py"
 HS = kitxor.kit_paths()["hs"]
 HD = kitxor.kit_paths()["hd"]
 
-pytestmark = pytest.mark.skipif(not (os.path.exists(HS) and os.path.exists(HD)),
-                                reason="kit GDS not installed")
+
+@pytest.fixture(autouse=True)
+def _kit():
+    need_files(HS, HD)
 
 
 def _cli(*args):
@@ -87,5 +88,5 @@ def test_bad_input_one_line(tmp_path):
     res = _cli("--gds", str(bad))
     assert res.returncode == 2 and res.stdout == ""
     assert res.stderr.strip().count("\n") == 0 and str(bad) in res.stderr
-    res = _cli("--gds", str(bad), "--kit", "xx")
+    res = _cli("--gds", str(bad), "--kit", "nokit")
     assert res.returncode == 2 and "unknown kit" in res.stderr

@@ -12,10 +12,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from umcheck import cli  # noqa: E402
 
-HD = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
+HD = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd")
 LEF = os.path.join(HD, "lef", "sky130_fd_sc_hd.lef")
 GDS = os.path.join(HD, "gds", "sky130_fd_sc_hd.gds")
-pytestmark = pytest.mark.skipif(not os.path.exists(GDS), reason="kit hd library not installed")
+
+
+@pytest.fixture(autouse=True)
+def _kit():
+    from conftest import need_files
+    need_files(LEF, GDS)
 
 
 def test_hd_site_and_abut_slice(tmp_path):

@@ -1,7 +1,9 @@
 """bench-check: umcheck on all of the kit's sky130_fd_sc_hd (from $PDK_ROOT at run time),
 every ordered pair and orientation; prints wall time, pairs/s and peak memory.
 
-  python3 -m umcheck.bench [--jobs N] [--only abut] [--out DIR]
+  python3 -m umcheck.bench [--jobs N] [--only abut] [--out DIR] [--figures FILE]
+
+The summary line is also written to FILE (default build/figures/bench_check.txt).
 """
 from __future__ import annotations
 
@@ -19,8 +21,15 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--only", default="")
     ap.add_argument("--out", default="build/umcheck_bench")
+    ap.add_argument("--figures", default="build/figures/bench_check.txt", help="where the summary line is written")
     a = ap.parse_args(argv)
-    hd = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
+    if not os.environ.get("PDK_ROOT"):
+        print("$PDK_ROOT: not set (bench-check reads the kit's sky130_fd_sc_hd from it)", file=sys.stderr)
+        return 2
+    hd = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd")
+    if not os.path.isdir(hd):
+        print(f"{hd}: the kit's sky130_fd_sc_hd not found", file=sys.stderr)
+        return 2
     args = ["check", "--lef", os.path.join(hd, "lef", "sky130_fd_sc_hd.lef"),
             "--gds", os.path.join(hd, "gds", "sky130_fd_sc_hd.gds"),
             "--tlef", os.path.join(hd, "techlef", "sky130_fd_sc_hd__nom.tlef"),
@@ -44,9 +53,14 @@ def main(argv=None):
     peak = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
     kids = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
     print("\n".join(summary))
-    print(f"bench-check: sky130_fd_sc_hd, {a.jobs} job(s): wall {dt:.1f} s"
-          + (f", {seams} seams, {seams / dt:.0f} seams/s" if seams else "")
-          + f", peak RSS {max(peak, kids) / 1024:.0f} MB (exit {rc})")
+    line = (f"bench-check: sky130_fd_sc_hd, {a.jobs} job(s): wall {dt:.1f} s"
+            + (f", {seams} seams, {seams / dt:.0f} seams/s" if seams else "")
+            + f", peak RSS {max(peak, kids) / 1024:.0f} MB (exit {rc})")
+    print(line)
+    if rc in (0, 1):
+        os.makedirs(os.path.dirname(os.path.abspath(a.figures)), exist_ok=True)
+        with open(a.figures, "w") as f:
+            f.write("\n".join(summary + [line]) + "\n")
     return 0 if rc in (0, 1) else rc
 
 

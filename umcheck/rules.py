@@ -73,6 +73,8 @@ SCHEMA: dict[str, str] = {
     "dyn.pdl_nor8.noise": "V", "dyn.pdl_and8.noise": "V", "dyn.pdl_eq8.noise": "V", "dyn.sss_nand8.noise": "V",
     "dyn.pdl_nor8.overlap": "ns", "dyn.pdl_and8.overlap": "ns", "dyn.pdl_eq8.overlap": "ns",
     "dyn.sss_nand8.overlap": "ns",
+    # stated figures: targets measured by the tests (umcheck/unmet.py; reports/unmet.md lists those not met)
+    "figure.char_corner_2core": "s", "figure.char_ci_corners": "count", "figure.bench_check_wall": "s",
 }
 
 _LINE = re.compile(r"^(?P<key>\S+)\s+(?P<value>\S+)(?:\s+(?P<unit>[^\s#]+))?\s*(?:#.*)?$")
