@@ -10,16 +10,30 @@ LEF against GDS). Both read one plain-text rule table, `rules/umc.rules`.
 
 ## Set-up: two commands
 
-On a machine with the tools of `../shared/TOOLS.md` (magic, netgen, ngspice, klayout,
-openroad, sta, yosys, iverilog) and `$PDK_ROOT` (sky130A):
+Required: the tools magic, netgen, ngspice, klayout, openroad, sta, yosys, iverilog/vvp on
+PATH (`../shared/TOOLS.md`), `$PDK_ROOT` (with `sky130A/`) and `$FLOW_HOME` (ORFS's `flow/`,
+with `platforms/`). Nothing falls back to a default path: a missing one is one error line.
 
 ```sh
-make            # installs the package (pip -e .[test]), builds every cell, signs it off, runs umcheck
-make test       # installs the package, builds the cells, runs the whole test suite (.ci/run calls this)
+make            # venv, builds every cell, signs it off, runs umcheck
+make test       # venv, tool check, cells, the whole test suite, then the unmet list (.ci/run calls this)
 ```
 
-Python packages come from PyPI only: `klayout` (imported as `klayout.db`), `pytest`,
-`pytest-xdist`. No package stood in for another.
+`make install` makes the project's own venv `.venv/` in the clone with the machine's `python3`
+and installs the package there (`pip install -e .[test]`); nothing is installed into the
+machine's Python, and an empty `HOME` is enough. `make tools` (`python3 -m flow.tools
+--install`) prints a version line for every tool and folder above, installs with apt-get what
+Debian packages under the same command name (ngspice, klayout, yosys, iverilog) when it is
+missing, and stops with one line naming whatever is still missing. Python packages come from
+PyPI only: `klayout` (imported as `klayout.db`), `pytest`, `pytest-xdist`.
+
+## Figures not yet met
+
+`reports/unmet.md` is the one list of stated figures the project does not meet yet (no release
+while it holds a row). Each row is measured by a test in every CI run; a shortfall without a row,
+a row whose figure is met, and a row no test measured all fail CI (`umcheck/unmet.py`). `.ci/run`
+prints the list with the run's measured values at the end. Figures are not typed here: each
+command that measures one writes it to a file (below), and CI prints those files.
 
 ## The library today
 
@@ -27,9 +41,9 @@ Python packages come from PyPI only: `klayout` (imported as `klayout.db`), `pyte
 |---|---|---|
 | inverter chain | umc_inv_1, umc_inv_2, umc_inv_4, umc_buf_2, umc_buf_4, umc_clkinv_pair | `cells/chain.py` |
 | physical | umc_tap_1 (WELLTAP), umc_fill_1/2/4 (SPACER) | `cells/special.py` |
-| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1 (7 sites, 11.19 um2), umc_xor2_2, umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_par4, umc_and8_1, umc_nand8_1, umc_nor8_1 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
+| static (stick compiler + in-cell router) | umc_conb_1, umc_nand2_1, umc_nor2_1, umc_xor2_1, umc_xor2_2, umc_xnor2_1, umc_xnor2_2, umc_xor3_1, umc_par4, umc_and8_1, umc_nand8_1, umc_nor8_1 | `cells/static.py`, `cells/stick.py`, `cells/route.py` |
 | dynamic (PDL, clocked views: `docs/dynamic_liberty.md`) | umc_pdl_and8 | `cells/dynamic.py` |
-| not yet in the library | static (`static.PENDING`): umc_cmp2 (laid, composed of four routed blocks on met1 trunks, 28 sites: fits between taps tap.pitch apart; DRC/LVS/layout rules/umcheck/extracted sim clean, Liberty made at 3 corners; in the block, 16 slices under the compare tree leave 1-2 met1 violations the detailed router cannot repair, found at a umc_nand2_1 whose Y met1 strap runs across the row as a vertical wall; work on branch `wip/cmp2-block-and-char-bench`), umc_eq8_1 (laid: 78 sites with two well-tap columns of its own, `compose.TapBlock`; Magic/KLayout DRC 0 between taps and in the array, LVS match 102 devices, layout rules 0, extracted sim tt/ss on the stated 139-vector set; no views, and wider than the tap gap of a row tapped every tap.pitch, so a placer cannot use it), umc_xnor3_1 (its Liberty A->Y arc is 30 % off a re-simulation; one DRT violation at its pin C in the block); dynamic: umc_pdl_eq8 (no route), umc_pdl_nor8 and umc_sss_nand8 (laid, `dynamic.LAID`: resized, DRC/LVS/layout rules clean and every margin at tt/ss/ff on the extracted layout; no clocked views yet; pdl_nor8's measured noise/overlap limits support 0.67 V / 0.32 ns, short of the stated 0.70 V / 0.34 ns less the 5 % guard, docs/dynamic.md) | |
+| not yet in the library | static (`static.PENDING`): umc_cmp2, umc_eq8_1, umc_xnor3_1; dynamic (`dynamic.PENDING`): umc_pdl_nor8, umc_sss_nand8, umc_pdl_eq8. What keeps each out is its `library.<cell>` row of `reports/unmet.md` | |
 
 Every cell is rebuilt from source by `cells/build.py` (GDS is never committed) and passes,
 in CI: Magic DRC `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) with zero
@@ -79,30 +93,34 @@ Output: a text table per check, a summary line, `findings.txt`, `umcheck.json` a
 `umcheck.lyrdb` (open over the GDS in KLayout). Exit 0 only when nothing is found.
 
 Benchmark (`make bench-check`): the kit's whole sky130_fd_sc_hd (430 cells, every ordered
-pair in N and FN, flipped rows sharing rails): **12.6 s wall on 2 jobs, 58,850 seams/s,
-peak RSS 164 MB** (target < 60 s). It reports 585 findings on hd, mostly pins with one track
-crossing (our minimum is 2) and 22 npc notches across abutments.
+pair in N and FN, flipped rows sharing rails). It writes its wall time, seams/s, peak RSS and
+finding count to `build/figures/bench_check.txt` (target `figure.bench_check_wall`;
+tests/test_figures_bench.py measures it in CI, `.ci/run` prints it).
 
 ## Measured figures
 
-- Sign-off of the 21 cells and xnor3_1 (`make signoff`, 6 loaded cores, with the cells added this
-  session): 82/82 PASS in 401 s; extracted simulation uses ngspice TMAX `sim.tmax` (10 ps):
-  par4 7.5 s a corner instead of 25 s; and8/nand8 (257 vectors) ~40-70 s a corner alone.
-  clkinv_pair skew CLK vs CLKB: 50 ps at tt, 70 ps at ss (5 fF loads).
-- Characterization (`make lib`): 2056 / 3252 / 3998 CPU-s for tt / ss / ff (22 cells, loaded
-  machine), ~17 min a corner on 2 cores (target 5 min, not met; par4 and the 8-input cells
-  dominate).
-- Block (`make block`, `block/README.md`): a 32-bit compare unit (equality and zero
-  detectors of umc_pdl_and8 clocked through umc_clkinv_pair, a 5-level (greater, less) merge-tree compare, odd-parity
-  checks, b zero (umc_nor8_1) / all-ones (umc_nand8_1) / per-byte all-ones (umc_and8_1))
-  synthesized by Yosys/ABC to our Liberty, hand instances only where synthesis cannot choose;
-  498 logic cells, 1199 with taps and fill, every library cell; 95.0 x 99.9 um die, 4597 um2,
-  62 %; route 0 violations, Magic and KLayout DRC 0, LVS match (3106 devices), STA worst slack
-  +1.89 ns tt / +0.96 ns ss (vclk 5 ns, b[15] -> pf; the ripple-shaped ABC compare it replaced
-  gave -0.36 ns at ss), Icarus equal in both clock phases on 2000 vectors; ~410 s wall on 6
-  shared cores (detailed route 381 s), 1290 s on 2 cores of a machine at load 20.
-- Cell build: one process per routed cell; ~4 min CPU, wall = the slowest cell.
-- Tests: `.ci/run` prints a per-file time table and the damage table at the end.
+Each is written by the command that measures it, and CI prints it; none is typed here.
 
-Checks kept out of CI: none at present (pytest marker `pending`, deselected in `pyproject.toml`,
-is kept for a check that cannot pass yet).
+| figure | command | file |
+|---|---|---|
+| sign-off of every cell (Magic/KLayout DRC, LVS, extracted sim): PASS count, time | `make signoff` | `build/signoff/summary.txt` |
+| characterization CPU and wall per cell and corner | `make lib` (`char.run` log) | the figure `char.corner_2core` in `build/figures/` |
+| block: size, cells, utilisation, route, DRC, LVS, STA slack per corner, stage times | `make block` | `build/block/summary.txt` (CI: `build/block_summary.txt`) |
+| no kit copy: closest kit cell and XOR/area per cell | `make kitxor` | `build/kitxor.txt` (CI) |
+| damage table (CI proves itself) | `python3 -m flow.damage` | `build/damage/damage.txt` |
+| bench-check on hd | `make bench-check` | `build/figures/bench_check.txt` |
+| comparison with sky130_fd_sc_hd | `make compare` | `reports/compare.md` (regenerated and compared in CI) |
+| datasheets | `make datasheets` | `docs/datasheets/` (regenerated and compared in CI) |
+| dynamic margins and the figures their limits support | `make margins` | printed; CI: tests/test_figures_margins.py |
+| every stated figure measured in a run | `make test` | `build/figures/*.json`, `build/unmet.txt` |
+
+Environment variables that change results (`UMC_ROUTE_TRIES`, `UMC_VIEWS`, `UMC_CHAR_GDS`) are
+printed in the report of any run that uses them.
+
+## CI
+
+`.ci/run` runs the stages `make install`, `make tools`, `make cells` and `make test`, each timed,
+and prints the stage table, the summed test time per test file, the damage, kit-XOR, block and
+bench-check tables, and the unmet list. Nothing is skipped, expected to fail or deselected
+(tests/test_house_rules.py checks every test file); no run is limited by wall-clock time, only
+by counts (iterations, steps, vectors, tries).

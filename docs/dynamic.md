@@ -102,9 +102,9 @@ Damaged copies that the tests show failing (tests/test_margins.py): NOR8 keeper 
 AND8 keeper cut off (hold, ss), NOR8 keeper W/L / 6 (noise at the stated figure, ff; this copy's
 measured noise limit on the first schematic was 0.690 / 0.720 / 0.666 V at tt / ss / ff against
 0.765 / 0.800 / 0.747 V; not re-measured on the re-sized one), stated overlap + 0.3 phase for all
-four cells (overlap, ss), SSS feedback device stuck on (swing, tt; the feedback device is now
-`XM1 Z F VGND`, on Z, and tests/test_margins.py still edits `XM1 Y F VGND`: the test needs that
-string changed; stuck on, the copy fails the function and swing 0.000 at tt).
+four cells (overlap, ss), SSS feedback device stuck on (swing, tt: tests/test_margins.py
+test_reduced_swing_fails ties the gate of the feedback device `XM1 Z F VGND`, on Z, to VPWR; the
+copy's swing falls below dyn.swing_min).
 
 ## Measured
 `python3 -m flow.margins --sweep --table` on the schematics, and on the Magic R+C extraction of
