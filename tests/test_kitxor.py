@@ -90,3 +90,11 @@ def test_bad_input_one_line(tmp_path):
     assert res.stderr.strip().count("\n") == 0 and str(bad) in res.stderr
     res = _cli("--gds", str(bad), "--kit", "nokit")
     assert res.returncode == 2 and "unknown kit" in res.stderr
+
+
+def test_unset_kit_root_one_line(umc_gds):
+    import os
+    env = {k: v for k, v in os.environ.items() if k != "FLOW_HOME"}
+    res = subprocess.run([sys.executable, "-m", "umcheck.kitxor", "--gds", str(umc_gds)], capture_output=True,
+                         text=True, cwd=ROOT, env=env)
+    assert res.returncode == 2 and res.stdout == "" and res.stderr.strip() == "$FLOW_HOME: not set (the hs kit is read from it)"

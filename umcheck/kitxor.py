@@ -41,6 +41,9 @@ ORIENT = {
 }
 
 
+KIT_ENV = {"hd": "PDK_ROOT", "hs": "FLOW_HOME"}     # where each kit library is read from (no default)
+
+
 def kit_paths() -> dict[str, str]:
     pdk = os.environ.get("PDK_ROOT", "")
     flow = os.environ.get("FLOW_HOME", "")
@@ -199,6 +202,9 @@ def run(gds: str, kit_names=("hd", "hs"), cells_pat=None, rules=None, nearest: i
     for k in kit_names:
         if k not in paths:
             raise InputError("--kit", 0, f"unknown kit '{k}' (known: {','.join(paths)})")
+        var = KIT_ENV[k]
+        if not os.environ.get(var):
+            raise InputError(f"${var}", 0, f"not set (the {k} kit is read from it)")
         kits[k] = Lib(paths[k], f"sky130_fd_sc_{k}__")
         if not kits[k].bnd:
             raise InputError(paths[k], 0, f"no sky130_fd_sc_{k}__ cells")
