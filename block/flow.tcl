@@ -1,5 +1,7 @@
 # umc_block place and route, driven straight through `openroad` (not ORFS make).
 # Inputs come from the environment (set by block/run.py); prints "STAGE <name> <seconds>".
+# Every iterative step is bounded by a count of the rule table (UMC_*_ITER, UMC_RT_PASSES:
+# rules/umc.rules "run limits by count"), never by seconds.
 proc env {k} { return $::env($k) }
 set ::t0 [clock milliseconds]
 proc stage {name} {
@@ -72,7 +74,8 @@ place_pins -hor_layers [env UMC_PIN_HOR] -ver_layers [env UMC_PIN_VER] -min_dist
 stage place_pins
 
 set_routing_layers -signal [env UMC_MIN_LAYER]-[env UMC_MAX_LAYER]
-global_placement -density [env UMC_DENSITY] -pad_left 1 -pad_right 1
+global_placement -density [env UMC_DENSITY] -pad_left 1 -pad_right 1 \
+    -initial_place_max_iter [env UMC_GPL_INIT_ITER]
 stage global_place
 
 # port buffers (as ORFS does): inputs see one small buffer each, outputs are driven by a
@@ -90,7 +93,7 @@ check_placement -verbose
 stage detailed_place
 
 estimate_parasitics -placement
-repair_timing -setup
+repair_timing -setup -max_passes [env UMC_RT_PASSES]
 detailed_placement
 check_placement -verbose
 puts "WORST_SLACK_PLACED [sta::worst_slack_cmd max]"
@@ -109,20 +112,23 @@ if {[llength [all_registers]] > 0} {
     stage cts_skipped
 }
 
-global_route -allow_congestion -verbose
+global_route -allow_congestion -verbose -congestion_iterations [env UMC_GRT_ITER]
 stage global_route
 
 # setup repair again on global-route parasitics (the placement estimate is optimistic)
 estimate_parasitics -global_routing
-global_route -start_incremental
-repair_timing -setup
+global_route -start_incremental -congestion_iterations [env UMC_GRT_ITER]
+repair_timing -setup -max_passes [env UMC_RT_PASSES]
 detailed_placement
-global_route -end_incremental -allow_congestion
+global_route -end_incremental -allow_congestion -congestion_iterations [env UMC_GRT_ITER]
 estimate_parasitics -global_routing
 puts "WORST_SLACK_GROUTED [sta::worst_slack_cmd max]"
 stage repair_timing_grt
 
-detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 1
+# the globally routed block, kept for a check that the route count bounds detailed_route
+write_db $out/umc_block.grt.odb
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter [env UMC_DRT_END_ITER] -verbose 1
+puts "DRT_END_ITER [env UMC_DRT_END_ITER]"
 set nviol [detailed_route_num_drvs]
 puts "DRT_VIOLATIONS $nviol"
 stage detailed_route

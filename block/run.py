@@ -22,7 +22,6 @@ import shutil
 import signal
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -73,15 +72,14 @@ def need(path: Path, what: str) -> Path:
     return path
 
 
-def run(cmd, cwd: Path, log: Path, timeout=1800, env=None) -> str:
+def run(cmd, cwd: Path, log: Path, env=None) -> str:
     """Run a tool with its output written to `log` as it comes (a long route can be followed
-    with `tail -f`; a timed-out run leaves its log), its STAGE lines echoed as progress."""
-    t0 = time.time()
+    with `tail -f`), its STAGE lines echoed as progress.  No wall-clock limit: every iterative
+    step is bounded by a count of the rule table (LIMITS).  If this process is interrupted, the
+    tool's whole process group is killed."""
     with open(log, "w") as f:
         p = subprocess.Popen([str(c) for c in cmd], cwd=cwd, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True, env=env, start_new_session=True)
-        timer = threading.Timer(timeout, lambda: os.killpg(p.pid, signal.SIGKILL))
-        timer.start()
         out = []
         try:
             for line in p.stdout:
@@ -91,14 +89,31 @@ def run(cmd, cwd: Path, log: Path, timeout=1800, env=None) -> str:
                 if line.startswith("STAGE "):
                     print(f"  {Path(str(cmd[0])).name}: {line.strip()}", flush=True)
             p.wait()
-        finally:
-            timer.cancel()
+        except BaseException:
+            try:
+                os.killpg(p.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            p.wait()
+            raise
     text = "".join(out)
-    if time.time() - t0 >= timeout:
-        raise RuntimeError(f"{log}: {Path(str(cmd[0])).name} timed out after {timeout} s\n{text[-1500:]}")
     if p.returncode != 0:
         raise RuntimeError(f"{log}: {Path(str(cmd[0])).name} exited {p.returncode}\n{text[-1500:]}")
     return text
+
+
+# openroad's iteration limits (block/flow.tcl reads the variable): rule table key of each
+LIMITS = {
+    "UMC_DRT_END_ITER": "run.droute_end_iter",        # detailed_route -droute_end_iter
+    "UMC_GRT_ITER": "run.groute_congestion_iter",     # global_route -congestion_iterations
+    "UMC_RT_PASSES": "run.repair_timing_passes",      # repair_timing -max_passes
+    "UMC_GPL_INIT_ITER": "run.gpl_initial_iter",      # global_placement -initial_place_max_iter
+}
+
+
+def limits_env(r) -> dict[str, str]:
+    """The environment of block/flow.tcl that carries the rule table's run limits."""
+    return {var: str(r[key]) for var, key in LIMITS.items()}
 
 
 class Ctx:
@@ -237,6 +252,7 @@ def stage_pnr(c: Ctx):
         "UMC_IN_BUF": P.IN_BUF, "UMC_OUT_BUF": P.OUT_BUF, "UMC_FILL_CELLS": " ".join(P.FILL_CELLS),
         "UMC_RCX": str(P.flow_home() / "platforms" / "sky130hs" / "rcx_patterns.rules"),
     })
+    env.update(limits_env(r))
     log = d / "openroad.log"
     t0 = time.time()
     text = run([tool("openroad"), "-no_init", "-no_splash", "-exit", FLOW_TCL], d, log, env=env)
@@ -257,7 +273,8 @@ def stage_pnr(c: Ctx):
         res["instances_with_physical"] = int(ninst.group(1))
     c.results["pnr"] = res
     if viol != 0:
-        c.fail.append(f"detailed route: {viol} violations ({d}/route_drc.rpt)")
+        c.fail.append(f"detailed route: {viol} violations after at most {r['run.droute_end_iter']} "
+                      f"iterations (run.droute_end_iter) ({d}/route_drc.rpt)")
     for w in re.findall(r"^\[ERROR[^\n]*", text, re.M):
         c.fail.append(f"openroad: {w}")
     c.def_ = need(d / "umc_block.def", "routed DEF")
@@ -411,6 +428,7 @@ def main(argv=None) -> int:
 
 def report(c: Ctx, total: float):
     lines = [f"umc_block flow ({c.cores} threads) -> {c.out}"]
+    lines.append("limits: " + ", ".join(f"{k} {c.rules[k]}" for k in LIMITS.values()))
     if getattr(c, "routed_v", None) and c.routed_v.is_file():
         counts = count_cells(c.routed_pg)
         logic = {k: v for k, v in counts.items() if not any(s in k for s in ("fill", "tap"))}

@@ -25,9 +25,11 @@ def _tool(name: str) -> str:
     return p
 
 
-def _run(cmd, cwd: Path, log: Path, timeout=1800, check=True) -> str:
+def _run(cmd, cwd: Path, log: Path, check=True) -> str:
+    """A sign-off tool run; no wall-clock limit (each tool's work is bounded by its input:
+    the merged GDS, the netlist, the stated vector count)."""
     r = subprocess.run([str(x) for x in cmd], cwd=cwd, stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True, timeout=timeout)
+                       stderr=subprocess.STDOUT, text=True)
     log.write_text(r.stdout)
     if check and r.returncode != 0:
         raise RuntimeError(f"{log}: {Path(str(cmd[0])).name} exited {r.returncode}\n{r.stdout[-1200:]}")

@@ -58,44 +58,62 @@ def need_file(path: Path, what: str) -> Path:
     return path
 
 
-def run_tree(cmd, timeout, **kw) -> subprocess.CompletedProcess:
-    """subprocess.run in a session of its own: on timeout the whole process tree (the flow and
-    every ngspice/magic it started) is killed, so nothing keeps a CI core busy after it."""
+def run_tree(cmd, **kw) -> subprocess.CompletedProcess:
+    """subprocess.run in a session of its own.  No wall-clock limit: every tool of the flows is
+    bounded by counts (rule table section "run limits by count").  If the caller is interrupted
+    (KeyboardInterrupt, an exception, a pytest stop), the whole process tree (the flow and every
+    ngspice/magic it started) is killed, so nothing keeps a CI core busy after it."""
     p = subprocess.Popen(cmd, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                          text=True, **kw)
     try:
-        out, err = p.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        os.killpg(p.pid, signal.SIGKILL)
-        p.communicate()
+        out, err = p.communicate()
+    except BaseException:
+        kill_tree(p)
         raise
     return subprocess.CompletedProcess(cmd, p.returncode, out, err)
 
 
-def spiceinit(folder: Path) -> Path:
+def kill_tree(p: subprocess.Popen) -> None:
+    """SIGKILL the process group of `p` (started with start_new_session=True) and reap it."""
+    try:
+        os.killpg(p.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    p.wait()
+
+
+def spiceinit(folder: Path, rules=None) -> Path:
     """`.spiceinit` for ngspice decks run in `folder`: the kit's combined spinit, plus one
-    OpenMP thread per ngspice.  ngspice sets its own thread count (default 2, OMP_NUM_THREADS
-    is not read); its second thread spins at the barrier, and with more ngspice than cores it
-    made a 64-vector sign-off deck take 150 s of CPU instead of 15 s (measured, 6 decks on 2
-    cores).  The flows already run one ngspice per core."""
+    OpenMP thread per ngspice, plus the iteration limits of the rule table (run.spice_itl1/2/4:
+    Newton iterations of the operating point, of a DC sweep point and of a transient time
+    point; with tstop and the time step of the deck they bound a run by counts).  ngspice sets
+    its own thread count (default 2, OMP_NUM_THREADS is not read); its second thread spins at
+    the barrier, and with more ngspice than cores it made a 64-vector sign-off deck take 150 s
+    of CPU instead of 15 s (measured, 6 decks on 2 cores).  The flows already run one ngspice
+    per core.  `rules`: a loaded table (default: rules.load())."""
+    from umcheck import rules as rules_mod
+    r = rules if rules is not None else rules_mod.load()
     p = Path(folder) / ".spiceinit"
     text = (pdk() / "libs.tech" / "combined" / "spinit").read_text()
-    p.write_text(text + "\n* umc: one OpenMP thread per ngspice session\nset num_threads=1\n")
+    p.write_text(text + "\n* umc: one OpenMP thread per ngspice session\nset num_threads=1\n"
+                 "* umc: iteration limits (rules/umc.rules, run limits by count)\n"
+                 f"option itl1={r['run.spice_itl1']} itl2={r['run.spice_itl2']} itl4={r['run.spice_itl4']}\n")
     return p
 
 
-def run(cmd: list[str], cwd: Path, log: Path, timeout: int = 600, env: dict | None = None) -> str:
-    """Run a tool, write stdout+stderr to log, return the text."""
+def run(cmd: list[str], cwd: Path, log: Path, env: dict | None = None) -> str:
+    """Run a tool, write stdout+stderr to log, return the text.  No wall-clock limit: the tool
+    is bounded by counts (its input, the rule table's run limits)."""
     full = dict(os.environ, **env) if env else None
     r = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, timeout=timeout, env=full)
+                       text=True, env=full)
     log.write_text(r.stdout)
     return r.stdout
 
 
-def magic(script: Path, cwd: Path, log: Path, timeout: int = 600) -> str:
+def magic(script: Path, cwd: Path, log: Path) -> str:
     return run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-               cwd, log, timeout)
+               cwd, log)
 
 
 def template(name: str, **subs) -> str:

@@ -3,6 +3,7 @@ and each sign-off check shown to catch a planted fault."""
 import json
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from block import run as flow  # noqa: E402
 from block import signoff  # noqa: E402
+from umcheck import rules as rules_mod  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
 
@@ -42,6 +44,45 @@ def test_route_clean_and_sized(block):
     assert sum(logic.values()) > 50
     assert res["cells"].get("umc_tap_1", 0) > 0 and any("fill" in k for k in res["cells"])
     assert res["cells"].get("umc_conb_1", 0) > 0
+
+
+def _drt_iterations(log: str) -> list[int]:
+    """Detailed-route iteration numbers of an openroad log (optimization, guides tiles and
+    stubborn tiles iterations are numbered in one sequence)."""
+    return [int(n) for n in re.findall(r"DRT-0195\] Start (\d+)(?:st|nd|rd|th) [\w ]*iteration", log)]
+
+
+def test_route_limits_from_the_table(block):
+    """openroad ran with the rule table's counts (rules/umc.rules "run limits by count"):
+    detailed route within run.droute_end_iter iterations, global route's extra iterations out
+    of run.groute_congestion_iter; the summary states the limits."""
+    _, _, out = block
+    r = rules_mod.load()
+    log = (out / "pnr" / "openroad.log").read_text()
+    assert re.search(rf"^DRT_END_ITER {r['run.droute_end_iter']}$", log, re.M)
+    iters = _drt_iterations(log)
+    assert iters and iters == list(range(len(iters))) and max(iters) < r["run.droute_end_iter"], iters
+    for k, n in re.findall(r"Start extra iteration (\d+)/(\d+)", log):
+        assert int(n) == r["run.groute_congestion_iter"] and int(k) <= int(n)
+    assert f"run.droute_end_iter {r['run.droute_end_iter']}" in (out / "summary.txt").read_text()
+
+
+def test_detailed_route_stops_at_its_count(block, tmp_path):
+    """The count bounds the router: the same globally routed block (umc_block.grt.odb, written
+    just before detailed_route) routed with -droute_end_iter 1 stops after iteration 1 with
+    violations left, a result the flow reports as a failure; the table's count reached 0."""
+    _, res, out = block
+    assert res["pnr"]["route_violations"] == 0
+    tcl = tmp_path / "drt.tcl"
+    tcl.write_text(f"read_db {out / 'pnr' / 'umc_block.grt.odb'}\nset_thread_count {flow.nproc()}\n"
+                   "detailed_route -droute_end_iter 1 -verbose 1\n"
+                   "puts \"DRT_VIOLATIONS [detailed_route_num_drvs]\"\nexit\n")
+    r = subprocess.run([flow.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=tmp_path,
+                       capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    assert _drt_iterations(log) == [0, 1], log[-2000:]
+    m = re.search(r"^DRT_VIOLATIONS (\d+)", log, re.M)
+    assert m and int(m.group(1)) > 0, log[-2000:]
 
 
 def test_drc_zero(block):

@@ -7,8 +7,7 @@ from conftest import ROOT, run_tree
 
 def test_every_damage_is_caught(umc_gds, tmp_path):
     out = tmp_path / "damage"
-    r = run_tree([sys.executable, "-m", "flow.damage", "-j", "2", "--out", str(out)],
-                 timeout=1800, cwd=ROOT)
+    r = run_tree([sys.executable, "-m", "flow.damage", "-j", "2", "--out", str(out)], cwd=ROOT)
     print(r.stdout)
     table = (out / "damage.txt").read_text()
     rows = [l for l in table.splitlines() if l.endswith(("caught", "MISSED")) or "MISSED" in l]

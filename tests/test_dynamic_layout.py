@@ -20,8 +20,8 @@ from cells import dynamic
 LAID = dynamic.LAID
 
 
-def _py(args, cwd=ROOT, timeout=1800):
-    r = run_tree([sys.executable, "-m"] + args, timeout=timeout, cwd=cwd)
+def _py(args, cwd=ROOT):
+    r = run_tree([sys.executable, "-m"] + args, cwd=cwd)
     return r.returncode, r.stdout + r.stderr
 
 

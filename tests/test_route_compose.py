@@ -144,7 +144,7 @@ def test_drc_lvs_sim_clean(laid, tmp_path):
     body on its rail (flow/sim.py supply_ports())."""
     from flow import netlist, vref
     rc, out = _py(["flow.signoff", "--cells", *LAID, "--gds-dir", str(laid), "--out", str(tmp_path),
-                   "--steps", "drc,kdrc,lvs,sim", "-j", "2"], timeout=3600)
+                   "--steps", "drc,kdrc,lvs,sim", "-j", "2"])
     assert rc == 0, out
     for name in LAID:
         for step in ("drc", "kdrc", "lvs"):

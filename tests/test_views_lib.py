@@ -31,7 +31,7 @@ def lib_path(corner):
 def sta(script: str, cwd: Path) -> str:
     (cwd / "s.tcl").write_text(script + "\nexit\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(cwd / "s.tcl")],
-                       capture_output=True, text=True, cwd=cwd, timeout=120)
+                       capture_output=True, text=True, cwd=cwd)
     return r.stdout + r.stderr
 
 
@@ -39,7 +39,7 @@ def yosys(lib: Path, tmp: Path) -> str:
     tmpdir = tmp / "ytmp"            # fresh TMPDIR: Yosys caches parsed Liberty there
     tmpdir.mkdir(exist_ok=True)
     r = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
-                       env=dict(os.environ, TMPDIR=str(tmpdir)), timeout=120)
+                       env=dict(os.environ, TMPDIR=str(tmpdir)))
     return r.stdout + r.stderr + (f"\nEXIT {r.returncode}" if r.returncode else "")
 
 
@@ -71,7 +71,7 @@ def _abc_map(lib: Path, tmp: Path) -> subprocess.CompletedProcess:
     tmpdir.mkdir(exist_ok=True)
     return subprocess.run(["yosys", "-q", "-p", f"read_verilog {tmp / 'x.v'}; synth -top x; "
                            f"abc -liberty {lib} -dont_use umc_pdl_*; tee -q -o {tmp / 'stat.txt'} stat"],
-                          capture_output=True, text=True, timeout=300,
+                          capture_output=True, text=True,
                           env=dict(os.environ, TMPDIR=str(tmpdir)))
 
 

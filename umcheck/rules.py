@@ -73,6 +73,9 @@ SCHEMA: dict[str, str] = {
     "dyn.pdl_nor8.noise": "V", "dyn.pdl_and8.noise": "V", "dyn.pdl_eq8.noise": "V", "dyn.sss_nand8.noise": "V",
     "dyn.pdl_nor8.overlap": "ns", "dyn.pdl_and8.overlap": "ns", "dyn.pdl_eq8.overlap": "ns",
     "dyn.sss_nand8.overlap": "ns",
+    # run limits by count, never by seconds (block/flow.tcl via block/run.py, flow/common.py spiceinit)
+    "run.droute_end_iter": _N, "run.groute_congestion_iter": _N, "run.repair_timing_passes": _N,
+    "run.gpl_initial_iter": _N, "run.spice_itl1": _N, "run.spice_itl2": _N, "run.spice_itl4": _N,
 }
 
 _LINE = re.compile(r"^(?P<key>\S+)\s+(?P<value>\S+)(?:\s+(?P<unit>[^\s#]+))?\s*(?:#.*)?$")

@@ -40,5 +40,5 @@ def broken_dir(tmp: Path, kind: str, cell: str, **kw) -> tuple[Path, str]:
 def signoff(gds_dir: Path, out: Path, cells, steps) -> tuple[int, str]:
     from flow.common import run_tree
     r = run_tree([sys.executable, "-m", "flow.signoff", "--cells", *cells, "--steps", steps,
-                  "--gds-dir", str(gds_dir), "--out", str(out)], timeout=2400, cwd=REPO)
+                  "--gds-dir", str(gds_dir), "--out", str(out)], cwd=REPO)
     return r.returncode, r.stdout + r.stderr
