@@ -116,6 +116,20 @@ def limits_env(r) -> dict[str, str]:
     return {var: str(r[key]) for var, key in LIMITS.items()}
 
 
+# environment variables that change the block's result: named in its summary when set
+RESULT_ENV = tuple(P.RESULT_ENV) + ("UMC_RULES",)
+
+
+def env_used() -> dict[str, str]:
+    return {k: os.environ[k] for k in RESULT_ENV if k in os.environ}
+
+
+def env_line() -> str:
+    """`env: NAME=value ...` of the result-changing variables that are set, or ''."""
+    used = env_used()
+    return ("env: " + " ".join(f"{k}={v}" for k, v in used.items())) if used else ""
+
+
 class Ctx:
     def __init__(self, out: Path, cores: int, util: float):
         self.out = out
@@ -393,6 +407,9 @@ def main(argv=None) -> int:
     out = Path(a.out).resolve()
     c = Ctx(out, a.cores or nproc(), a.util)
     c.gds_arg = Path(a.gds).resolve() if a.gds else None
+    c.results["env"] = env_used()
+    if env_line():
+        print(env_line(), flush=True)
     t_all = time.time()
 
     def timed(name, fn):
@@ -428,6 +445,8 @@ def main(argv=None) -> int:
 
 def report(c: Ctx, total: float):
     lines = [f"umc_block flow ({c.cores} threads) -> {c.out}"]
+    if env_line():
+        lines.append(env_line())
     lines.append("limits: " + ", ".join(f"{k} {c.rules[k]}" for k in LIMITS.values()))
     if getattr(c, "routed_v", None) and c.routed_v.is_file():
         counts = count_cells(c.routed_pg)

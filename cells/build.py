@@ -17,6 +17,16 @@ from umcheck.errors import InputError  # noqa: E402
 
 FAMILIES = [chain, special, static, dynamic]
 
+# environment variables that change the built cells (cells/stick.py reads UMC_ROUTE_TRIES,
+# umcheck/rules.py UMC_RULES): named in the build summary line when set
+RESULT_ENV = ("UMC_ROUTE_TRIES", "UMC_RULES")
+
+
+def env_line() -> str:
+    """`env: NAME=value ...` of the result-changing variables that are set, or ''."""
+    used = [f"{k}={os.environ[k]}" for k in RESULT_ENV if k in os.environ]
+    return ("env: " + " ".join(used)) if used else ""
+
 
 def cell_names() -> list[str]:
     """Every cell of the library, in build order (the one list of the library)."""
@@ -37,12 +47,18 @@ def _build_one(fam_name: str, cell: str | None, rules_path, out: str) -> str:
     return out
 
 
-def build_all(out: Path, rules_path=None, jobs: int | None = None) -> list[str]:
-    """Every cell, built in parallel (the routed static cells one process each), then merged
-    into umc.gds in library order."""
+def build_all(out: Path, rules_path=None, jobs: int | None = None, only=None) -> list[str]:
+    """Every cell (or the cells of `only`), built in parallel (the routed static cells one
+    process each), then merged into umc.gds in library order."""
     from concurrent.futures import ProcessPoolExecutor
     from umcheck import rules
     rules.load(rules_path)             # a bad table fails here, once, before any worker starts
+    names = cell_names()
+    if only is not None:
+        unknown = sorted(set(only) - set(names))
+        if unknown:
+            raise InputError("--cells", 0, f"not a library cell: {', '.join(unknown)}")
+        names = [n for n in names if n in set(only)]
     out.mkdir(parents=True, exist_ok=True)
     parts = out / "parts"
     parts.mkdir(exist_ok=True)
@@ -50,8 +66,8 @@ def build_all(out: Path, rules_path=None, jobs: int | None = None) -> list[str]:
     for fam in FAMILIES:
         fn = fam.__name__.split(".")[-1]
         if fam is static:
-            tasks += [(fn, c, str(parts / f"{c}.gds")) for c in fam.names()]
-        else:
+            tasks += [(fn, c, str(parts / f"{c}.gds")) for c in fam.names() if c in names]
+        elif set(fam.names()) & set(names):
             tasks.append((fn, None, str(parts / f"{fn}.gds")))
     # longest first: the routed cells dominate
     order = sorted(tasks, key=lambda t: t[1] is None)
@@ -65,8 +81,8 @@ def build_all(out: Path, rules_path=None, jobs: int | None = None) -> list[str]:
         part = db.Layout()
         part.read(path)
         for top in part.top_cells():
-            ly.create_cell(top.name).copy_tree(top)
-    names = cell_names()
+            if only is None or top.name in names:
+                ly.create_cell(top.name).copy_tree(top)
     have = {c.name for c in ly.top_cells()}
     if set(names) - have:
         raise RuntimeError(f"cells not built: {sorted(set(names) - have)}")
@@ -90,15 +106,17 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default="build/gds")
     ap.add_argument("--rules", default=None)
+    ap.add_argument("--cells", nargs="+", default=None, help="build only these cells (default: all)")
     a = ap.parse_args(argv)
     try:
-        names = build_all(Path(a.out), a.rules)
+        names = build_all(Path(a.out), a.rules, only=a.cells)
     except InputError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     for n in names:
         print(f"  built {n}")
-    print(f"cells: {len(names)} written to {a.out}/umc.gds")
+    env = env_line()
+    print(f"cells: {len(names)} written to {a.out}/umc.gds" + (f"; {env}" if env else ""))
     return 0
 
 

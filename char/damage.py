@@ -5,7 +5,8 @@ The check (same arc, point and tolerance as the test): the first timing group of
 last output, at 30 % of the (3,4) slew and load intervals of its table; the arc is simulated
 on the Magic R+C extracted netlist (char.bench.point, every side-input vector, worst per
 quantity) and each of cell_rise/cell_fall/rise_transition/fall_transition interpolated from
-the Liberty must lie within char.test_tol of the simulation.
+the Liberty must lie within char.test_tol of the simulation.  $UMC_CHAR_GDS (the cells' GDS
+folder) and $UMC_RULES, when set, are named in the row's description (`env: NAME=value`).
 """
 from __future__ import annotations
 
@@ -23,6 +24,17 @@ REPO = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
 CELL = "umc_inv_1"
 DAMAGE = REPO / "tests" / "cases" / "views" / "damage_lib.py"
+
+
+# environment variables that change this check's result (the cells' GDS, the rule table):
+# named in the damage report (the row's description) when set
+RESULT_ENV = ("UMC_CHAR_GDS", "UMC_RULES")
+
+
+def env_line() -> str:
+    """`env: NAME=value ...` of the result-changing variables that are set, or ''."""
+    used = [f"{k}={os.environ[k]}" for k in RESULT_ENV if k in os.environ]
+    return ("env: " + " ".join(used)) if used else ""
 
 
 def _gds_dir() -> Path:
@@ -81,5 +93,8 @@ def halved_delay_caught(work: Path) -> tuple[str, list[str]]:
                     arc.sense, "cell_rise", str(a), str(b)], check=True)
     what = (f"{src.name}: {CELL} {arc.inp}->{arc.out} cell_rise[{a}][{b}] halved "
             f"(arc re-simulation at an interpolation point next to it)")
+    if env_line():                     # in damage.json's row and in the run's output
+        what += f"; {env_line()}"
+        print(f"Liberty delay halved: {env_line()}", flush=True)
     bad = resim_check(damaged, CELL, CORNER, gds_dir, work / "resim")
     return what, (["arc-resim"] if bad else [])

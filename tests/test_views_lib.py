@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +20,8 @@ from umcheck import rules as rules_mod
 LIB = ROOT / "lib"
 DAMAGE = ROOT / "tests" / "cases" / "views" / "damage_lib.py"
 RULES = rules_mod.load()
+# the result-changing variable of these tests, named in their report when set
+ENV_NOTE = f"env: UMC_CHAR_GDS={os.environ['UMC_CHAR_GDS']}" if os.environ.get("UMC_CHAR_GDS") else ""
 
 
 def lib_path(corner):
@@ -175,8 +178,10 @@ def _mismatch(sim, exp, tol):
 @pytest.fixture(scope="module")
 def gds_dir(request):
     """The cells' GDS: $UMC_CHAR_GDS (a folder of <cell>.gds the library was made from) or a
-    fresh build from source."""
+    fresh build from source.  When the variable is set the run's report names it (a pytest
+    warning in the session summary, and the failure message of the table check)."""
     if os.environ.get("UMC_CHAR_GDS"):
+        warnings.warn(f"{ENV_NOTE}: the cells' GDS of the arc re-simulation", UserWarning)
         return Path(os.environ["UMC_CHAR_GDS"])
     return Path(request.getfixturevalue("umc_gds")).parent
 
@@ -215,7 +220,7 @@ def test_arcs_match_the_tables(resim):
         m = _mismatch(sim, _expect(t, x, y), tol)
         if m:
             bad[(corner, n, f"{arc.inp}->{arc.out}")] = m
-    assert bad == {}
+    assert bad == {}, f"{bad} {ENV_NOTE}".rstrip()
 
 
 def test_damaged_liberty_is_caught(resim, tmp_path):

@@ -5,11 +5,14 @@ run time from $PDK_ROOT (platform/umc/techlef.py), the RC table is sourced from 
 installed sky130hs platform, tracks are written from rules/umc.rules.
 A view missing from the repo is taken from $UMC_VIEWS/<name> if that is set (development
 stand-ins under build/ only, never committed); the real view wins as soon as it exists, and
-the flow reports every stand-in it used."""
+the flow reports every stand-in it used (and names $UMC_VIEWS in its summary when it is set).
+$PDK_ROOT and $FLOW_HOME have no fallback: a missing one is an InputError naming it."""
 from __future__ import annotations
 
 import os
 from pathlib import Path
+
+from umcheck.errors import InputError
 
 REPO = Path(__file__).resolve().parent.parent.parent
 HERE = Path(__file__).resolve().parent
@@ -34,6 +37,10 @@ PIN_HOR_LAYER, PIN_VER_LAYER = "met3", "met2"
 STRAP_PITCH, STRAP_OFFSET = 27.84, 6.72
 # floorplan margin between core and die: sites left/right, rows top/bottom
 MARGIN_SITES, MARGIN_ROWS = 10, 2
+
+
+# environment variables read here that change a flow's result (the flow's summary names them)
+RESULT_ENV = ("UMC_VIEWS",)
 
 
 def views_dir() -> Path | None:
@@ -78,15 +85,20 @@ def verilog_models() -> list[Path]:
     return sorted((REPO / "verilog").glob("umc_*.v"))
 
 
+def _env_dir(name: str) -> Path:
+    """The folder $name names; no fallback: unset or empty is one InputError naming it."""
+    v = os.environ.get(name)
+    if not v:
+        raise InputError(f"${name}", 0, f"{name} is not set (no default: set it to the installed location)")
+    return Path(v)
+
+
 def pdk() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FileNotFoundError("$PDK_ROOT is not set")
-    return Path(root) / "sky130A"
+    return _env_dir("PDK_ROOT") / "sky130A"
 
 
 def flow_home() -> Path:
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    return _env_dir("FLOW_HOME")
 
 
 def kit_tlef() -> Path:
