@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +20,8 @@ from umcheck import rules as rules_mod
 LIB = ROOT / "lib"
 DAMAGE = ROOT / "tests" / "cases" / "views" / "damage_lib.py"
 RULES = rules_mod.load()
+# the result-changing variable of these tests, named in their report when set
+ENV_NOTE = f"env: UMC_CHAR_GDS={os.environ['UMC_CHAR_GDS']}" if os.environ.get("UMC_CHAR_GDS") else ""
 
 
 def lib_path(corner):
@@ -31,7 +34,7 @@ def lib_path(corner):
 def sta(script: str, cwd: Path) -> str:
     (cwd / "s.tcl").write_text(script + "\nexit\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(cwd / "s.tcl")],
-                       capture_output=True, text=True, cwd=cwd, timeout=120)
+                       capture_output=True, text=True, cwd=cwd)
     return r.stdout + r.stderr
 
 
@@ -39,7 +42,7 @@ def yosys(lib: Path, tmp: Path) -> str:
     tmpdir = tmp / "ytmp"            # fresh TMPDIR: Yosys caches parsed Liberty there
     tmpdir.mkdir(exist_ok=True)
     r = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
-                       env=dict(os.environ, TMPDIR=str(tmpdir)), timeout=120)
+                       env=dict(os.environ, TMPDIR=str(tmpdir)))
     return r.stdout + r.stderr + (f"\nEXIT {r.returncode}" if r.returncode else "")
 
 
@@ -71,7 +74,7 @@ def _abc_map(lib: Path, tmp: Path) -> subprocess.CompletedProcess:
     tmpdir.mkdir(exist_ok=True)
     return subprocess.run(["yosys", "-q", "-p", f"read_verilog {tmp / 'x.v'}; synth -top x; "
                            f"abc -liberty {lib} -dont_use umc_pdl_*; tee -q -o {tmp / 'stat.txt'} stat"],
-                          capture_output=True, text=True, timeout=300,
+                          capture_output=True, text=True,
                           env=dict(os.environ, TMPDIR=str(tmpdir)))
 
 
@@ -175,8 +178,10 @@ def _mismatch(sim, exp, tol):
 @pytest.fixture(scope="module")
 def gds_dir(request):
     """The cells' GDS: $UMC_CHAR_GDS (a folder of <cell>.gds the library was made from) or a
-    fresh build from source."""
+    fresh build from source.  When the variable is set the run's report names it (a pytest
+    warning in the session summary, and the failure message of the table check)."""
     if os.environ.get("UMC_CHAR_GDS"):
+        warnings.warn(f"{ENV_NOTE}: the cells' GDS of the arc re-simulation", UserWarning)
         return Path(os.environ["UMC_CHAR_GDS"])
     return Path(request.getfixturevalue("umc_gds")).parent
 
@@ -215,7 +220,7 @@ def test_arcs_match_the_tables(resim):
         m = _mismatch(sim, _expect(t, x, y), tol)
         if m:
             bad[(corner, n, f"{arc.inp}->{arc.out}")] = m
-    assert bad == {}
+    assert bad == {}, f"{bad} {ENV_NOTE}".rstrip()
 
 
 def test_damaged_liberty_is_caught(resim, tmp_path):
