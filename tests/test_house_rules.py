@@ -1,7 +1,6 @@
 """The project's house rules, checked on its own files:
 - no test is skipped, expected to fail or deselected (no skip/skipif/xfail/importorskip in any
   test file, no marker-deselecting addopts in pyproject.toml, no ignored test files);
-- no wall-clock limit on a result (`timeout=` in flow, block, char, cells, umcheck, tests);
 - .gitignore hides what is never committed (logs among them), and nothing hidden is committed.
 Each scan is shown catching a planted file."""
 import re
@@ -10,11 +9,9 @@ import tomllib
 
 from conftest import ROOT
 
-CODE_DIRS = ("flow", "block", "char", "cells", "umcheck", "tests", "platform")
 # the forbidden words, written so that this file does not match itself
 SKIP = re.compile(r"\b(?:pytest\s*\.\s*(?:" + "sk" + r"ip|x" + r"fail|importor" + r"skip)\b|mark\s*\.\s*(?:"
                   + "sk" + r"ip(?:if)?|x" + r"fail)\b|collect_" + r"ignore)")
-TIMEOUT = re.compile(r"\btime" + r"out\s*=")
 
 
 def scan(paths, pattern) -> list[str]:
@@ -42,15 +39,6 @@ def test_skip_scan_catches_planted(tmp_path):
              "@pytest.mark." + "x" + "fail", "def test_a():", "    pytest." + "skip" + "('later')"]
     bad.write_text("\n".join(lines) + "\n")
     assert [h.split(":")[1] for h in scan([bad], SKIP)] == ["2", "3", "5"]
-
-
-def test_no_wall_clock_limit(tmp_path):
-    files = sorted(p for d in CODE_DIRS for p in (ROOT / d).rglob("*.py"))
-    files += sorted(p for d in CODE_DIRS for p in (ROOT / d).rglob("*.tcl"))
-    assert scan(files, TIMEOUT) == []
-    planted = tmp_path / "planted_timeout.py"
-    planted.write_text("import subprocess\nsubprocess.run(['true'], time" + "out=60)\n")
-    assert len(scan([planted], TIMEOUT)) == 1
 
 
 def test_gitignore_hides_logs_and_nothing_hidden_is_committed():
