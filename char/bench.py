@@ -105,7 +105,10 @@ def _pulse(vdd, td, ramp, hold):
     return f"PULSE(0 {vdd} {td}n {ramp}n {ramp}n {hold}n {4 * (ramp + hold) + 10}n)"
 
 
-def run_ngspice(deck: Path, lines: list[str], timeout=3000) -> dict[str, float]:
+def run_ngspice(deck: Path, lines: list[str]) -> dict[str, float]:
+    """Write and run `deck` in its folder, the run folder of the one job that owns it (char.run
+    part_dir()), with the `.spiceinit` there.  No wall-clock limit: the run is bounded by its
+    tstop and step and by ngspice's iteration limits."""
     deck.write_text("\n".join(lines) + "\n")
     # the kit's spinit, plus one OpenMP thread per ngspice (its default is 2): parallelism
     # comes from -j (cells at once), so -j N uses N cores
@@ -113,7 +116,7 @@ def run_ngspice(deck: Path, lines: list[str], timeout=3000) -> dict[str, float]:
     (deck.parent / ".spiceinit").write_text(kit + "\n* umc char: one thread per session\nset num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True,
-                       text=True, timeout=timeout, env=env)
+                       text=True, env=env)
     out = p.stdout + p.stderr
     deck.with_suffix(".log").write_text(out)
     vals = {}

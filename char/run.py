@@ -5,6 +5,11 @@ each with Magic R+C (flow.sim.pex), simulates on the extracted netlist with ngsp
 (char.bench) and writes lib/umc__<corner>.lib (or --out DIR). `--check` writes into
 build/char/check/ and compares with the committed lib/: same text outside numbers, every
 line identical (the benches are bit-reproducible with one thread per ngspice).
+
+Run folders (--work, default build/char): pex/<cell>/ and meta/<cell>/, then one folder per
+job of the pool, run/<corner>/<cell>/<part>/ (probe0, probe1, probe_leak, grid0, ...; a dynamic
+cell: probe, grid_s<k>_l<loads>, cons_<i>_<j>, leak), where that job alone writes its decks,
+logs, `.spiceinit` and the cell's model vectors (meta/).
 """
 from __future__ import annotations
 
@@ -20,7 +25,7 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
 
-from flow.sim import pex  # noqa: E402
+from flow.sim import pex, run_folder  # noqa: E402
 from umcheck import rules as rules_mod  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
@@ -60,8 +65,8 @@ def provenance(corner, r) -> list[str]:
             "  at each probe load are simulated on the grid and each table entry is their worst."]
 
 
-def _task_pex(name, gds_dir):
-    work = WORK / "pex" / name
+def _task_pex(name, gds_dir, root):
+    work = Path(root) / "pex" / name
     net, _ = pex(Path(gds_dir) / f"{name}.gds", name, work)
     return str(net)
 
@@ -73,23 +78,40 @@ def _chunks(cell) -> list[list[int]]:
     return [list(range(i, min(i + 2, n))) for i in range(0, n, 2)]
 
 
-def _task_probe(name, gds_dir, corner, pexnet, part, leakage):
+def part_dir(root, corner, name, part: str) -> Path:
+    """The run folder of one job of a cell: <root>/run/<corner>/<cell>/<part>/.  The jobs of a
+    cell run at once on the pool; each writes its decks, logs, `.spiceinit` and the cell's
+    model vectors (meta/) in its own folder only."""
+    return run_folder(root, "run", corner, name, part)
+
+
+def dyn_part_name(part) -> str:
+    """Folder name of a dynamic-cell part (char.dynamic.jobs()): grid_s<slews>_l<loads>,
+    cons_<clock slew>_<data slew> or leak."""
+    kind, arg = part
+    if kind == "grid":
+        return "grid_s" + "-".join(map(str, arg[0])) + "_l" + "-".join(map(str, arg[1]))
+    if kind == "cons":
+        return f"cons_{arg[0]}_{arg[1]}"
+    return kind
+
+
+def _task_probe(name, gds_dir, corner, pexnet, part, leakage, root=WORK):
     """One part of a cell's probe: the leakage states and/or the screening of some arcs."""
     t0 = time.time()
     r = rules_mod.load()
-    work = WORK / "run" / corner / name
-    work.mkdir(parents=True, exist_ok=True)
-    cell = cells_mod.load(name, gds_dir, work / f"meta{part}")
+    work = part_dir(root, corner, name, "probe_leak" if part < 0 else f"probe{part}")
+    cell = cells_mod.load(name, gds_dir, work / "meta")
     arcs = _chunks(cell)[part] if part >= 0 else []
     pr = bench.probe(cell, Path(pexnet), corner, work, r, leakage=leakage, arcs=arcs, tag=f"_{part}")
     return pr, time.time() - t0
 
 
-def _task_grid(name, gds_dir, corner, pexnet, part, pr):
+def _task_grid(name, gds_dir, corner, pexnet, part, pr, root=WORK):
     t0 = time.time()
     r = rules_mod.load()
-    work = WORK / "run" / corner / name
-    cell = cells_mod.load(name, gds_dir, work / f"meta{part}")
+    work = part_dir(root, corner, name, f"grid{part}")
+    cell = cells_mod.load(name, gds_dir, work / "meta")
     arcs = _chunks(cell)[part]
     tabs = bench.char_grid(cell, Path(pexnet), corner, work, r, pr["side"], pr["cmax"], pr["fit"],
                            only=arcs, tag=f"_{part}")
@@ -102,26 +124,27 @@ def _load(name, gds_dir, work):
     return cells_mod.load(name, gds_dir, work)
 
 
-def _task_dyn_probe(name, gds_dir, corner, pexnet):
+def _task_dyn_probe(name, gds_dir, corner, pexnet, root=WORK):
     t0 = time.time()
     r = rules_mod.load()
-    work = WORK / "run" / corner / name
-    work.mkdir(parents=True, exist_ok=True)
+    work = part_dir(root, corner, name, "probe")
     cell = dynamic.load(name, gds_dir)
     return dynamic.probe(cell, Path(pexnet), corner, work, r), time.time() - t0
 
 
-def _task_dyn_part(name, gds_dir, corner, pexnet, pr, part):
+def _task_dyn_part(name, gds_dir, corner, pexnet, pr, part, root=WORK):
     t0 = time.time()
     r = rules_mod.load()
-    work = WORK / "run" / corner / name
+    work = part_dir(root, corner, name, dyn_part_name(part))
     cell = dynamic.load(name, gds_dir)
     return (part, dynamic.run_part(cell, Path(pexnet), corner, work, r, pr, part)), time.time() - t0
 
 
-def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
+def _run_cells(ex, corners, names, meta, gds_dir, nets, log, root=WORK):
     """Every (corner, cell) through probe parts, then grid parts, on the pool; the results
-    {corner: {cell: res}} and the CPU seconds per (corner, cell)."""
+    {corner: {cell: res}} and the CPU seconds per (corner, cell).  Every job runs in its own
+    folder, part_dir(root, corner, cell, part)."""
+    root = str(root)
     r = rules_mod.load()
     results = {c: {} for c in corners}
     cpu = {}
@@ -138,7 +161,7 @@ def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
                 continue
             if cell.kind == "dynamic":
                 state[(corner, n)] = {"left": 1, "parts": [], "cpu": 0.0}
-                f = ex.submit(_task_dyn_probe, n, str(gds_dir), corner, nets[n])
+                f = ex.submit(_task_dyn_probe, n, str(gds_dir), corner, nets[n], root)
                 pending[f] = ("dprobe", corner, n, None)
                 continue
             ch = _chunks(cell)
@@ -149,7 +172,8 @@ def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
                 parts.append(-1)
             state[(corner, n)] = {"probe": [], "left": len(parts), "tabs": {}, "cpu": 0.0}
             for p in parts:
-                f = ex.submit(_task_probe, n, str(gds_dir), corner, nets[n], p, p == -1 or (not own and p == 0))
+                f = ex.submit(_task_probe, n, str(gds_dir), corner, nets[n], p, p == -1 or (not own and p == 0),
+                              root)
                 pending[f] = ("probe", corner, n, p)
     while pending:
         done, _ = wait(list(pending), return_when=FIRST_COMPLETED)
@@ -165,7 +189,7 @@ def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
                     parts = dynamic.jobs(r)
                     st["left"] = len(parts)
                     for q in parts:
-                        g = ex.submit(_task_dyn_part, n, str(gds_dir), corner, nets[n], val, q)
+                        g = ex.submit(_task_dyn_part, n, str(gds_dir), corner, nets[n], val, q, root)
                         pending[g] = ("dpart", corner, n, q)
                     continue
                 st["parts"].append(val)
@@ -185,7 +209,7 @@ def _run_cells(ex, corners, names, meta, gds_dir, nets, log):
                 ch = _chunks(cell)
                 st["left"] = len(ch) if cell.kind == "logic" else 0
                 for q in range(st["left"]):
-                    g = ex.submit(_task_grid, n, str(gds_dir), corner, nets[n], q, pr)
+                    g = ex.submit(_task_grid, n, str(gds_dir), corner, nets[n], q, pr, root)
                     pending[g] = ("grid", corner, n, q)
             else:
                 st["tabs"][p] = val
@@ -212,22 +236,26 @@ def build_gds(out: Path):
         raise RuntimeError(f"cells/build.py failed: {last}")
 
 
-def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=None, log=print, merge=None):
+def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=None, log=print, merge=None,
+                 work=WORK):
     """merge: a folder of existing umc__<corner>.lib files; the characterized cells' groups
-    replace (or join, in library order) those of the file, the header is rewritten."""
+    replace (or join, in library order) those of the file, the header is rewritten.
+    work: the run folders (default build/char): pex/<cell>/, meta/<cell>/ and one folder per
+    job, run/<corner>/<cell>/<part>/ (part_dir())."""
+    work = Path(work).resolve()
     r = rules_mod.load()
     jobs = jobs or len(os.sched_getaffinity(0))
     t_all = time.time()
     if gds_dir is None:
-        gds_dir = WORK / "gds"
+        gds_dir = work / "gds"
         build_gds(gds_dir)
     names = cells_mod.discover(gds_dir, only)
-    meta = {n: _load(n, gds_dir, WORK / "meta" / n) for n in names}
+    meta = {n: _load(n, gds_dir, work / "meta" / n) for n in names}
     logic = [n for n in names if meta[n].kind != "physical"]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        nets = dict(zip(logic, ex.map(_task_pex, logic, [str(gds_dir)] * len(logic))))
+        nets = dict(zip(logic, ex.map(_task_pex, logic, [str(gds_dir)] * len(logic), [str(work)] * len(logic))))
         log(f"extraction: {len(logic)} cells in {time.time() - t_all:.1f} s")
-        results, cpu = _run_cells(ex, corners, names, meta, gds_dir, nets, log)
+        results, cpu = _run_cells(ex, corners, names, meta, gds_dir, nets, log, work)
     written = []
     for corner in corners:
         path = Path(out_dir) / f"umc__{corner}.lib"
@@ -311,6 +339,7 @@ def main(argv=None):
     ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel jobs (default nproc)")
     ap.add_argument("--out", default=None, help="output folder (default lib/)")
     ap.add_argument("--gds", default=None, help="use the <cell>.gds of this folder instead of building")
+    ap.add_argument("--work", default=str(WORK), help="run folders (default %(default)s)")
     ap.add_argument("--check", action="store_true", help="rebuild into build/char/check and compare with lib/")
     ap.add_argument("--merge", action="store_true", help="with --cells: write those cells' groups (and the "
                     "header) into the existing lib/ files (or --out), keeping every other cell")
@@ -320,7 +349,7 @@ def main(argv=None):
         r = rules_mod.load()
         if a.check:
             out = WORK / "check"
-            written = characterize(corners, a.cells, a.jobs, out, a.gds)
+            written = characterize(corners, a.cells, a.jobs, out, a.gds, work=a.work)
             bad = []
             for p in written:
                 bad += compare(p, REPO / "lib" / p.name, a.cells)
@@ -333,10 +362,10 @@ def main(argv=None):
             if not a.cells:
                 raise ValueError("--merge needs --cells")
             out = Path(a.out) if a.out else REPO / "lib"
-            characterize(corners, a.cells, a.jobs, out, a.gds, merge=out)
+            characterize(corners, a.cells, a.jobs, out, a.gds, merge=out, work=a.work)
             return 0
         out = Path(a.out) if a.out else (WORK / "partial" if a.cells else REPO / "lib")
-        characterize(corners, a.cells, a.jobs, out, a.gds)
+        characterize(corners, a.cells, a.jobs, out, a.gds, work=a.work)
     except InputError as e:
         print(e, file=sys.stderr)
         return 2

@@ -108,8 +108,10 @@ def main(argv=None):
     ap.add_argument("--out", type=Path, default=REPO / "build" / "damage")
     ap.add_argument("--only", nargs="*", default=None)
     a = ap.parse_args(argv)
-    if not (GDS / "umc.gds").exists():
-        subprocess.run([sys.executable, "cells/build.py"], cwd=REPO, check=True)
+    # the good copy: build/gds, built (when missing) once under build/.gds.lock, the lock of the
+    # tests' umc_gds fixture, so a damage run and test workers never write build/gds at once
+    import helpers
+    helpers.good_gds()
     shutil.rmtree(a.out, ignore_errors=True)
     a.out.mkdir(parents=True)
     names = [n for n in DAMAGES if not a.only or n in a.only]

@@ -1,6 +1,8 @@
 """Margin tests of the dynamic cells (PDL, SSS) at tt, ss and ff.  Test instances run in small
 ngspice decks, a few at once (see _decks: instances with the same clock edges share a deck, the
 1000 ns held evaluate has its own), since ngspice steps every instance at every edge of its deck.
+Each deck runs in a folder of its own, <work>/<corner>/<main|refine>.<deck key>/ (deck, log,
+`.spiceinit`); <work> holds the extractions (pex/) and margins.json.
 
 Clocking model (docs/dynamic.md): CLK = A, CLKB = !A; precharge while CLK=0 / CLKB=1,
 evaluate while CLK=1 / CLKB=0; period dyn.period, 50 % duty, edges sim.slew long.
@@ -53,6 +55,7 @@ from umcheck.errors import InputError  # noqa: E402
 
 from flow import netlist  # noqa: E402
 from flow.common import BUILD, SCHEM_DIR, pdk, spiceinit, tool  # noqa: E402
+from flow.sim import run_folder  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 A8 = [f"A{i}" for i in range(8)]
@@ -376,14 +379,15 @@ def _ngspice(deck: Path):
 
 
 def simulate(pool, jobs_by_corner, nets, r, work: Path, schematic, tag):
-    """jobs_by_corner: {corner: [Inst]}; every deck of every corner runs in `pool`;
-    returns {corner: {measure: value}}."""
+    """jobs_by_corner: {corner: [Inst]}; every deck of every corner runs in `pool`, each in
+    its own run folder work/<corner>/<tag>.<key>/; returns {corner: {measure: value}}."""
     futs = []
     for corner, insts in jobs_by_corner.items():
-        d = work / corner
-        d.mkdir(parents=True, exist_ok=True)
-        spiceinit(d)
         for key, group in _decks(insts).items():
+            # the decks of a corner run at once: each in a run folder of its own,
+            # work/<corner>/<tag>.<key>/, with its own .spiceinit
+            d = run_folder(work, corner, f"{tag}.{key}")
+            spiceinit(d)
             deck = d / f"margins.{corner}.{tag}.{key}.sp"
             deck.write_text(deck_text(nets, corner, r, group, schematic))
             futs.append((corner, pool.submit(_ngspice, deck)))

@@ -17,6 +17,9 @@ Verilog model, at the tt and ss corners of the rule table (sim.* rows).
   VGND.  A cell lacking VPB / VNB otherwise fails, naming what is missing and why.
 * the input walk is flow/vref.py walk(): every vector up to vref.EXHAUSTIVE_MAX inputs, the
   stated set of vref.stated() for a wider cell (the message says so).
+* run folders: the extraction and the model's vectors in `work/`; the corners simulate at
+  once, each in `work/<corner>/` (run_folder(): its decks, logs, waveforms and its own
+  `.spiceinit`), so no corner reads or rewrites a file of the other.
 """
 from __future__ import annotations
 
@@ -114,7 +117,19 @@ def _inst(name, top, ports, rename=None):
     return f"{name} " + " ".join(rename.get(p, p) for p in ports) + f" {top}"
 
 
+def run_folder(parent: Path, *names: str) -> Path:
+    """The run folder of one worker: `parent/<names...>`, created.  Every worker that runs
+    ngspice at the same time as another (a corner thread, a deck of a pool, a char part) gets
+    its own, where it alone writes its decks, logs, waveforms and `.spiceinit`: ngspice reads
+    `.spiceinit` from its working folder, so a shared folder would let one worker rewrite the
+    file another is reading, and the workers' files would mix."""
+    d = Path(parent).resolve().joinpath(*names)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
 def _ngspice(deck: Path) -> dict[str, float]:
+    """Run `deck` in its own folder (the worker's run folder), with a `.spiceinit` there."""
     work = deck.parent
     spiceinit(work)
     log = deck.with_suffix(".log")
@@ -388,12 +403,15 @@ def check_cell(cell: str, gds: Path, work: Path, model: str | None = None, vdir=
     info, msgs, ok = {}, [], True
 
     def one(corner):
+        # each corner thread in a run folder of its own, `work/<corner>/` (its decks one after
+        # the other there); `work` itself holds what was made before the threads (PEX, models)
+        cw = run_folder(work, corner)
         if clocked:
             return sim_clocked(top, ports, ins, list(clocked.clocks), clocked.pre, outs, vecs, epre, eev,
-                               pexnet, corner, work, r, supplies)
+                               pexnet, corner, cw, r, supplies)
         if ins:
-            return sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, work, r, supplies)
-        return sim_tie(top, ports, outs, exp, pexnet, corner, work, r, supplies)
+            return sim_logic(top, ports, ins, outs, vecs, exp, pexnet, corner, cw, r, supplies)
+        return sim_tie(top, ports, outs, exp, pexnet, corner, cw, r, supplies)
 
     with ThreadPoolExecutor(len(CORNERS)) as tp:     # one ngspice process per corner, together
         results = list(tp.map(one, CORNERS))
