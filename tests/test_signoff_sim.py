@@ -113,7 +113,7 @@ def test_four_input_cell_walks_all_16_vectors(tmp_path):
     assert ok, msg
     assert "tt: 17 vectors ok" in msg and "ss: 17 vectors ok" in msg, msg
     assert "stated" not in msg and "own taps" not in msg, msg
-    deck = (tmp_path / "w" / "umc_par4.tt.sp").read_text()
+    deck = (tmp_path / "w" / "tt" / "umc_par4.tt.sp").read_text()
     assert all(f"V{p.lower()} {p} 0" in deck for p in ("VPWR", "VPB", "VGND", "VNB")), deck[:800]
 
 
@@ -137,4 +137,4 @@ def test_no_well_pins_without_taps_refused(tmp_path):
     assert not ok, msg
     assert "lacks ports ['VPB', 'VNB'] and the cell carries no taps of its own" in msg, msg
     assert "LU.2 n-diffusion to p-tap" in msg and "umc_inv_1.gds" in msg, msg
-    assert not list((tmp_path / "w").glob("*.sp")), "simulated anyway"
+    assert not list((tmp_path / "w").rglob("*.sp")), "simulated anyway"
