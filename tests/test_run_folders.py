@@ -99,6 +99,7 @@ def folder_problems(rs: list[dict], expected, shared=(), extra=()) -> list[str]:
     want = {str(Path(e).resolve()) for e in expected}
     if folders != want:
         bad.append(f"run folders {sorted(folders)}, expected {sorted(want)}")
+
     def overlap(a, b):
         return a["t0"] < b["t1"] and b["t0"] < a["t1"]
     pairs = [(a, b) for i, a in enumerate(rs) for b in rs[i + 1:] if overlap(a, b)]
