@@ -25,7 +25,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from flow import netlist
+from flow import models, netlist
 from flow.common import POWER, pdk, tool
 
 from .cells import Arc, Cell
@@ -60,8 +60,9 @@ def load_grid(r, cmax_pf: float) -> list[float]:
     return [a * (cmax_pf / a) ** (i / (n - 1)) for i in range(n)]
 
 
-def model_file() -> Path:
-    return pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
+def model_file(proc: str, pexnet: Path) -> Path:
+    """The kit's `proc` section trimmed to the devices of the extracted netlist (flow/models.py)."""
+    return models.lib_for(proc, models.devices_in(Path(pexnet).read_text()))
 
 
 class Deck:
@@ -73,7 +74,7 @@ class Deck:
         if miss:
             raise RuntimeError(f"{pexnet}: extracted {cell.name} lacks ports {miss}")
         self.L = [f"* umc characterization of {cell.name}, corner {corner}",
-                  f".lib {model_file()} {self.proc}", f".include {pexnet}",
+                  f".lib {model_file(self.proc, pexnet)} {self.proc}", f".include {pexnet}",
                   ".option scale=1e-6", f".temp {self.temp}"]
         self.n = 0
         self.saves: list[str] = []

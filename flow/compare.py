@@ -293,7 +293,8 @@ def report(pairs, corners, res, version, dyn=()) -> str:
           "table above sets PDL beside static CMOS, not domino)", "",
           "## Bench settings", "",
           f"- simulator: {version}; models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` "
-          "(section = corner), `.option scale=1e-6`",
+          "(section = corner) trimmed to the devices of each netlist (flow/models.py: same digits, a "
+          "tenth of the load time), `.option scale=1e-6`",
           "- corners: " + ", ".join(f"{c} {r[f'sim.{c}.vdd']:.2f} V {r[f'sim.{c}.temp']:g} C" for c in corners),
           f"- input slew {SLEW_2080:g} ps 20-80 % (linear 0-100 % ramp {RAMP:.1f} ps); "
           f"input rises at {T0} ns, falls {HALF} ns later; loads {', '.join(f'{x:g} fF' for x in LOADS)}",

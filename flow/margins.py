@@ -53,8 +53,8 @@ if __package__ in (None, ""):
 from umcheck import rules as rules_mod  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
-from flow import netlist  # noqa: E402
-from flow.common import BUILD, SCHEM_DIR, pdk, spiceinit, tool  # noqa: E402
+from flow import models, netlist  # noqa: E402
+from flow.common import BUILD, SCHEM_DIR, spiceinit, tool  # noqa: E402
 from flow.sim import run_folder  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -281,7 +281,7 @@ def deck_text(nets: dict, corner, r, insts, schematic: dict):
     (coarse maximum step), the rest one fine transient; a deck holds one or the other."""
     vdd, temp = corner_env(r, corner)
     cells = sorted({i.cell for i in insts})
-    lib = pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib = models.lib_for(corner, models.devices_in(*(Path(nets[c]).read_text() for c in cells)))
     L = [f"* dynamic-cell margins, corner {corner}", f".lib {lib} {corner}"]
     for p in sorted({str(Path(nets[c]).resolve()) for c in cells}):
         L.append(f".include {p}")

@@ -30,8 +30,8 @@ from pathlib import Path
 
 from umcheck import rules as rules_mod
 
-from . import netlist, vref
-from .common import POWER, TAP_CELL, magic, pdk, run, spiceinit, template, tool
+from . import models, netlist, vref
+from .common import POWER, TAP_CELL, magic, run, spiceinit, template, tool
 from .extnet import ExtNets
 from .lvs import extract
 
@@ -57,7 +57,7 @@ def _corner(r, corner):
 
 
 def _header(pexnet: Path, corner: str, temp: float) -> list[str]:
-    lib = pdk() / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib = models.lib_for(corner, models.devices_in(Path(pexnet).read_text()))
     return [f"* sign-off simulation, corner {corner}", f".lib {lib} {corner}",
             f".include {pexnet}", ".option scale=1e-6", f".temp {temp}"]
 

@@ -21,9 +21,7 @@ from umcheck import rules as rules_mod
 
 # the Python trees of the project
 TREES = ("flow", "block", "char", "cells", "umcheck", "tests", "platform")
-# char/bench.py is changed by the parallel House-rules work on char/ (its ngspice runner);
-# drop it from here once that change is merged
-OTHERS = {"char/bench.py"}
+OTHERS: set = set()      # files left out of the scan (none)
 # names that only serve a wall-clock limit
 CLOCK_NAMES = {"timeout", "Timer", "TimeoutExpired", "alarm", "setitimer"}
 
