@@ -66,6 +66,9 @@ tap.max_distance of a contacted tap (`flow/arrays.py` latchup(), the cells' own 
 | hand-written schematics (LVS source) | `schematics/<cell>.spice` |
 | GDS (never committed) | `build/gds/umc.gds`, `build/gds/<cell>.gds` |
 | sign-off (Magic/KLayout DRC, LVS, extracted sim) | `flow/`, reports in `build/signoff/` (summary.txt, *.rpt, .lyrdb) |
+| device models for ngspice | `flow/models.py`: the kit's section trimmed to each netlist's devices, written to `build/models/` (same digits) |
+| run folders | every parallel run in a folder of its own (`<work>/<corner>/`, `<work>/<corner>/<deck>/`, `run/<corner>/<cell>/<part>/`), each with its own `.spiceinit` |
+| the unmet list | `reports/unmet.md`, parsed only by `umcheck/unmet.py`; figures measured in a run: `build/figures/` |
 | our own layout-rule checks | `umcheck/layoutrules.py` -> `build/reports/layout_rules.{txt,lyrdb}` |
 | umcheck (checker) | `umcheck/` (`umcheck check`, `umcheck lef`), reports in `build/reports/umcheck/` |
 | views | `lef/umc.lef`, `lef/umc_site.lef`, `lib/umc__<corner>.lib`, `verilog/`, `cdl/umc.cdl`, `docs/datasheets/` |

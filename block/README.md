@@ -6,6 +6,9 @@ results, the worst STA path at tt and ss and a time table per stage; `summary.tx
 `results.json` keep them.  Exit 0 only if route violations, Magic DRC and KLayout DRC are all
 zero, LVS matches, both STA corners report a path and simulation matches; 2 on bad input
 (one line `file: what`, nothing written).  `python3 -m pytest tests/test_block.py`.
+Every openroad step is bounded by a count of the rule table (`run.*` rows: detailed-route and
+global-route iterations, repair passes, placement iterations), never by time; the summary names
+them on its `limits:` line, and names `UMC_VIEWS` on an `env:` line when it is set.
 
 ## Flow: our own Tcl driving `openroad` (not ORFS make)
 ORFS was not needed: `block/flow.tcl` (~100 lines) runs floorplan (die origin 0,0, core on the
@@ -87,8 +90,9 @@ tests/test_views_lib.py checks the counts).
 
 **Timing**: tt and ss Liberty both loaded in OpenROAD (`define_corners`); `repair_timing -setup`
 after detailed placement and again on global-route parasitics (incremental GRT); the vclk
-(5 ns, 0.5 ns I/O delays) worst path is b[15] -> compare tree -> pf: +1.89 ns tt, +0.96 ns ss
-(`umc_block_cmp32`; the compare Yosys/ABC built from `a > b` was a 20-gate ripple, -0.36 ns at ss).
+(5 ns, 0.5 ns I/O delays) worst path and slack per corner are in `summary.txt` (CI prints it);
+the compare is `umc_block_cmp32`, a merge tree, because the one Yosys/ABC built from `a > b` was a
+20-gate ripple that missed the clock at ss.
 
 ### The dynamic step (umc_pdl_and8)
 The detector terms are `!(clk & miss)`: high in precharge, as the cascade rule of
