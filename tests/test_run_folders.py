@@ -45,6 +45,16 @@ from flow import margins, sim  # noqa: E402
 WRAPPER = """#!{python}
 import json, os, subprocess, sys, time
 cwd = os.getcwd()
+# rendezvous: a run waits (at most MEET_POLLS polls) until a second run has started, so workers
+# that run at once overlap even when each deck takes a fraction of a second; runs made one
+# after the other never meet, and the overlap check reports it
+start = os.path.join({rec!r}, "started")
+os.makedirs(start, exist_ok=True)
+open(os.path.join(start, str(os.getpid())), "w").close()
+for _ in range({polls}):
+    if len(os.listdir(start)) >= 2:
+        break
+    time.sleep(0.05)
 t0 = time.time()
 before = sorted(os.listdir(cwd))
 rc = subprocess.call([{real!r}] + sys.argv[1:])
@@ -56,6 +66,9 @@ sys.exit(rc)
 """
 
 
+MEET_POLLS = 200          # 50 ms each: how long a first run waits for a second before it goes alone
+
+
 @pytest.fixture
 def traced(tmp_path, monkeypatch):
     """`ngspice` on PATH is a recording wrapper around the real one; returns the record folder."""
@@ -65,7 +78,7 @@ def traced(tmp_path, monkeypatch):
     rec.mkdir()
     bindir.mkdir()
     w = bindir / "ngspice"
-    w.write_text(WRAPPER.format(python=sys.executable, real=real, rec=str(rec)))
+    w.write_text(WRAPPER.format(python=sys.executable, real=real, rec=str(rec), polls=MEET_POLLS))
     w.chmod(0o755)
     monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
     assert shutil.which("ngspice") == str(w)

@@ -71,7 +71,7 @@ Not measured (no layout in the GDS folder yet): umc_pdl_nor8, umc_sss_nand8.
 
 ## Bench settings
 
-- simulator: ngspice-45; models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (section = corner), `.option scale=1e-6`
+- simulator: ngspice-45; models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (section = corner) trimmed to the devices of each netlist (flow/models.py: same digits, a tenth of the load time), `.option scale=1e-6`
 - corners: tt 1.80 V 25 C, ss 1.60 V 100 C
 - input slew 50 ps 20-80 % (linear 0-100 % ramp 83.3 ps); input rises at 0.2 ns, falls 2.0 ns later; loads 5 fF, 20 fF
 - extraction: Magic R+C (flow.sim.pex: flatten, coupling C, extresist), the same for both; hd cells read at run time from the kit GDS, area from the kit LEF; ours from build/gds, area from the prBoundary (235/4)
