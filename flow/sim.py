@@ -38,8 +38,28 @@ from .lvs import extract
 CORNERS = ("tt", "ss")
 
 
+def canonical_caps(text: str) -> str:
+    """The netlist with its capacitors in one order.  Magic writes the coupling capacitors in
+    the order of a hash table that changes from run to run (same elements, new order and
+    names); ngspice's matrix follows the card order, so the 6th digit of an energy moved
+    between two runs of one cell.  Each capacitor's two nodes are put in name order, the cards
+    sorted by (nodes, value) and renamed C0, C1, ... in the places the capacitors held."""
+    lines = text.splitlines()
+    idx = [i for i, l in enumerate(lines) if l[:1] in "Cc" and len(l.split()) == 4]
+    cards = []
+    for i in idx:
+        _, a, b, v = lines[i].split()
+        a, b = sorted((a, b))
+        cards.append((a, b, v))
+    cards.sort()
+    for k, (i, (a, b, v)) in enumerate(zip(idx, cards)):
+        lines[i] = f"C{k} {a} {b} {v}"
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def pex(gds: Path, top: str, work: Path) -> tuple[Path, Path]:
-    """R+C extraction; returns (netlist, .ext file)."""
+    """R+C extraction; returns (netlist, .ext file).  The capacitors are written in one order
+    (canonical_caps), so the same layout gives the same netlist text every run."""
     gds, work = Path(gds).resolve(), Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     out = work / f"{top}.pex.spice"
@@ -49,6 +69,7 @@ def pex(gds: Path, top: str, work: Path) -> tuple[Path, Path]:
     log = magic(tcl, work, work / "extract_pex.log")
     if not out.is_file():
         raise RuntimeError(f"{tcl}: Magic wrote no PEX netlist\n{log[-800:]}")
+    out.write_text(canonical_caps(out.read_text()))
     return out, work / f"{top}.ext"
 
 
