@@ -4,7 +4,8 @@ Builds the cells from source (cells/build.py into build/char/gds), discovers the
 each with Magic R+C (flow.sim.pex), simulates on the extracted netlist with ngspice
 (char.bench) and writes lib/umc__<corner>.lib (or --out DIR). `--check` writes into
 build/char/check/ and compares with the committed lib/: same text outside numbers, every
-line identical (the benches are bit-reproducible with one thread per ngspice).
+line identical (the benches are bit-reproducible: one thread per ngspice, and the extracted
+netlist written in one order, flow.sim.canonical_caps).
 
 Run folders (--work, default build/char): pex/<cell>/ and meta/<cell>/, then one folder per
 job of the pool, run/<corner>/<cell>/<part>/ (probe0, probe1, probe_leak, grid0, ...; a dynamic
@@ -277,7 +278,7 @@ def characterize(corners, only=None, jobs=None, out_dir=REPO / "lib", gds_dir=No
 
 def compare(new: Path, old: Path, cells=None) -> list[str]:
     """Differences between a rebuild and the committed Liberty. With one ngspice thread per
-    session the simulation is bit-reproducible, so every line must be equal (numbers equal
+    session and the PEX capacitors in one order the simulation is bit-reproducible, so every line must be equal (numbers equal
     at the printed 6 significant digits). With `cells`, only those cells' groups."""
     if not old.is_file():
         return [f"{old}: missing (run python3 -m char.run first)"]

@@ -5,8 +5,11 @@ in 5 minutes on 2 cores" (figure.char_corner_2core): the run may spend 2 x that 
 its CPU recorded.  A run that finishes within the figure must also equal lib/ line for line,
 and counts as a corner CI regenerates (figure.char_ci_corners).  Both figures are rows of
 reports/unmet.md until met."""
+import os
+import re
 import sys
 
+from cells.build import cell_names
 from conftest import ROOT
 from flow.cpu import run_within
 from umcheck import rules as rules_mod
@@ -22,9 +25,10 @@ def test_characterization_corner_against_its_figure(umc_gds, tmp_path):
     figure = RULES["figure.char_corner_2core"]
     cmd = [sys.executable, "-m", "char.run", "--check", "--corner", CORNER, "-j", str(CORES),
            "--gds", str(umc_gds.parent), "--work", str(tmp_path / "char")]
-    r = run_within(cmd, CORES * figure, cwd=ROOT)
+    r = run_within(cmd, CORES * figure, cwd=ROOT, env=dict(os.environ, PYTHONUNBUFFERED="1"))
     print(r.stdout[-3000:], r.stderr[-2000:])
-    detail = (f"stopped after {r.cpu:.0f} CPU-s, corner unfinished" if r.stopped
+    cells = len(re.findall(rf"^\s+{CORNER} umc_\S+\s+[\d.]+ s of jobs", r.stdout, re.M))
+    detail = (f"stopped after {r.cpu:.0f} CPU-s with {cells} of {len(cell_names())} cells done" if r.stopped
               else f"{r.cpu:.0f} CPU-s, -j {CORES}") + f", {CORNER}"
     judge("char.corner_2core", "characterization of one corner on 2 cores (CPU-s / 2)", round(r.cpu / CORES, 1),
           "<=", figure, "s", where, detail)
