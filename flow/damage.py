@@ -128,6 +128,9 @@ def main(argv=None):
     missed = [r for r in res if not r["ok"]]
     lines.append(f"damage: {len(res) - len(missed)}/{len(res)} caught"
                  + (f"; MISSED: {', '.join(r['damage'] for r in missed)}" if missed else ""))
+    from char.damage import env_line
+    if env_line():                      # result-changing variables of the run (UMC_CHAR_GDS, ...)
+        lines.append(env_line())
     text = "\n".join(lines)
     print(text)
     (a.out / "damage.txt").write_text(text + "\n")

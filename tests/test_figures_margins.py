@@ -1,7 +1,8 @@
-"""The stated noise and overlap figures of the laid dynamic cells (rules dyn.<cell>.noise and
-.overlap) against what their measured limits support (`python3 -m flow.margins --sweep`):
-the worst limit over tt/ss/ff, over the schematic and the Magic R+C extraction of the layout
-built from source, less dyn.guard (flow/margins.py supported()).  A stated figure above the
+"""The stated noise and overlap figures of every dynamic cell with a margin spec (rules
+dyn.<cell>.noise and .overlap) against what their measured limits support (`python3 -m
+flow.margins --sweep`): the worst limit over tt/ss/ff, over the schematic and, for a laid cell,
+the Magic R+C extraction of the layout built from source, less dyn.guard (flow/margins.py
+supported()).  A stated figure above the
 supported one is a shortfall: figure dyn.<cell>.noise / .overlap, a row of reports/unmet.md
 until met."""
 import pytest
@@ -32,10 +33,11 @@ def extracted(tmp_path_factory):
     return nets
 
 
-@pytest.mark.parametrize("name", LAID)
+@pytest.mark.parametrize("name", list(margins.SPECS))
 def test_stated_figures_supported(name, extracted, tmp_path):
     sup = {}
-    for kind, nets in (("schematic", None), ("extracted", {name: extracted[name]})):
+    netlists = [("schematic", None)] + ([("extracted", {name: extracted[name]})] if name in LAID else [])
+    for kind, nets in netlists:
         res, _ = margins.run([name], nets, margins.CORNERS, tmp_path / kind, jobs=JOBS, sweep=True)
         sup[kind] = margins.supported(res, RULES)[name]
         print(kind, margins.limits_table(res, RULES), sep="\n")
