@@ -44,30 +44,46 @@ def umc_gds():
     return out / "umc.gds"
 
 
-# ---- per-file time table, written at the end of the session (CI prints it)
-_times: dict = {}
+# ---- per-file time table, written at the end of the session (CI prints it): per test file
+# the wall span (first test's start to last test's end, fixtures included; with --dist loadfile
+# a file runs in one worker) and the summed test time, and the worker that ran it
+_times: dict = {}         # file -> [start, end, summed]
+
+
+def pytest_runtest_logstart(nodeid, location):
+    import time
+    f = nodeid.split("::")[0]
+    _times.setdefault(f, [time.time(), time.time(), 0.0])
 
 
 def pytest_runtest_logreport(report):
+    import time
     f = report.nodeid.split("::")[0]
-    _times[f] = _times.get(f, 0.0) + report.duration
+    rec = _times.setdefault(f, [time.time(), time.time(), 0.0])
+    rec[1] = max(rec[1], time.time())
+    rec[2] += report.duration
 
 
 def pytest_sessionfinish(session, exitstatus):
-    import os
-    if os.environ.get("PYTEST_XDIST_WORKER"):
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    if worker:
         # each worker writes its part; the controller merges
-        out = ROOT / "build" / f"test_times.{os.environ['PYTEST_XDIST_WORKER']}"
+        out = ROOT / "build" / f"test_times.{worker}"
         out.parent.mkdir(exist_ok=True)
-        out.write_text("".join(f"{k}\t{v}\n" for k, v in _times.items()))
+        out.write_text("".join(f"{k}\t{a}\t{b}\t{s}\t{worker}\n" for k, (a, b, s) in _times.items()))
         return
-    merged = dict(_times)
+    merged = {k: (a, b, s, "main") for k, (a, b, s) in _times.items()}
     for p in (ROOT / "build").glob("test_times.gw*"):
         for line in p.read_text().splitlines():
-            k, v = line.split("\t")
-            merged[k] = merged.get(k, 0.0) + float(v)
+            k, a, b, s, w = line.split("\t")
+            merged[k] = (float(a), float(b), float(s), w)
         p.unlink()
-    lines = [f"{k:40s} {v:6.0f} s  (summed test time)" for k, v in sorted(merged.items(), key=lambda kv: -kv[1])]
+    t0 = min((v[0] for v in merged.values()), default=0.0)
+    lines = [f"{'test file':40s} {'start':>6s} {'wall':>6s} {'summed':>7s}  worker"]
+    lines += [f"{k:40s} {a - t0:5.0f}s {b - a:5.0f}s {s:6.0f}s  {w}"
+              for k, (a, b, s, w) in sorted(merged.items(), key=lambda kv: -(kv[1][1] - kv[1][0]))]
+    if merged:
+        lines.append(f"{'all test files (wall)':40s} {'':6s} {max(v[1] for v in merged.values()) - t0:5.0f}s")
     (ROOT / "build").mkdir(exist_ok=True)
     (ROOT / "build" / "test_times.txt").write_text("\n".join(lines) + "\n")
     if exitstatus == 5:
