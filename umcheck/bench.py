@@ -1,5 +1,6 @@
 """bench-check: umcheck on all of the kit's sky130_fd_sc_hd (from $PDK_ROOT at run time),
-every ordered pair and orientation; prints wall time, pairs/s and peak memory.
+every ordered pair and orientation; prints wall time, CPU time (this process and its jobs),
+pairs/s and peak memory.
 
   python3 -m umcheck.bench [--jobs N] [--only abut] [--out DIR] [--figures FILE]
 
@@ -36,13 +37,16 @@ def main(argv=None):
             "--jobs", str(a.jobs), "--out", a.out, "-q"]
     if a.only:
         args += ["--only", a.only]
-    t0 = time.time()
+    def cpu():
+        return sum(x for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+                   for x in resource.getrusage(who)[:2])
+    t0, c0 = time.time(), cpu()
     import io
     import contextlib
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):
         rc = cli.main(args)
-    dt = time.time() - t0
+    dt, dcpu = time.time() - t0, cpu() - c0
     summary = [l for l in buf.getvalue().splitlines() if l.startswith("umcheck:") or l.startswith("# abut")]
     import json
     js = json.load(open(os.path.join(a.out, "umcheck.json"))) if rc in (0, 1) else {}
@@ -53,7 +57,7 @@ def main(argv=None):
     peak = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
     kids = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
     print("\n".join(summary))
-    line = (f"bench-check: sky130_fd_sc_hd, {a.jobs} job(s): wall {dt:.1f} s"
+    line = (f"bench-check: sky130_fd_sc_hd, {a.jobs} job(s): wall {dt:.1f} s, cpu {dcpu:.1f} s"
             + (f", {seams} seams, {seams / dt:.0f} seams/s" if seams else "")
             + f", peak RSS {max(peak, kids) / 1024:.0f} MB (exit {rc})")
     print(line)

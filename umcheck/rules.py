@@ -74,7 +74,7 @@ SCHEMA: dict[str, str] = {
     "dyn.pdl_nor8.overlap": "ns", "dyn.pdl_and8.overlap": "ns", "dyn.pdl_eq8.overlap": "ns",
     "dyn.sss_nand8.overlap": "ns",
     # stated figures: targets measured by the tests (umcheck/unmet.py; reports/unmet.md lists those not met)
-    "figure.char_corner_2core": "s", "figure.char_ci_corners": "count", "figure.bench_check_wall": "s",
+    "figure.char_corner_2core": "s", "figure.char_ci_corners": "count", "figure.bench_check_cpu": "s",
     # run limits by count, never by seconds (block/flow.tcl via block/run.py, flow/common.py spiceinit)
     "run.droute_end_iter": _N, "run.groute_congestion_iter": _N, "run.repair_timing_passes": _N,
     "run.gpl_initial_iter": _N, "run.spice_itl1": _N, "run.spice_itl2": _N, "run.spice_itl4": _N,

@@ -97,7 +97,7 @@ Output: a text table per check, a summary line, `findings.txt`, `umcheck.json` a
 
 Benchmark (`make bench-check`): the kit's whole sky130_fd_sc_hd (430 cells, every ordered
 pair in N and FN, flipped rows sharing rails). It writes its wall time, seams/s, peak RSS and
-finding count to `build/figures/bench_check.txt` (target `figure.bench_check_wall`;
+finding count to `build/figures/bench_check.txt` (target: its CPU time, `figure.bench_check_cpu`;
 tests/test_figures_bench.py measures it in CI, `.ci/run` prints it).
 
 ## Measured figures
