@@ -11,8 +11,8 @@ Targets are rows of `rules/umc.rules`.
 
 | key | figure | target | measured | where measured | command |
 |---|---|---|---|---|---|
-| `char.corner_2core` | characterization of one corner, the whole library, on 2 cores (CPU-s of the run / 2) | <= 300 s (`figure.char_corner_2core`) | > 300 s: the CI run is stopped once it has spent 600 CPU-s, the corner unfinished; a whole tt_025C_1v80 run took 4671 CPU-s on 2026-12-16 (41 min on 2 loaded cores; umc_pdl_and8's setup/hold searches 45 %, the 8-input cells and par4 another 43 %) | tests/test_figures_char.py | `python3 -m char.run --check --corner tt_025C_1v80 -j 2` |
-| `char.ci_corners` | Liberty corners CI regenerates and compares with lib/ | >= 3 (`figure.char_ci_corners`) | 0: the tt run does not finish within its figure (above); the whole tt run of 2026-12-16 differed from lib/ in 5 numbers at the 6th digit (umc_and8_1, umc_nor8_1 leakage; umc_xnor2_1, umc_xnor2_2, umc_xor3_1 power) | tests/test_figures_char.py | `python3 -m char.run --check --corner tt_025C_1v80` |
+| `char.corner_2core` | characterization of one corner, the whole library, on 2 cores (CPU-s of the run / 2) | <= 300 s (`figure.char_corner_2core`) | > 300 s: the CI run is stopped once it has spent 600 CPU-s, the corner unfinished; the whole tt_025C_1v80 run that made lib/ took 3961 CPU-s (1981 s on 2 cores at best; umc_pdl_and8's serial setup/hold searches, the 8-input cells' leakage probes and umc_par4 dominate) | tests/test_figures_char.py | `python3 -m char.run --check --corner tt_025C_1v80 -j 2` |
+| `char.ci_corners` | Liberty corners CI regenerates and compares with lib/ | >= 3 (`figure.char_ci_corners`) | 0: the tt run does not finish within its figure (row above). lib/ was regenerated at the three corners from the deterministic extraction (capacitors in one order), so a finished run must equal it to the printed digit | tests/test_figures_char.py | `python3 -m char.run --check --corner tt_025C_1v80` |
 | `dyn.umc_pdl_nor8.noise` | noise pulse height the measured limits support (worst of tt/ss/ff, schematic and extraction, less `dyn.guard`) | >= 0.70 V (`dyn.pdl_nor8.noise`) | 0.67 V | tests/test_figures_margins.py | `python3 -m flow.margins --sweep --table --cells umc_pdl_nor8 --gds <laid>/umc_pdl_nor8.gds` |
 | `dyn.umc_pdl_nor8.overlap` | CLK/CLKB overlap the measured limits support (same derivation) | >= 0.34 ns (`dyn.pdl_nor8.overlap`) | 0.32 ns | tests/test_figures_margins.py | `python3 -m flow.margins --sweep --table --cells umc_pdl_nor8 --gds <laid>/umc_pdl_nor8.gds` |
 | `library.umc_cmp2` | umc_cmp2 in the library (every view, used by the block) | in CELLS | laid and signed off (28 sites); out: with 16 slices under the block's compare tree the detailed router ended at 1-2 met1 violations it could not repair, found at a umc_nand2_1 whose Y met1 strap crosses the row | tests/test_library_pending.py | `python3 -m pytest tests/test_library_pending.py` |

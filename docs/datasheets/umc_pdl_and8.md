@@ -47,7 +47,7 @@ Data inputs must be high during precharge (driven by a gate whose precharged out
 | state | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | precharge, inputs high | 3.079 | 17.87 | 0.6684 |
-| evaluate, inputs high, Y=1 held | 3.079 | 17.87 | 0.668 |
+| evaluate, inputs high, Y=1 held | 3.079 | 17.87 | 0.6681 |
 | evaluate, A0 low, Y=0 | 1.756 | 7.075 | 1.413 |
 
 ## Delays
