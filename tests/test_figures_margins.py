@@ -47,4 +47,4 @@ def test_stated_figures_supported(name, extracted, tmp_path):
         assert all(v is not None for v in vals), (name, fig, sup)
         judge(f"dyn.{name}.{fig}", f"{name} stated {fig} figure within what its measured limits support",
               min(vals), ">=", RULES[f"dyn.{key}.{fig}"], unit, "tests/test_figures_margins.py",
-              "supported (schematic, extracted): " + ", ".join(f"{k} {sup[k][fig]:.2f}" for k in sup))
+              "supported: " + ", ".join(f"{k} {sup[k][fig]:.2f}" for k in sup))
