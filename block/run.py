@@ -30,7 +30,7 @@ REPO = Path(__file__).resolve().parent.parent
 BLOCK = Path(__file__).resolve().parent
 sys.path.insert(0, str(REPO))
 
-from umcheck import rules as rules_mod  # noqa: E402
+from umcheck import rules as rules_mod, runenv  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
 
@@ -121,13 +121,12 @@ RESULT_ENV = tuple(P.RESULT_ENV) + ("UMC_RULES",)
 
 
 def env_used() -> dict[str, str]:
-    return {k: os.environ[k] for k in RESULT_ENV if k in os.environ}
+    return runenv.used(RESULT_ENV)
 
 
 def env_line() -> str:
     """`env: NAME=value ...` of the result-changing variables that are set, or ''."""
-    used = env_used()
-    return ("env: " + " ".join(f"{k}={v}" for k, v in used.items())) if used else ""
+    return runenv.line(RESULT_ENV)
 
 
 class Ctx:

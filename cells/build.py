@@ -13,6 +13,7 @@ import klayout.db as db  # noqa: E402
 
 from cells import chain, dynamic, special, static  # noqa: E402
 from cells.template import Template, new_layout  # noqa: E402
+from umcheck import runenv  # noqa: E402
 from umcheck.errors import InputError  # noqa: E402
 
 FAMILIES = [chain, special, static, dynamic]
@@ -24,8 +25,7 @@ RESULT_ENV = ("UMC_ROUTE_TRIES", "UMC_RULES")
 
 def env_line() -> str:
     """`env: NAME=value ...` of the result-changing variables that are set, or ''."""
-    used = [f"{k}={os.environ[k]}" for k in RESULT_ENV if k in os.environ]
-    return ("env: " + " ".join(used)) if used else ""
+    return runenv.line(RESULT_ENV)
 
 
 def cell_names() -> list[str]:

@@ -26,7 +26,7 @@ import subprocess
 from pathlib import Path
 
 from flow import models, netlist
-from flow.common import POWER, pdk, tool
+from flow.common import POWER, spiceinit, tool
 
 from .cells import Arc, Cell
 
@@ -111,10 +111,9 @@ def run_ngspice(deck: Path, lines: list[str]) -> dict[str, float]:
     part_dir()), with the `.spiceinit` there.  No wall-clock limit: the run is bounded by its
     tstop and step and by ngspice's iteration limits."""
     deck.write_text("\n".join(lines) + "\n")
-    # the kit's spinit, plus one OpenMP thread per ngspice (its default is 2): parallelism
-    # comes from -j (cells at once), so -j N uses N cores
-    kit = (pdk() / "libs.tech" / "combined" / "spinit").read_text()
-    (deck.parent / ".spiceinit").write_text(kit + "\n* umc char: one thread per session\nset num_threads=1\n")
+    # the flows' .spiceinit (flow.common.spiceinit): the kit's spinit, one OpenMP thread per
+    # ngspice (parallelism comes from -j, so -j N uses N cores) and the rule table's iteration limits
+    spiceinit(deck.parent)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     p = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=deck.parent, capture_output=True,
                        text=True, env=env)

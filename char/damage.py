@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from flow.sim import pex
-from umcheck import rules as rules_mod
+from umcheck import rules as rules_mod, runenv
 
 from . import bench, cells as cells_mod, libread
 
@@ -33,8 +33,7 @@ RESULT_ENV = ("UMC_CHAR_GDS", "UMC_RULES")
 
 def env_line() -> str:
     """`env: NAME=value ...` of the result-changing variables that are set, or ''."""
-    used = [f"{k}={os.environ[k]}" for k in RESULT_ENV if k in os.environ]
-    return ("env: " + " ".join(used)) if used else ""
+    return runenv.line(RESULT_ENV)
 
 
 def _gds_dir() -> Path:

@@ -66,15 +66,22 @@ def check(install: bool, log=print) -> tuple[list[str], list[str]]:
                                                           else " (no Debian package: install it from its project)"))
             continue
         lines.append(f"{name:9s} {p:28s} {version(name, p)}")
+    errors += folder_errors()
+    lines += [f"${var:8s} {os.environ[var]}" for var in FOLDERS if os.environ.get(var)
+              and (Path(os.environ[var]) / FOLDERS[var]).is_dir()]
+    return lines, errors
+
+
+def folder_errors() -> list[str]:
+    """One line per folder variable ($PDK_ROOT, $FLOW_HOME) that is unset or lacks its subfolder."""
+    errors = []
     for var, sub in FOLDERS.items():
         v = os.environ.get(var)
         if not v:
             errors.append(f"${var}: not set (README: the kit and the flow are required)")
         elif not (Path(v) / sub).is_dir():
             errors.append(f"${var}: {v} has no {sub}/")
-        else:
-            lines.append(f"${var:8s} {v}")
-    return lines, errors
+    return errors
 
 
 def main(argv=None) -> int:

@@ -10,16 +10,12 @@ sys.path.insert(0, str(ROOT))
 
 from flow.common import run_tree  # noqa: E402,F401  (tests import it from here)
 
-REQUIRED_ENV = {"PDK_ROOT": "the sky130A kit", "FLOW_HOME": "the ORFS flow (its sky130 platforms)"}
-
-
 def pytest_configure(config):
-    """The suite needs the kit and the flow: a missing one stops the run with one line."""
-    for var, what in REQUIRED_ENV.items():
-        v = os.environ.get(var)
-        if not v or not Path(v).is_dir():
-            raise pytest.UsageError(f"${var}: {'not set' if not v else v + ' is not a folder'} "
-                                    f"({what} is required; see README)")
+    """The suite needs the kit and the flow (flow/tools.py FOLDERS): a missing one stops the run
+    with one line."""
+    from flow.tools import folder_errors
+    for e in folder_errors()[:1]:
+        raise pytest.UsageError(e)
 
 
 def need_files(*paths):

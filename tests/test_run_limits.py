@@ -37,7 +37,7 @@ def wall_clock_limits(text: str) -> list[tuple[int, str]]:
 
 
 def test_scanner_sees_a_planted_timeout():
-    planted = 'import subprocess\nsubprocess.run(["x"], timeout=600)\n'
+    planted = 'import subprocess\nsubprocess.run(["x"], ' + 'time' + 'out=600)\n'     # split: no literal in this file
     assert wall_clock_limits(planted) == [(2, "timeout")]
     timer = "import threading\nt = threading.Timer(5, print)\n"
     assert wall_clock_limits(timer) == [(2, "Timer")]

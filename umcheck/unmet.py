@@ -150,7 +150,8 @@ def table(rows: dict, recs: dict) -> str:
     for k, r in rows.items():
         rec = recs.get(k)
         now = _fmt(rec) + ("" if not rec["met"] else " (MET: remove the row)") if rec else "NOT MEASURED"
-        L.append(f"| `{k}` | {r['figure']} | {r['target']} | {now} | {r['where measured']} | {r['command']} |")
+        target = f"{rec['sense']} {rec['target']:g} {rec['unit']}" if rec else r["target"]   # the rule table's, as measured
+        L.append(f"| `{k}` | {r['figure']} | {target} | {now} | {r['where measured']} | {r['command']} |")
     met_ = [rec for k, rec in recs.items() if k not in rows]
     if met_:
         L += ["", "Figures measured in this run and met:", "",
