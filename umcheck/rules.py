@@ -73,8 +73,14 @@ SCHEMA: dict[str, str] = {
     "dyn.pdl_nor8.noise": "V", "dyn.pdl_and8.noise": "V", "dyn.pdl_eq8.noise": "V", "dyn.sss_nand8.noise": "V",
     "dyn.pdl_nor8.overlap": "ns", "dyn.pdl_and8.overlap": "ns", "dyn.pdl_eq8.overlap": "ns",
     "dyn.sss_nand8.overlap": "ns",
+    # verify: the independent re-simulation of the Liberty views (verify/)
+    "verify.tol_delay": "ratio", "verify.tol_transition": "ratio", "verify.tol_capacitance": "ratio",
+    "verify.tol_power": "ratio", "verify.tol_leakage": "ratio", "verify.leakage_floor": "pW",
+    "verify.constraint_steps": _N, "verify.steps_per_edge": _N, "verify.settle": "ratio",
+    "verify.reruns": _N,
     # stated figures: targets measured by the tests (umcheck/unmet.py; reports/unmet.md lists those not met)
     "figure.char_corner_2core": "s", "figure.char_ci_corners": "count", "figure.bench_check_cpu": "s",
+    "figure.verify_cpu": "s",
     # run limits by count, never by seconds (block/flow.tcl via block/run.py, flow/common.py spiceinit)
     "run.droute_end_iter": _N, "run.groute_congestion_iter": _N, "run.repair_timing_passes": _N,
     "run.gpl_initial_iter": _N, "run.spice_itl1": _N, "run.spice_itl2": _N, "run.spice_itl4": _N,

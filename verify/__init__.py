@@ -1,0 +1,1 @@
+"""Independent re-simulation of the Liberty views (no code shared with char/)."""
