@@ -10,7 +10,7 @@ NPROC   := $(shell nproc)
 GDS     := build/gds/umc.gds
 REPORTS := build/reports
 
-.PHONY: all install tools cells drc lvs sim layout-rules signoff check lef lib lib-check block kitxor compare margins datasheets test bench-check unmet clean
+.PHONY: all install tools cells drc lvs sim layout-rules signoff check lef lib lib-check verify block kitxor compare margins datasheets test bench-check unmet clean
 
 all: install signoff check
 
@@ -43,6 +43,10 @@ lib: cells
 	$(PY) -m char.run --corner tt_025C_1v80 -j $(NPROC)
 	$(PY) -m char.run --corner ss_100C_1v60 -j $(NPROC)
 	$(PY) -m char.run --corner ff_n40C_1v95 -j $(NPROC)
+
+# the independent re-simulation of every Liberty entry (verify/, no code shared with char/)
+verify: cells
+	$(PY) -m verify.run -j $(NPROC)
 
 block: cells
 	$(PY) -m block.run

@@ -21,6 +21,8 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 GDS = REPO / "build" / "gds"
+# environment variables that change this run's result: named in its table when set
+RESULT_ENV = ("UMC_RULES",)
 sys.path.insert(0, str(REPO / "tests" / "cases" / "signoff"))
 sys.path.insert(0, str(REPO / "tests" / "cases" / "umcheck"))
 
@@ -69,9 +71,25 @@ def _lef_pin_moved(work):
 
 
 def _liberty_halved(work):
-    """One delay of the tt Liberty halved: the arc re-simulation check (char) must see it."""
-    from char import damage as char_damage
-    return char_damage.halved_delay_caught(work)
+    """One delay of the tt Liberty halved (umc_inv_1 Y<-A cell_rise at the table's middle point):
+    the independent re-simulation (verify/) must see it."""
+    sys.path.insert(0, str(REPO / "tests" / "cases" / "verify"))
+    import plant_lib
+    from verify import liberty, run as vrun
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    corner = "tt_025C_1v80"
+    src = REPO / "lib" / f"umc__{corner}.lib"
+    cell = [g for p, g in liberty.timing_groups(liberty.cells(liberty.parse(src))["umc_inv_1"]) if p == "Y"][0]
+    t = liberty.table([x for x in cell.groups if x.kind == "cell_rise"][0], liberty.parse(src))
+    m, n = len(t.index_1) // 2, len(t.index_2) // 2
+    damaged = work / f"umc__{corner}.damaged.lib"
+    damaged.write_text(plant_lib.set_entry(src.read_text(), "umc_inv_1", "Y", "A", "cell_rise", m, n,
+                                           t.at(m, n) / 2))
+    checks = vrun.run({corner: damaged}, GDS, work / "verify", 1, cells=["umc_inv_1"], log=lambda s: None)
+    bad = [c for c in checks if c.entry == "cell_rise" and not c.ok]
+    return (f"{src.name}: umc_inv_1 A->Y cell_rise[{m}][{n}] halved (independent re-simulation at that point)",
+            ["indep"] if bad else [])
 
 
 # name -> (function, args, cell, expected checks (any of))
@@ -81,7 +99,7 @@ DAMAGES = {
     "wrong device model (no lvtn)": (_signoff, ("no_lvtn", "umc_inv_1", "lvs"), "umc_inv_1", {"lvs"}),
     "output node cut": (_signoff, ("cut_out", "umc_inv_1", "lvs,sim"), "umc_inv_1", {"lvs", "sim"}),
     "LEF pin moved off its shape": (_lef_pin_moved, (), "umc_inv_1", {"lefgds"}),
-    "Liberty delay halved": (_liberty_halved, (), "umc_inv_1", {"arc-resim"}),
+    "Liberty delay halved": (_liberty_halved, (), "umc_inv_1", {"indep"}),
     "nwell pulled in 0.1 um": (_umcheck, ("nwell_pulled",), "umc_inv_1", {"wells"}),
     "pin label on a neighbouring shape": (_umcheck, ("label_moved",), "umc_clkinv_pair", {"lefgds"}),
     "LEF SIZE one site short": (_umcheck, ("size_short",), "umc_inv_2", {"lefgds"}),
@@ -128,9 +146,9 @@ def main(argv=None):
     missed = [r for r in res if not r["ok"]]
     lines.append(f"damage: {len(res) - len(missed)}/{len(res)} caught"
                  + (f"; MISSED: {', '.join(r['damage'] for r in missed)}" if missed else ""))
-    from char.damage import env_line
-    if env_line():                      # result-changing variables of the run (UMC_CHAR_GDS, ...)
-        lines.append(env_line())
+    from umcheck import runenv
+    if runenv.line(RESULT_ENV):         # result-changing variables of the run
+        lines.append(runenv.line(RESULT_ENV))
     text = "\n".join(lines)
     print(text)
     (a.out / "damage.txt").write_text(text + "\n")

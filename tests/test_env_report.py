@@ -16,7 +16,7 @@ from umcheck.errors import InputError
 
 # every result-changing variable the project reads (reports must not inherit them from the
 # shell running the tests)
-RESULT_ENV = ("UMC_ROUTE_TRIES", "UMC_RULES", "UMC_VIEWS", "UMC_CHAR_GDS")
+RESULT_ENV = ("UMC_ROUTE_TRIES", "UMC_RULES", "UMC_VIEWS")
 
 
 def _env(**set_) -> dict:
@@ -82,29 +82,6 @@ def test_block_summary_states_its_limits(tmp_path):
     assert res.returncode == 0, res.stdout + res.stderr
     text = (out / "summary.txt").read_text()
     assert f"run.droute_end_iter {r['run.droute_end_iter']}" in text, text
-
-
-# ---------------------------------------------------------------- char/damage.py
-def test_damage_row_names_char_gds(monkeypatch):
-    from char import damage
-    monkeypatch.setenv("UMC_CHAR_GDS", "/x/gds")
-    monkeypatch.delenv("UMC_RULES", raising=False)
-    assert damage.env_line() == "env: UMC_CHAR_GDS=/x/gds"
-    monkeypatch.delenv("UMC_CHAR_GDS")
-    assert damage.env_line() == ""
-
-
-def test_damage_report_names_char_gds(tmp_path, umc_gds):
-    """The Liberty damage run of flow/damage.py with UMC_CHAR_GDS set: its row in damage.json
-    and the run's output name the variable (and it is still caught)."""
-    gds = Path(umc_gds).parent
-    out = tmp_path / "damage"
-    r = _py(["-m", "flow.damage", "-j", "1", "--out", str(out), "--only", "Liberty delay halved"],
-            _env(UMC_CHAR_GDS=str(gds)))
-    assert r.returncode == 0, r.stdout + r.stderr
-    row = json.loads((out / "damage.json").read_text())[0]
-    assert row["ok"] and row["what"].endswith(f"; env: UMC_CHAR_GDS={gds}"), row
-    assert f"env: UMC_CHAR_GDS={gds}" in r.stdout
 
 
 # ---------------------------------------------------------------- no fallback for the kit / ORFS

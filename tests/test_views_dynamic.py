@@ -1,24 +1,19 @@
 """The dynamic library cells (cells/dynamic.py CELLS, umc_pdl_and8) as Liberty/Verilog views:
 the clocked timing model of docs/dynamic_liberty.md is in every corner's Liberty, OpenSTA times
-a path through the cell with a setup check of its data input against the evaluate edge, one
-clock arc and one setup/hold point re-simulated on the extracted netlist agree with the
-Liberty, and damaged copies are caught; the Verilog model precharges and evaluates in Icarus."""
+a path through the cell with a setup check of its data input against the evaluate edge, and
+the Verilog model precharges and evaluates in Icarus.  Its Liberty entries are re-simulated
+by the independent bench (verify/dynamic.py, tests/test_verify_lib.py)."""
 import re
 import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
 from char import dynamic, libread
 from char.run import CORNERS
-from flow.sim import pex
-from umcheck import rules as rules_mod
 
 from test_views_lib import _warnings, lib_path, sta, yosys  # noqa: F401
 
-RULES = rules_mod.load()
 CELLS = dynamic.names()
 CELL = "umc_pdl_and8"
 
@@ -140,117 +135,6 @@ def test_sta_times_a_path_through_the_dynamic_cell(corner, tmp_path):
     bad.write_text(text[:i] + body + text[j:])
     ls2 = -_num(r"([-\d.]+)\s+[-\d.]+\s+library setup time", _sta_checks(bad, tmp_path).split("Startpoint:")[1])
     assert abs((ls2 - ls) - 1.0) < 0.02, (ls, ls2)
-
-
-# ---- re-simulation on the extracted netlist --------------------------------------------------
-
-@pytest.fixture(scope="module")
-def pexnet(umc_gds, tmp_path_factory):
-    work = tmp_path_factory.mktemp("dynpex")
-    return pex(umc_gds.parent / f"{CELL}.gds", CELL, work)[0]
-
-
-def _arc(lib, rel, tt):
-    return [t for p, t in _groups(lib, CELL)[1]
-            if p == "Y" and t.attrs["related_pin"] == rel and t.attrs["timing_type"] == tt][0]
-
-
-def _expect(t, x, y):
-    return {k: libread.interp(*libread.table(t.one(n)), x, y)
-            for k, n in (("d", "cell_fall"), ("t", "fall_transition"))}
-
-
-@pytest.fixture(scope="module")
-def clock_arc(pexnet, umc_gds, tmp_path_factory):
-    """CLK rise -> Y fall at tt, at 30 % of the (3,4) slew and load intervals (not a grid point)."""
-    corner = CORNERS[0]
-    lib = libread.parse(lib_path(corner))
-    t = _arc(lib, "CLK", "rising_edge")
-    i1, i2, _ = libread.table(t.one("cell_fall"))
-    x, y = i1[3] + 0.3 * (i1[4] - i1[3]), i2[3] + 0.3 * (i2[4] - i2[3])
-    cell = dynamic.load(CELL, umc_gds.parent)
-    sim = dynamic.point(cell, pexnet, corner, tmp_path_factory.mktemp("dynarc"), RULES, x, y)["clk_f"]
-    return t, x, y, {"d": sim[0], "t": sim[1]}
-
-
-def _mismatch(sim, exp):
-    tol = RULES["char.test_tol"]
-    return {k: (sim[k], exp[k]) for k in exp if abs(sim[k] - exp[k]) > tol * abs(exp[k])}
-
-
-def test_clock_arc_matches_the_table(clock_arc):
-    t, x, y, sim = clock_arc
-    assert _mismatch(sim, _expect(t, x, y)) == {}
-
-
-def test_damaged_clock_arc_is_caught(clock_arc, tmp_path):
-    """A copy with the cell_fall grid value next to the test point halved is reported."""
-    t, x, y, sim = clock_arc
-    text = lib_path(CORNERS[0]).read_text()
-    i = text.index(f'cell ("{CELL}")')
-    k = text.index('timing_type : "rising_edge";', i)
-    a = text.index("values(", k)
-    b = text.index(");", a)
-    rows = [r.strip().strip('",\\ ') for r in text[a + 7:b].split("\n")]
-    rows = [[float(v) for v in r.replace('"', "").split(",")] for r in rows]
-    rows[3][3] /= 2
-    new = ", \\\n".join('"' + ", ".join(f"{v:.6g}" for v in r) + '"' for r in rows)
-    bad = tmp_path / "bad.lib"
-    bad.write_text(text[:a + 7] + new + text[b:])
-    m = _mismatch(sim, _expect(_arc(libread.parse(bad), "CLK", "rising_edge"), x, y))
-    assert "d" in m and "t" not in m, m
-
-
-def _cons(lib, pin, kind):
-    return [t for p, t in _groups(lib, CELL)[1]
-            if p == pin and t.attrs["related_pin"] == "CLK" and t.attrs["timing_type"] == kind][0]
-
-
-@pytest.fixture(scope="module")
-def cons_point(pexnet, umc_gds):
-    """A0's setup and hold at the middle (clock slew, data slew) point of tt and what the
-    re-simulation needs (slews, load, expected Y fall transition)."""
-    lib = libread.parse(lib_path(CORNERS[0]))
-    i1, i2, su = libread.table(_cons(lib, "A0", "setup_rising").one("rise_constraint"))
-    ho = libread.table(_cons(lib, "A0", "hold_rising").one("rise_constraint"))[2]
-    m = len(i1) // 2
-    ft = _arc(lib, "CLK", "rising_edge")
-    loads = libread.table(ft.one("cell_fall"))[1]
-    load = loads[len(loads) // 2]
-    tf = libread.interp(*libread.table(ft.one("fall_transition")), i1[m], load)
-    return {"setup": su[m][m], "hold": ho[m][m], "sc": i1[m], "sa": i2[m], "load": load, "tf": tf,
-            "cell": dynamic.load(CELL, umc_gds.parent), "net": pexnet}
-
-
-def _check_window(cp, setup, hold, work):
-    """Re-simulate a rising A0 just outside and just inside the claimed setup and hold (margin
-    char.test_tol of the larger value, at least 3 x char.dyn_resolution); the contradictions."""
-    d = max(RULES["char.test_tol"] * max(abs(setup), abs(hold)), 3 * RULES["char.dyn_resolution"] * 1e-3)
-    offs = [-setup - d, -setup + d, hold - d, hold + d]
-    got = {o: (p1, c0) for o, p1, c0 in dynamic.classify(cp["cell"], cp["net"], CORNERS[0], work, RULES,
-                                                         cp["sc"], cp["sa"], cp["load"], cp["tf"], "A0", offs)}
-    bad = []
-    if not got[offs[0]][0]:
-        bad.append(f"rising {setup + d:.4f} ns before the edge does not keep Y = 1")
-    if got[offs[1]][0]:
-        bad.append(f"rising {-setup + d:.4f} ns after the edge still keeps Y = 1 (setup too large)")
-    if got[offs[2]][1]:
-        bad.append(f"rising {hold - d:.4f} ns after the edge already gives a clean 0 (hold too large)")
-    if not got[offs[3]][1]:
-        bad.append(f"rising {hold + d:.4f} ns after the edge does not give a clean 0")
-    return bad
-
-
-def test_setup_and_hold_match_the_simulation(cons_point, tmp_path):
-    assert _check_window(cons_point, cons_point["setup"], cons_point["hold"], tmp_path) == []
-
-
-def test_damaged_setup_is_caught(cons_point, tmp_path):
-    """A Liberty whose setup is short by the window width (at least 20 ps) claims a pass the
-    simulation does not give."""
-    s, h = cons_point["setup"], cons_point["hold"]
-    bad = _check_window(cons_point, s - max(s + h, 0.02), h, tmp_path)
-    assert any("does not keep Y = 1" in b for b in bad), bad
 
 
 # ---- Verilog model ---------------------------------------------------------------------------

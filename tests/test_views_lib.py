@@ -1,27 +1,17 @@
-"""Liberty views (lib/umc__<corner>.lib): tools read them clean, OpenSTA times a path of our
-cells, and one arc per cell re-simulated on the extracted netlist at an interpolation point
-matches the table; a damaged copy of the Liberty (one delay halved) fails that same check."""
+"""Liberty views (lib/umc__<corner>.lib): tools read them clean and OpenSTA times a path of our
+cells.  Every entry of every cell is re-simulated by the independent bench (verify/,
+tests/test_verify_lib.py), which shares no code with the characterizer."""
 import os
 import re
 import subprocess
-import sys
-import warnings
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
-from char import bench, cells as cells_mod, libread
 from char.run import CORNERS, compare
-from flow.sim import pex
-from umcheck import rules as rules_mod
 
 LIB = ROOT / "lib"
-DAMAGE = ROOT / "tests" / "cases" / "views" / "damage_lib.py"
-RULES = rules_mod.load()
-# the result-changing variable of these tests, named in their report when set
-ENV_NOTE = f"env: UMC_CHAR_GDS={os.environ['UMC_CHAR_GDS']}" if os.environ.get("UMC_CHAR_GDS") else ""
 
 
 def lib_path(corner):
@@ -146,97 +136,6 @@ def test_sta_reports_a_path(corner, tmp_path):
     slow.write_text(text[:i] + body + text[j:])
     _, arr2 = _arrival(corner, slow, tmp_path)
     assert arr2 > arr * 1.2
-
-
-# ---- re-simulation of one arc per cell at an interpolation point --------------------------
-
-def _pick(cell, lib):
-    """The test's arc: the first timing group of the cell's last output; the point lies at
-    30 % of the (3,4) slew interval and 30 % of the (3,4) load interval (not a grid point)."""
-    groups = libread.timing_groups(lib, cell.name)
-    out, rel, sense, t = [g for g in groups if g[0] == cell.outs[-1]][0]
-    i1, i2, _ = libread.table(t.one("cell_rise"))
-    a, b = 3, 3
-    x = i1[a] + 0.3 * (i1[a + 1] - i1[a])
-    y = i2[b] + 0.3 * (i2[b + 1] - i2[b])
-    arc = [c for c in cell.arcs if c.inp == rel and c.out == out and c.sense == sense][0]
-    return arc, t, x, y, (a, b)
-
-
-def _expect(t, x, y):
-    res = {}
-    for key, name in (("d_r", "cell_rise"), ("d_f", "cell_fall"),
-                      ("t_r", "rise_transition"), ("t_f", "fall_transition")):
-        res[key] = libread.interp(*libread.table(t.one(name)), x, y)
-    return res
-
-
-def _mismatch(sim, exp, tol):
-    return {k: (sim[k], exp[k]) for k in exp if abs(sim[k] - exp[k]) > tol * abs(exp[k])}
-
-
-@pytest.fixture(scope="module")
-def gds_dir(request):
-    """The cells' GDS: $UMC_CHAR_GDS (a folder of <cell>.gds the library was made from) or a
-    fresh build from source.  When the variable is set the run's report names it (a pytest
-    warning in the session summary, and the failure message of the table check)."""
-    if os.environ.get("UMC_CHAR_GDS"):
-        warnings.warn(f"{ENV_NOTE}: the cells' GDS of the arc re-simulation", UserWarning)
-        return Path(os.environ["UMC_CHAR_GDS"])
-    return Path(request.getfixturevalue("umc_gds")).parent
-
-
-@pytest.fixture(scope="module")
-def resim(gds_dir, tmp_path_factory):
-    """{(corner, cell): (arc, timing group, x, y, corner index, simulated values)}."""
-    work = tmp_path_factory.mktemp("resim")
-    names = [n for n in cells_mod.discover(gds_dir)]
-    cells = {n: cells_mod.load(n, gds_dir, work / "meta" / n) for n in names}
-    logic = [n for n in names if cells[n].kind == "logic"]
-    nets = {n: pex(gds_dir / f"{n}.gds", n, work / "pex" / n)[0] for n in logic}
-    libs = {c: libread.parse(lib_path(c)) for c in CORNERS}
-    jobs = []
-    for corner in CORNERS:
-        for n in logic:
-            arc, t, x, y, ab = _pick(cells[n], libs[corner])
-            jobs.append((corner, n, arc, t, x, y, ab))
-
-    def run(j):
-        # an arc with several side-input vectors: every one is simulated here
-        corner, n, arc, t, x, y, ab = j
-        sims = [bench.point(cells[n], nets[n], corner, work / corner / n / str(k), RULES, arc,
-                            side, x, y) for k, side in enumerate(arc.sides)]
-        sim = {k: max(s[k] for s in sims) for k in sims[0]}    # worst per quantity, as the library
-        return (corner, n), (arc, t, x, y, ab, sim)
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        return dict(ex.map(run, jobs))
-
-
-def test_arcs_match_the_tables(resim):
-    tol = RULES["char.test_tol"]
-    assert resim, "no logic cells characterized"
-    bad = {}
-    for (corner, n), (arc, t, x, y, ab, sim) in resim.items():
-        m = _mismatch(sim, _expect(t, x, y), tol)
-        if m:
-            bad[(corner, n, f"{arc.inp}->{arc.out}")] = m
-    assert bad == {}, f"{bad} {ENV_NOTE}".rstrip()
-
-
-def test_damaged_liberty_is_caught(resim, tmp_path):
-    """The same comparison on a copy with one cell_rise value halved (the grid corner next
-    to the test point, weight 0.49 in the interpolation) reports that arc."""
-    tol = RULES["char.test_tol"]
-    (corner, n), (arc, t, x, y, (a, b), sim) = sorted(resim.items())[0]
-    damaged = tmp_path / "damaged.lib"
-    subprocess.run([sys.executable, str(DAMAGE), str(lib_path(corner)), str(damaged), n, arc.out,
-                    arc.inp, arc.sense, "cell_rise", str(a), str(b)], check=True)
-    lib = libread.parse(damaged)
-    tg = [g for g in libread.timing_groups(lib, n)
-          if g[0] == arc.out and g[1] == arc.inp and g[2] == arc.sense][0][3]
-    m = _mismatch(sim, _expect(tg, x, y), tol)
-    assert "d_r" in m, m
-    assert "d_f" not in m
 
 
 def test_check_mode_compares_line_by_line(tmp_path):

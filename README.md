@@ -73,6 +73,7 @@ tap.max_distance of a contacted tap (`flow/arrays.py` latchup(), the cells' own 
 | umcheck (checker) | `umcheck/` (`umcheck check`, `umcheck lef`), reports in `build/reports/umcheck/` |
 | views | `lef/umc.lef`, `lef/umc_site.lef`, `lib/umc__<corner>.lib`, `verilog/`, `cdl/umc.cdl`, `docs/datasheets/` |
 | characterization | `char/` (`python3 -m char.run --corner ...`) |
+| independent re-simulation of every Liberty entry (no code shared with `char/`) | `verify/` (`python3 -m verify.run`, `make verify`) -> `build/verify/report/` (summary.txt, checks.txt, checks.json) |
 | P&R platform and block | `platform/umc/`, `block/` (`python3 -m block.run`, our own openroad Tcl, not ORFS) |
 | comparison with sky130_fd_sc_hd (same extraction, same bench) | `flow/compare.py` (`make compare`) -> `reports/compare.md` |
 | damage table (CI proves itself) | `flow/damage.py` -> `build/damage/damage.txt` |
@@ -81,8 +82,28 @@ tap.max_distance of a contacted tap (`flow/arrays.py` latchup(), the cells' own 
 ## Make targets
 
 `make cells`, `make layout-rules`, `make drc`, `make lvs`, `make sim`, `make signoff`,
-`make check` (umcheck on our library), `make lef`, `make lib`, `make block`, `make kitxor`,
+`make check` (umcheck on our library), `make lef`, `make lib`, `make verify`, `make block`, `make kitxor`,
 `make compare`, `make margins`, `make test`, `make bench-check`.
+
+## Independent re-simulation of the Liberty (verify/)
+
+`python3 -m verify.run [--corner C ...] [--lib FILE] [--cells a,b] [-j N]` checks every entry
+of every cell of `lib/umc__<corner>.lib` against a bench that shares no code with `char/`: its
+own Magic R+C extraction (`verify/extract.py`), one ngspice process per cell and corner in pipe
+mode on the kit's full model library (`verify/spice.py`, `verify/bench.py`), its own stimulus,
+its own measurements on the waveforms (`verify/measure.py`) and its own Liberty reader
+(`verify/liberty.py`). Combinational cells: `verify/static.py`; cells with clock pins:
+`verify/dynamic.py`. Per table it simulates the interior points (1,1), (mid,mid), (n-2,m-2)
+and the max_capacitance point; a group without `when` must hold the worst over every
+sensitizing side vector (found from the cell's DC truth table, not from the Liberty);
+timing_sense, timing types and table kinds are checked by the measured directions; leakage at
+the DC operating point (settled), per `when` and as the mean; pin capacitance over the side
+vectors; internal energy against the sum of the switching outputs' tables (groups of one pin
+without `when` averaged, as OpenSTA reads them); setup and hold to one search step, the
+largest over the data pins. Tolerances are `verify.*` rows of the rule table. An entry the
+bench does not compare fails as `coverage`. The datasheets' and `reports/compare.md`'s
+figures are checked against the same bench (`verify/figures.py`). What disagrees today is
+counted per entry type in `reports/unmet.md` (`indep.*`).
 
 ## umcheck
 
@@ -108,6 +129,7 @@ Each is written by the command that measures it, and CI prints it; none is typed
 |---|---|---|
 | sign-off of every cell (Magic/KLayout DRC, LVS, extracted sim): PASS count, time | `make signoff` | `build/signoff/summary.txt` |
 | characterization CPU and wall per cell and corner | `make lib` (`char.run` log) | the figure `char.corner_2core` in `build/figures/` |
+| Liberty entries against the independent bench, per corner and entry type; its CPU | `make verify` | `build/verify/report/summary.txt` (CI prints it; figures `indep.*`) |
 | block: size, cells, utilisation, route, DRC, LVS, STA slack per corner, stage times | `make block` | `build/block/summary.txt` (CI: `build/block_summary.txt`) |
 | no kit copy: closest kit cell and XOR/area per cell | `make kitxor` | `build/kitxor.txt` (CI) |
 | damage table (CI proves itself) | `python3 -m flow.damage` | `build/damage/damage.txt` |
@@ -117,7 +139,7 @@ Each is written by the command that measures it, and CI prints it; none is typed
 | dynamic margins and the figures their limits support | `make margins` | printed; CI: tests/test_figures_margins.py |
 | every stated figure measured in a run | `make test` | `build/figures/*.json`, `build/unmet.txt` |
 
-Environment variables that change results (`UMC_ROUTE_TRIES`, `UMC_VIEWS`, `UMC_CHAR_GDS`) are
+Environment variables that change results (`UMC_ROUTE_TRIES`, `UMC_VIEWS`, `UMC_RULES`) are
 printed in the report of any run that uses them.
 
 ## CI

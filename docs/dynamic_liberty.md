@@ -104,21 +104,9 @@ OpenSTA reports A0's setup and hold against u/CLK (clock through uc/CLK), the pa
 a -> ub -> u/A0 -> u/Y (fall) -> ui -> y, and Y launched by u/CLK. The library setup time in the
 report is the table's value; a copy with the setup table raised by 1 ns moves it by 1 ns.
 
-## Measured (lib/, this characterization)
+## Measured
 
-Setup / hold of a rising A0 to CLK (ps; rows clock slew 10 / 122 / 1500 ps, columns data
-slew 10 / 122 / 1500 ps):
-
-| corner | setup_rising | hold_rising |
-|---|---|---|
-| tt_025C_1v80 | -108 -173 -1024 / -100 -165 -1017 / -123 -195 -1124 | 170 228 1264 / 160 221 1258 / 217 274 1310 |
-| ss_100C_1v60 | -125 -184 -966 / -100 -158 -942 / 87 23 -851 | 185 241 1256 / 162 217 1238 / 20 86 1164 |
-| ff_n40C_1v95 | -108 -179 -1100 / -114 -185 -1107 / -320 -395 -1360 | 185 242 1290 / 189 246 1294 / 410 464 1485 |
-
-A slow-rising input counts as 1 even when its 50 % point is well after the edge: the input
-pfet must overpower the three-high keeper before Z moves, which it only does once its gate
-is far below VDD - |Vtp|. Clock arcs at the (3,3) grid point (122 ps slew, ~10 fF):
-CLK->Y fall 189 / 202 / 206 ps, CLK->Y rise 139 / 172 / 117 ps, A->Y fall 264 / 301 / 265 ps
-(tt / ss / ff). The characterization of this one cell (3 corners, 64 ngspice sessions each:
-probe, 21 grid sessions, 41 setup/hold rounds, leakage) took 09:39-11:02 wall with -j 3 on a
-machine shared by other jobs (load 25-50 on 8 cores).
+The figures of lib/ (setup/hold tables, clock and data arcs, clock energy, leakage states) are
+printed in docs/datasheets/umc_pdl_and8.md, generated from lib/ by `python3 -m char.datasheet`;
+every one of them is compared with the independent bench (`verify/dynamic.py`,
+tests/test_verify_lib.py), and what disagrees is a row of reports/unmet.md. None is typed here.
