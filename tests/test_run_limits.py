@@ -20,7 +20,7 @@ from flow import common
 from umcheck import rules as rules_mod
 
 # the Python trees of the project
-TREES = ("flow", "block", "char", "cells", "umcheck", "tests", "platform")
+TREES = ("flow", "block", "char", "cells", "umcheck", "verify", "tests", "platform")
 OTHERS: set = set()      # files left out of the scan (none)
 # names that only serve a wall-clock limit
 CLOCK_NAMES = {"timeout", "Timer", "TimeoutExpired", "alarm", "setitimer"}

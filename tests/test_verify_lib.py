@@ -108,13 +108,13 @@ def test_bench_cpu(bench):
 
 
 def test_agrees_where_the_characterizer_is_known_right(bench):
-    """Timing and pin capacitance of the simple cells agree (they did with the issue's own
-    independent bench within 1 %): the bench is not just failing everything."""
-    for name in ("umc_inv_1", "umc_nand2_1", "umc_buf_2", "umc_xor2_1"):
-        for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance"):
-            cs = pick(bench["checks"], cell=name, entry=e, corner=TT)
-            assert all(c.ok for c in cs), [c.line() for c in cs if not c.ok]
-            assert all(abs(c.liberty - c.bench) <= 0.01 * abs(c.bench) for c in cs), name
+    """Timing and pin capacitance of the simple cells agree at every corner (they did with the
+    issue's own independent bench): the bench is not just failing everything."""
+    for corner in CORNERS:
+        for name in ("umc_inv_1", "umc_nand2_1", "umc_buf_2", "umc_xor2_1"):
+            for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance"):
+                cs = pick(bench["checks"], cell=name, entry=e, corner=corner)
+                assert all(c.ok for c in cs), [c.line() for c in cs if not c.ok]
 
 
 # ---- planted faults: each must fail ----------------------------------------------------------

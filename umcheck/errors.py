@@ -6,3 +6,7 @@ class InputError(Exception):
         self.path, self.line, self.what = str(path), line, what
         loc = f"{self.path}:{line}" if line else self.path
         super().__init__(f"{loc}: {what}")
+
+    def __reduce__(self):
+        # rebuilt from its fields (a pool worker's error reaches the parent whole)
+        return (InputError, (self.path, self.line, self.what))

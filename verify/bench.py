@@ -25,8 +25,8 @@ from umcheck import rules as rules_mod
 from umcheck.errors import InputError
 
 from . import measure
-from .extract import kit_root, ports
-from .spice import Session
+from .extract import ports
+from .spice import Session, model_lines
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb"}
 GROUNDS = ("VGND", "VNB")
@@ -75,6 +75,7 @@ class Edge:
     outputs: dict
     energy: float
     charge: float
+    short: tuple = ()          # outputs that moved past half VDD but missed a threshold in the window
 
 
 class CellBench:
@@ -92,11 +93,9 @@ class CellBench:
         node = {p: f"n_{p.lower()}" for p in self.inputs + self.outputs}
         node.update(SUPPLIES)
         node.update({g: "0" for g in GROUNDS})
-        lib = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
         V = corner_.vdd
-        deck = [f"* independent bench: {name} at {corner_.name}",
-                f".lib {lib} {corner_.process}", f".include {Path(netlist).resolve()}",
-                ".option scale=1e-6", f".temp {corner_.temp:g}"]
+        deck = [f"* independent bench: {name} at {corner_.name}", *model_lines(corner_.process),
+                f".include {Path(netlist).resolve()}", ".option scale=1e-6", f".temp {corner_.temp:g}"]
         deck += [f"V{n} {n} 0 {V:g}" for n in SUPPLIES.values()]
         deck += [f"V{node[p]} {node[p]} 0 PULSE(0 0 0 1p 1p 1n 2n)" for p in self.inputs]
         deck += [f"C{node[p]} {node[p]} 0 1f" for p in self.outputs]
@@ -175,6 +174,10 @@ class CellBench:
                     x = measure.value_at(w["time"], w[f"v({self.node[o]})"], tend * 1e-9) / self.c.vdd
                     if min(abs(x), abs(1 - x)) > settle and not why:
                         why = f"{o} at {x:.3f} VDD at the end of a {window:.3g} ns window"
+            for ed in (up, down):
+                if ed.short and not why:
+                    why = f"{ed.short[0]} short of a threshold at the end of a {window:.3g} ns window"
+                    need = max(need, 2 * window)
             if why:
                 window = max(1.5 * window, need)
                 continue
@@ -196,7 +199,7 @@ class CellBench:
         vin = w[f"v({self.node[pin]})"]
         lin = (th.delay_in_rise if rising else th.delay_in_fall) * V
         tin = measure.crossing(t, vin, lin, rising, A, B)
-        outs = {}
+        outs, short = {}, []
         for o in self.outputs:
             v = w[f"v({self.node[o]})"]
             start, end = measure.value_at(t, v, A), measure.value_at(t, v, B)
@@ -210,12 +213,14 @@ class CellBench:
             ta = measure.last_crossing(t, v, (lo if up else hi) * V, up, A, B)
             tb = measure.last_crossing(t, v, (hi if up else lo) * V, up, A, B)
             if None in (tin, tout, ta, tb):
-                raise RuntimeError(f"{self.s.run}: {self.name} {pin}->{o}: a threshold was not crossed")
+                short.append(o)           # still moving at the window's end: toggle() lengthens it
+                outs[o] = None
+                continue
             tr = (tb - ta) * th.derate
             outs[o] = ((tout - tin) * 1e9, tr * 1e9, up, min(ta, tb), max(ta, tb))
         e = -sum(measure.integral(t, w[f"i(v{n})"], A, B) for n in SUPPLIES.values()) * V * 1e12
         q = measure.integral(t, w[f"i(v{self.node[pin]})"], A, B) * 1e12
-        return Edge(outs, e, q)
+        return Edge(outs, e, q, tuple(short))
 
 
 @dataclass(frozen=True)

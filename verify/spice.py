@@ -1,8 +1,9 @@
 """One ngspice process per cell and corner, driven through its pipe mode (`ngspice -p`).
 
-The deck holds the device under test, its supply and input sources and its loads; the kit's
-model library (`libs.tech/combined/sky130.lib.spice`, the section of the corner, as the kit
-ships it) is read once per process.  Each measurement then changes sources and loads with
+The deck holds the device under test, its supply and input sources and its loads, and the
+models of the corner (model_lines(): the kit's `libs.tech/combined/sky130.lib.spice` section
+of the corner as the kit ships it, with its parameter and continuous model files and without
+its legacy discrete models), read once per process.  Each measurement then changes sources and loads with
 `alter`, runs one transient and writes the saved vectors to a binary raw file in the run
 folder, which `Session.tran` reads back as {vector: [values]}.  The run folder holds the
 deck, its `.spiceinit` (one thread, the kit's settings) and the raw file of the last run; no
@@ -18,12 +19,52 @@ from pathlib import Path
 from umcheck import rules as rules_mod
 from umcheck.errors import InputError
 
+from .extract import kit_root
+
 SPICEINIT = """* the independent bench's ngspice settings
 set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 set filetype=binary
 """
+
+
+def model_lines(process: str) -> list[str]:
+    """The deck lines of the kit's model section `process` (tt, ss, ff, ...) of
+    libs.tech/combined/sky130.lib.spice: its `.param` lines and its includes of `continuous/`
+    (parameters, global, fet, bjt, diode, resistor and capacitor models), every path absolute.
+    The section's other includes are the legacy discrete models (`corners/`, `rescap/`: RF
+    devices, vpp capacitors, SONOS, SRAM cells), which no standard cell instantiates and which
+    take 4 of the 4.2 CPU-s of loading the section; a deck that needed one fails in ngspice
+    (unknown subcircuit), and tests/test_verify_models.py shows the same digits as the whole
+    section on a cell at every corner."""
+    lib = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        text = lib.read_text()
+    except OSError as e:
+        raise InputError(lib, 0, f"cannot read the kit's model library ({e.strerror})")
+    lines = text.splitlines()
+    try:
+        a = next(i for i, s in enumerate(lines) if s.split()[:2] == [".lib", process])
+        b = next(i for i in range(a, len(lines)) if lines[i].split()[:2] == [".endl", process])
+    except StopIteration:
+        raise InputError(lib, 0, f"no section '{process}'")
+    out = [f"* {lib} section {process}: parameters and continuous models"]
+    for n in range(a + 1, b):
+        words = lines[n].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            out.append(lines[n])
+        elif words[0].lower() == ".include":
+            path = words[1].strip('"')
+            if path.startswith("continuous/"):
+                out.append(f".include {lib.parent / path}")
+        else:
+            raise InputError(lib, n + 1, f"section {process}: line not understood: {lines[n]!r}")
+    if not any(s.startswith(".include") for s in out):
+        raise InputError(lib, a + 1, f"section {process} includes no continuous models")
+    return out
 
 
 def read_raw(path: Path) -> dict[str, list[float]]:

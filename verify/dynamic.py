@@ -1,0 +1,1758 @@
+"""The clocked dynamic cell (umc_pdl_and8: clock pair CLK/CLKB, data A0..A7, output Y)
+re-simulated against its Liberty; the timing model it is judged by: docs/dynamic_liberty.md.
+
+  measure_cell()  every simulation the cell's Liberty asks for -> a plain dict keyed by stimulus
+                  (a cache of an earlier call is reused where the stimulus is the same)
+  compare_cell()  the Liberty's entries against those results -> one Check per comparison
+  check_cell()    both
+
+The deck (one ngspice session per call, verify.spice): SLOTS copies of the extracted cell, each
+with its own VPWR and VPB sources (energy = both), its own PWL sources on CLK, CLKB and every data
+pin (changed with `alter` between transients) and its own load on Y; the kit's full model
+library.  A transient runs up to SLOTS stimuli; every measurement is made in Python on the
+waveforms (verify.measure).  Stimuli (the Liberty's thresholds, slew derate and units):
+  * clock pair: CLK and CLKB complementary ramps of the point's slew whose delay thresholds are
+    crossed at one instant (a CLKB arc is measured from CLKB's crossing, the same instant);
+    evaluate = CLK rising / CLKB falling, precharge = CLK falling / CLKB rising;
+  * clock arc: one evaluate + precharge cycle; the data vector is the precharge state (DC, the
+    low inputs low from the start of precharge, as the constraint benches of the docs), the low
+    inputs return high at the precharge instant with the clock table's smallest slew.  The 8
+    one-low vectors at every table point, all 255 vectors at the middle point; a quiet cycle
+    (every input high) at each point: the arc energies are minus its energy and 1/2 C VDD^2;
+  * data arc: evaluate running (middle clock slew, every input high), A_k falls (Y falls), then
+    rises again in the same evaluate (Y must not rise: the measured sense); for the pin
+    capacitance A_k rises instead with the next precharge (threshold at the clock instant) at
+    the middle slew and smallest load;
+  * constraint: A_k low from the start of precharge, rising at offset o = (A_k threshold) -
+    (clock threshold), load the middle of Y's table; pass-1 / clean-0 exactly as the docs define
+    them (rows char.dyn_droop, sim.high_min, sim.low_max, char.dyn_pushout; Y's fall searched
+    from the start of the clock ramps: with a slow clock it may precede the clock's threshold).
+    The interior point: each pin's setup and hold boundary bisected to char.dyn_resolution (the
+    passing end kept), the Liberty against the worst pin.  The other points: bracketed at the
+    Liberty value L with d = verify.constraint_steps x char.dyn_resolution (every pin on the
+    safe side of L+d, some pin not at L-d); a failed bracket decides, a search gives the value;
+  * leakage: the `when` state reached by a transient (inputs fall in evaluate), held; VPWR+VPB
+    power of the last tenth of the hold against the tenth before, the hold doubled (from HOLD0,
+    at most verify.reruns times) until they agree within 1 %.
+Accuracy by count (verify.steps_per_edge, verify.settle, verify.reruns): every measured Y edge
+spans that many steps between its slew thresholds (else that transient is repeated with
+breakpoints of a spare PWL source forcing steps there), Y is within verify.settle of a rail at
+the end of each window (constraint stimuli: or has stopped changing by more than that over the
+second half of the window -- a half-charged dynamic node holds Y between the rails, which is a
+result, not a window too short), else the window is doubled.  The simulator's own step control
+is made to work at this charge scale (chgtol 1e-18 C, trtol 1; reltol 1e-4 for the constraint
+stimuli, whose pass/fail compares two delays to 1e-4); the largest step elsewhere is TMAX.
+
+What the Liberty must hold: a group without `when` the WORST over its sensitizing vectors (the
+clock arcs: every vector with an input low that makes Y move at the edge), a constraint the worst
+over every data pin, a pin capacitance the pin's own charge, a table kind only for the direction
+Y is measured to move.
+
+Differences from char/ by design: held inputs are driven by their own sources, not tied to the
+cell's supply, so their coupling charge is not the cell's energy (the quiet clock energy is 7 %
+below lib/, within the power tolerance).
+"""
+from __future__ import annotations
+
+import bisect
+import itertools
+import math
+import os
+import statistics
+from pathlib import Path
+
+from umcheck.errors import InputError
+
+from . import liberty as L
+from . import measure as M
+from .bench import Corner, library_setup
+from .checks import Check, compare
+from .extract import ports
+from .spice import Session, model_lines
+
+CLK, CLKB = "CLK", "CLKB"
+SLOTS = 8                   # DUT copies in the deck (each transient simulates all of them)
+T0 = 20e-12                 # the first ramp starts no earlier (s)
+TMAX = 50e-12               # largest transient step outside refined windows (s)
+GAP = 0.1e-9                # quiet time between a clock ramp and a data edge (s)
+LTE = ".option klu chgtol=1e-18 trtol=1"
+RELTOL = 1e-3               # ngspice's default; the constraint stimuli use CONS_RELTOL
+CONS_RELTOL = 1e-4          # pass-1 / clean-0 compare Y's fall with 1.1 x a reference that can be
+                            # ~20 ps (slow clocks): the ratio must be right to ~1e-4
+HOLD0 = 1e-6                # first leakage hold (s)
+LEAK_AGREE = 0.01           # leakage: last two tenths of the hold agree within this
+SIDE_AGREE = 0.01           # side vectors: the worst of all vectors within this of the one-low worst
+BP_STEPS = 4                # steps ngspice takes per breakpoint gap (restart at 1/10, doubling)
+
+
+def _w0(c_f: float) -> float:
+    """First window after a ramp for a load of c_f farads (doubled when Y has not settled)."""
+    return 0.3e-9 + 2.0e4 * c_f
+
+
+def _f(x: float) -> str:
+    return f"{x:.6e}"
+
+
+# ---- the cell's pins -------------------------------------------------------------------------
+
+class Pins:
+    def __init__(self, cell):
+        ps = cell.sub("pin")
+        names = [p.name for p in ps]
+        for need in (CLK, CLKB):
+            p = next((x for x in ps if x.name == need), None)
+            if p is None or p.attr("clock") != "true":
+                raise InputError(cell.path, cell.line, f"{cell.name}: clocked cell without clock pin {need} "
+                                 "(the bench knows the pair CLK/CLKB, evaluate = CLK high)")
+        self.clocks = [CLK, CLKB]
+        self.data = [p.name for p in ps if p.attr("direction") == "input" and p.name not in self.clocks]
+        outs = [p.name for p in ps if p.attr("direction") == "output"]
+        if len(outs) != 1 or not self.data:
+            raise InputError(cell.path, cell.line, f"{cell.name}: want one output and data inputs, "
+                             f"found outputs {outs} and inputs {self.data}")
+        self.out = outs[0]
+        self.all = names
+        self.group = {p.name: p for p in ps}
+
+
+# ---- the deck: SLOTS copies of the cell --------------------------------------------------------
+
+def _pwl(pts) -> str:
+    return "[ " + " ".join(f"{t:.10e} {v:.6g}" for t, v in pts) + " ]"
+
+
+class Pool:
+    """ngspice on SLOTS copies of the cell; sources changed with alter; one transient at a time."""
+
+    def __init__(self, cellname, netlist: Path, corner: Corner, run: Path, pins: Pins, n=SLOTS):
+        have = ports(netlist, cellname)
+        sup = {"VPWR": "p", "VPB": "b"}
+        need = [p for p in [*pins.data, CLK, CLKB, pins.out, *sup, "VGND", "VNB"] if p not in have]
+        if need:
+            raise InputError(netlist, 0, f"extracted {cellname} has no port(s) {', '.join(need)}")
+        unknown = [p for p in have if p not in [*pins.data, CLK, CLKB, pins.out, *sup, "VGND", "VNB"]]
+        if unknown:
+            raise InputError(netlist, 0, f"extracted {cellname} has port(s) the bench does not know: {unknown}")
+        V = corner.vdd
+        self.V, self.n, self.pins = V, n, pins
+        deck = [f"* independent bench: {cellname} (clocked) at {corner.name}", LTE,
+                *model_lines(corner.process), f".include {Path(netlist).resolve()}",
+                ".option scale=1e-6", f".temp {corner.temp:g}"]
+        self.src = {}
+        for k in range(n):
+            node = {"VPWR": f"p{k}", "VPB": f"b{k}", "VGND": "0", "VNB": "0", CLK: f"c{k}", CLKB: f"cb{k}",
+                    pins.out: f"y{k}"}
+            node.update({p: f"a{k}_{p.lower()}" for p in pins.data})
+            deck += [f"Vp{k} p{k} 0 {V:g}", f"Vb{k} b{k} 0 {V:g}"]
+            for p in [CLK, CLKB, *pins.data]:
+                deck.append(f"V{node[p]} {node[p]} 0 PWL(0 0 1 0)")
+                self.src[(k, p)] = None
+            deck.append(f"Cl{k} y{k} 0 1e-15")
+            deck.append(f"X{k} " + " ".join(node[p] for p in have) + f" {cellname}")
+        deck += ["Vbp bp 0 PWL(0 0 1 0)", "Rbp bp 0 1k"]
+        self.load = {k: None for k in range(n)}
+        self.bp = None
+        self.reltol = RELTOL
+        self.s = Session(deck, run)
+        self.runs = 0
+        self.reruns = 0
+        self.steps = 0          # transient points x slots (the cost)
+
+    def node(self, k, p):
+        return {CLK: f"c{k}", CLKB: f"cb{k}"}.get(p, f"a{k}_{p.lower()}")
+
+    def set(self, k, waves: dict, load: float):
+        """Slot k: waves {pin: PWL points (s, V)} for every signal input; load on Y (F)."""
+        cmds = []
+        for p in [CLK, CLKB, *self.pins.data]:
+            text = _pwl(waves[p])
+            if self.src[(k, p)] != text:
+                cmds.append(f"alter @v{self.node(k, p)}[pwl] = {text}")
+                self.src[(k, p)] = text
+        if self.load[k] != load:
+            cmds.append(f"alter cl{k} = {load:.9g}")
+            self.load[k] = load
+        if cmds:
+            self.s.cmd("\n".join(cmds))
+
+    def idle(self, k):
+        V = self.V
+        w = {CLK: [(0, 0), (1, 0)], CLKB: [(0, V), (1, V)]}
+        w.update({p: [(0, V), (1, V)] for p in self.pins.data})
+        self.set(k, w, self.load[k] if self.load[k] is not None else 1e-15)
+
+    def breakpoints(self, windows, stop):
+        """Breakpoints of the spare source Vbp every g inside each window (a, b, g): ngspice
+        restarts its step after a breakpoint and takes about BP_STEPS steps per gap."""
+        pts = []
+        for a, b, g in windows:
+            t = max(a, 1e-13)
+            while t < min(b, stop):
+                pts.append(t)
+                t += g
+        pts.sort()
+        keep = [0.0]
+        for t in pts:
+            if t - keep[-1] > 0.2e-12:
+                keep.append(t)
+        text = _pwl([(t, 0) for t in keep] + [(max(keep[-1], stop) + 1e-9, 0)])
+        if text != self.bp:
+            self.s.cmd(f"alter @vbp[pwl] = {text}")
+            self.bp = text
+
+    def tran(self, tmax: float, stop: float, vectors: list[str], reltol=RELTOL) -> dict:
+        if reltol != self.reltol:
+            self.s.cmd(f"option reltol={reltol:g}")
+            self.reltol = reltol
+        w = self.s.tran(tmax * 1e12, stop * 1e9, vectors)
+        self.runs += 1
+        self.steps += len(w["time"]) * self.n
+        return w
+
+    def cpu(self) -> float:
+        """CPU seconds of the ngspice process so far."""
+        try:
+            f = Path(f"/proc/{self.s.p.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return (int(f[11]) + int(f[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, ValueError, IndexError):
+            return 0.0
+
+    def close(self):
+        self.s.close()
+
+
+# ---- stimuli -----------------------------------------------------------------------------------
+
+def _rise(t_x, ramp, x, V):
+    """A rising ramp 0 -> V crossing x*V at t_x: its two corners."""
+    return [(t_x - x * ramp, 0.0), (t_x + (1 - x) * ramp, V)]
+
+
+def _fall(t_x, ramp, x, V):
+    """A falling ramp V -> 0 crossing x*V at t_x."""
+    return [(t_x - (1 - x) * ramp, V), (t_x + x * ramp, 0.0)]
+
+
+class Clock:
+    """The clock pair of one slew: ramps and the lead / tail of its edge around the instant at
+    which CLK and CLKB cross their delay thresholds."""
+
+    def __init__(self, thr, slew, V):
+        self.up, self.dn = thr.ramp(slew, True), thr.ramp(slew, False)
+        self.xr, self.xf, self.V = thr.delay_in_rise, thr.delay_in_fall, V
+        self.lead = max(self.xr * self.up, (1 - self.xf) * self.dn)
+        self.tail = max((1 - self.xr) * self.up, self.xf * self.dn)
+
+    def waves(self, te, tp=None):
+        V = self.V
+        ck = [(0, 0.0)] + _rise(te, self.up, self.xr, V)
+        cb = [(0, V)] + _fall(te, self.dn, self.xf, V)
+        if tp is not None:
+            ck += _fall(tp, self.dn, self.xf, V)
+            cb += _rise(tp, self.up, self.xr, V)
+        return ck, cb
+
+
+class Item:
+    """One stimulus on one slot: layout(anchor) places it, measure(w, k) reads its waveforms."""
+    kind = ""
+    reltol = RELTOL
+
+    def __init__(self, key, family):
+        self.key, self.family = key, family
+        self.result = None
+
+    def lead(self) -> float:
+        raise NotImplementedError
+
+    def vectors(self, k) -> list[str]:
+        return [f"v(y{k})", f"i(vp{k})", f"i(vb{k})"]
+
+    def grow(self, what):
+        setattr(self, what, getattr(self, what) * 2)
+
+
+def _energy(w, k, a, b, V):
+    t = w["time"]
+    return -(M.integral(t, w[f"i(vp{k})"], a, b) + M.integral(t, w[f"i(vb{k})"], a, b)) * V
+
+
+def _charge(w, k, name, a, b):
+    """Charge delivered into the pin by its source over [a, b] (C)."""
+    return -M.integral(w["time"], w[name], a, b)
+
+
+def _edge(t, y, V, thr, a, b, t_in):
+    """Y's switching in [a, b] measured from t_in: None when Y moves less than half the supply."""
+    y0, y1 = M.value_at(t, y, a), M.value_at(t, y, b)
+    if abs(y1 - y0) < 0.5 * V:
+        return None
+    up = y1 > y0
+    lo, hi = (thr.slew_lo_rise, thr.slew_hi_rise) if up else (thr.slew_lo_fall, thr.slew_hi_fall)
+    tx = M.last_crossing(t, y, (thr.delay_out_rise if up else thr.delay_out_fall) * V, up, a, b)
+    ta = M.last_crossing(t, y, (lo if up else hi) * V, up, a, b)
+    tb = M.last_crossing(t, y, (hi if up else lo) * V, up, a, b)
+    if None in (tx, ta, tb):
+        return {"rising": up, "why": "a threshold of Y was not crossed"}
+    return {"rising": up, "delay": tx - t_in, "trans": abs(tb - ta) * thr.derate, "ta": min(ta, tb),
+            "tb": max(ta, tb)}
+
+
+def _settled(t, y, V, at, settle):
+    x = M.value_at(t, y, at) / V
+    return min(abs(x), abs(1 - x)) <= settle
+
+
+class ClockItem(Item):
+    """One evaluate + precharge cycle with the data vector `lows` (pins low; () = quiet)."""
+    kind = "clk"
+
+    def __init__(self, clock: Clock, slew, load, lows, ret_ramp, pins, thr, V):
+        key = f"clk|{_f(slew)}|{_f(load)}|{'.'.join(lows)}"
+        super().__init__(key, ("clk", _f(slew), _f(load)))
+        self.ck, self.slew, self.load, self.lows, self.rf = clock, slew, load, tuple(lows), ret_ramp
+        self.pins, self.thr, self.V = pins, thr, V
+        self.we = self.wp = _w0(load)
+
+    def lead(self):
+        return T0 + self.ck.lead
+
+    def layout(self, anchor):
+        ck = self.ck
+        self.te = anchor
+        self.ev0 = self.te - ck.lead
+        self.pre0 = self.te + ck.tail + self.we
+        self.tp = self.pre0 + ck.lead
+        self.stop = self.tp + ck.tail + self.wp
+        c, cb = ck.waves(self.te, self.tp)
+        V = self.V
+        w = {CLK: c, CLKB: cb}
+        for p in self.pins.data:
+            w[p] = ([(0, 0.0)] + _rise(self.tp, self.rf, self.thr.delay_in_rise, V)) if p in self.lows \
+                else [(0, V), (1, V)]
+        return w
+
+    def anchors(self):
+        return {"te": self.te, "tp": self.tp}
+
+    def vectors(self, k):
+        v = super().vectors(k)
+        return v + ([f"i(vc{k})", f"i(vcb{k})"] if not self.lows else [])
+
+    def measure(self, w, k, r):
+        t, y, V, thr = w["time"], w[f"v(y{k})"], self.V, self.thr
+        res = {"y_pre": M.value_at(t, y, self.ev0) / V, "y_eval_end": M.value_at(t, y, self.pre0) / V,
+               "y_end": M.value_at(t, y, self.stop) / V,
+               "e_eval": _energy(w, k, self.ev0, self.pre0, V), "e_pre": _energy(w, k, self.pre0, self.stop, V),
+               "ev": _edge(t, y, V, thr, self.ev0, self.pre0, self.te),
+               "pr": _edge(t, y, V, thr, self.pre0, self.stop, self.tp)}
+        if not self.lows:
+            for p, n in ((CLK, f"i(vc{k})"), (CLKB, f"i(vcb{k})")):
+                res[f"q_{p}_eval"] = _charge(w, k, n, self.ev0, self.pre0)
+                res[f"q_{p}_pre"] = _charge(w, k, n, self.pre0, self.stop)
+        edges = [(n, res[e]) for n, e in (("te", "ev"), ("tp", "pr")) if res[e] and "ta" in res[e]]
+        grow = [a for a, at in (("we", self.pre0), ("wp", self.stop)) if not _settled(t, y, V, at, r["verify.settle"])]
+        return res, edges, grow
+
+
+class DataItem(Item):
+    """Evaluate running (all inputs high); `pin` falls (Y falls), then rises again in the same
+    evaluate (rise_in 'eval': Y must stay low) or with the next precharge edge ('pre': the pin
+    capacitance; its threshold at the clock pair's instant)."""
+    kind = "data"
+
+    def __init__(self, clock: Clock, pin, slew, load, rise_in, pins, thr, V):
+        key = f"data|{pin}|{_f(slew)}|{_f(load)}|{_f(clock.up)}|{rise_in}"
+        super().__init__(key, ("data", _f(slew), _f(load), rise_in))
+        self.ck, self.pin, self.slew, self.load, self.rise_in = clock, pin, slew, load, rise_in
+        self.pins, self.thr, self.V = pins, thr, V
+        self.rf, self.rr = thr.ramp(slew, False), thr.ramp(slew, True)
+        self.w1 = self.w2 = _w0(load)
+
+    def lead(self):
+        return T0 + self.ck.lead
+
+    def layout(self, anchor):
+        ck, thr, V = self.ck, self.thr, self.V
+        self.te = anchor
+        self.ev0 = self.te - ck.lead
+        self.fa0 = self.te + ck.tail + GAP                     # the pin's fall starts
+        self.ta = self.fa0 + (1 - thr.delay_in_fall) * self.rf  # its threshold instant
+        self.fa1 = self.fa0 + self.rf + self.w1                 # the fall window ends
+        if self.rise_in == "eval":          # rises again in the same evaluate; no precharge
+            self.ra0 = self.fa1
+            self.tr = self.ra0 + thr.delay_in_rise * self.rr
+            self.ra1 = self.ra0 + self.rr + self.w2
+            self.tp = None
+            self.stop = self.ra1
+        else:                               # rises with the next precharge edge
+            self.pre0 = self.fa1
+            self.tp = self.pre0 + ck.lead
+            self.tr = self.tp
+            self.ra0 = min(self.pre0, self.tr - thr.delay_in_rise * self.rr)
+            self.ra1 = max(self.tp + ck.tail, self.tr + (1 - thr.delay_in_rise) * self.rr) + self.w2
+            self.stop = self.ra1
+        c, cb = ck.waves(self.te, self.tp)
+        w = {CLK: c, CLKB: cb}
+        for p in self.pins.data:
+            w[p] = [(0, V), (1, V)]
+        w[self.pin] = [(0, V)] + _fall(self.ta, self.rf, thr.delay_in_fall, V) + \
+            _rise(self.tr, self.rr, thr.delay_in_rise, V)
+        return w
+
+    def anchors(self):
+        return {"ta": self.ta}
+
+    def vectors(self, k):
+        return super().vectors(k) + [f"i(v{self.pin_node(k)})"]
+
+    def pin_node(self, k):
+        return f"a{k}_{self.pin.lower()}"
+
+    def measure(self, w, k, r):
+        t, y, V, thr = w["time"], w[f"v(y{k})"], self.V, self.thr
+        n = f"i(v{self.pin_node(k)})"
+        res = {"fall": _edge(t, y, V, thr, self.fa0, self.fa1, self.ta),
+               "e_fall": _energy(w, k, self.fa0, self.fa1, V),
+               "q_fall": _charge(w, k, n, self.fa0, self.fa1),
+               "q_rise": _charge(w, k, n, self.ra0, self.ra1),
+               "y_before": M.value_at(t, y, self.fa0) / V,
+               "y_rise_max": M.extreme(t, y, self.ra0, self.ra1, False) / V,
+               "y_rise_start": M.value_at(t, y, self.ra0) / V}
+        edges = [("ta", res["fall"])] if res["fall"] and "ta" in res["fall"] else []
+        s = r["verify.settle"]
+        grow = [a for a, at in (("w1", self.fa1), ("w2", self.ra1)) if not _settled(t, y, V, at, s)]
+        return res, edges, grow
+
+
+class ConsItem(Item):
+    """A_k low from the start of precharge, rising at offset `o_fs` (fs) from the evaluate edge;
+    o_fs None: never rising (the reference delay)."""
+    kind = "cons"
+    reltol = CONS_RELTOL
+
+    def __init__(self, clock: Clock, pin, sc, sa, load, o_fs, pins, thr, V):
+        # the reference (never rising) does not depend on the data slew
+        key = f"cons|{pin}|{_f(sc)}|{'-' if o_fs is None else _f(sa)}|{_f(load)}|{'ref' if o_fs is None else o_fs}"
+        super().__init__(key, ("cons", _f(sc), _f(load)))
+        self.ck, self.pin, self.sc, self.sa, self.load, self.o_fs = clock, pin, sc, sa, load, o_fs
+        self.o = None if o_fs is None else o_fs * 1e-15
+        self.pins, self.thr, self.V = pins, thr, V
+        self.ra = thr.ramp(sa, True)
+        self.wc = _w0(load)
+
+    def lead(self):
+        if self.o is None:
+            return T0 + self.ck.lead
+        return T0 + max(self.ck.lead, self.thr.delay_in_rise * self.ra - self.o)
+
+    def layout(self, anchor):
+        V, thr = self.V, self.thr
+        self.te = anchor
+        c, cb = self.ck.waves(self.te)
+        w = {CLK: c, CLKB: cb}
+        for p in self.pins.data:
+            w[p] = [(0, V), (1, V)]
+        end = self.te + self.ck.tail
+        if self.o is None:
+            w[self.pin] = [(0, 0.0), (1, 0.0)]
+        else:
+            w[self.pin] = [(0, 0.0)] + _rise(self.te + self.o, self.ra, thr.delay_in_rise, V)
+            end = max(end, self.te + self.o + (1 - thr.delay_in_rise) * self.ra)
+        self.stop = end + self.wc
+        return w
+
+    def anchors(self):
+        return {"te": self.te}
+
+    def measure(self, w, k, r):
+        t, y, V, thr = w["time"], w[f"v(y{k})"], self.V, self.thr
+        # Y's first fall through its delay threshold from the start of the clock ramps (with a
+        # slow clock it can come before the clock's own threshold instant: a negative delay)
+        tf = M.crossing(t, y, thr.delay_out_fall * V, False, self.te - self.ck.lead, self.stop)
+        res = {"ymin": M.extreme(t, y, self.te, self.stop, True) / V, "yend": M.value_at(t, y, self.stop) / V,
+               "tf": None if tf is None else tf - self.te}
+        e = _edge(t, y, V, thr, self.te - self.ck.lead, self.stop, self.te)
+        edges = [("te", e)] if e and "ta" in e else []
+        # settled: at a rail, or (a dynamic node left half charged holds Y between the rails)
+        # stopped changing over the last half of the window
+        st = r["verify.settle"]
+        still = abs(M.value_at(t, y, self.stop) - M.value_at(t, y, self.stop - self.wc / 2)) <= st * V
+        grow = [] if (_settled(t, y, V, self.stop, st) or still) else ["wc"]
+        return res, edges, grow
+
+
+class LeakItem(Item):
+    """A steady state: precharge or evaluate (`mode`) with the pins `lows` low, held."""
+    kind = "leak"
+
+    def __init__(self, clock: Clock, mode, lows, pins, thr, V):
+        key = f"leak|{mode}|{'.'.join(lows)}"
+        super().__init__(key, ("leak",))
+        self.ck, self.mode, self.lows, self.pins, self.thr, self.V = clock, mode, tuple(lows), pins, thr, V
+        self.hold = HOLD0
+
+    def lead(self):
+        return T0 + self.ck.lead
+
+    def layout(self, anchor):
+        V, thr = self.V, self.thr
+        w = {p: [(0, V), (1, V)] for p in self.pins.data}
+        end = anchor
+        if self.mode == "eval":
+            c, cb = self.ck.waves(anchor)
+            end = anchor + self.ck.tail
+            for p in self.lows:          # legal: the low inputs fall in evaluate
+                tx = end + GAP
+                w[p] = [(0, V)] + _fall(tx, self.ck.dn, thr.delay_in_fall, V)
+                end = max(end, tx + self.ck.dn)
+        else:
+            c, cb = [(0, 0.0), (1, 0.0)], [(0, V), (1, V)]
+            for p in self.lows:          # precharge with a low input: held low from the start
+                w[p] = [(0, 0.0), (1, 0.0)]
+        w[CLK], w[CLKB] = c, cb
+        self.h0 = end + 0.5e-9
+        self.stop = self.h0 + 1.05 * self.hold       # the tenths end before the last step
+        return w
+
+    def anchors(self):
+        return {}
+
+    def measure(self, w, k, r):
+        t, y, V, H = w["time"], w[f"v(y{k})"], self.V, self.hold
+        def p(a, b):
+            return _energy(w, k, self.h0 + a * H, self.h0 + b * H, V) / ((b - a) * H)
+        p9, p10 = p(0.8, 0.9), p(0.9, 1.0)
+        ok = abs(p10 - p9) <= LEAK_AGREE * abs(p10)
+        res = {"power": p10, "before": p9, "hold": H, "settled": ok, "y": M.value_at(t, y, self.h0 + H) / V}
+        return res, [], ([] if ok else ["hold"])
+
+
+# ---- running items in transients -------------------------------------------------------------
+
+class Runner:
+    """Items in transients of SLOTS: a stimulus measured before (`cache`, by key) is not simulated
+    again; the deck is started at the first transient (`new_pool`); step windows learned per
+    family; reruns by count."""
+
+    def __init__(self, new_pool, r, cache: dict):
+        self.new_pool, self.r, self.cache = new_pool, r, cache
+        self._pool = None
+        self.mem: dict[tuple, list] = {}
+
+    @property
+    def pool(self) -> Pool:
+        if self._pool is None:
+            self._pool = self.new_pool()
+        return self._pool
+
+    def run(self, items: list[Item]):
+        seen = set()
+        for x in items:
+            if x.result is None and x.key in self.cache:
+                x.result = self.cache[x.key]
+        items = [x for x in items if x.result is None and not (x.key in seen or seen.add(x.key))]
+        for i in range(0, len(items), SLOTS):
+            self._batch(items[i:i + SLOTS])
+
+    def _batch(self, items):
+        pool, r = self.pool, self.r
+        n_edge = r["verify.steps_per_edge"]
+        why, last, probs = "", None, {}
+        for attempt in range(int(r["verify.reruns"]) + 1):
+            anchor = max(x.lead() for x in items)
+            waves = [x.layout(anchor) for x in items]
+            stop = max(x.stop for x in items) + 1e-12
+            wins = []
+            for x in items:
+                for name, at in x.anchors().items():
+                    wins += [(at + a, at + b, h) for a, b, h in self.mem.get((x.family, name), [])]
+            pool.breakpoints(wins, stop)
+            for k in range(pool.n):
+                if k < len(items):
+                    pool.set(k, waves[k], items[k].load if hasattr(items[k], "load") else 1e-15)
+                else:
+                    pool.idle(k)
+            leak = any(x.kind == "leak" for x in items)
+            tmax = max(x.hold for x in items if x.kind == "leak") / 100 if leak else TMAX
+            vecs = ["time"] + [v for k, x in enumerate(items) for v in x.vectors(k)]
+            try:
+                w = pool.tran(tmax, stop, vecs, min(x.reltol for x in items))
+            except RuntimeError as e:
+                why, last = f"transient failed: {str(e)[-160:]}", None
+                break
+            t = w["time"]
+            out, probs = [], {}
+            for k, x in enumerate(items):
+                res, edges, grow = x.measure(w, k, r)
+                for name, e in edges:
+                    span = e["tb"] - e["ta"]
+                    steps = bisect.bisect_left(t, e["tb"]) - bisect.bisect_right(t, e["ta"]) + 1
+                    if steps < n_edge:
+                        at = x.anchors()[name]
+                        self.mem.setdefault((x.family, name), []).append(
+                            (e["ta"] - at - 0.1 * span, e["tb"] - at + 0.1 * span, BP_STEPS * span / (1.25 * n_edge)))
+                        probs.setdefault(k, f"a {span * 1e12:.1f} ps edge of Y spans {steps} steps, "
+                                            f"fewer than {n_edge:g}")
+                for g in grow:
+                    x.grow(g)
+                    probs.setdefault(k, f"Y has not settled at the end of a window "
+                                        f"({g} {getattr(x, g) / 2 * 1e9:.3g} ns)")
+                out.append(res)
+            last = out
+            if not probs:
+                break
+            pool.reruns += 1
+        # out of reruns: a stimulus that still misses a rule is reported not measured (a leakage
+        # state keeps its last, unsettled, reading, which the comparison reports as such)
+        for k, x in enumerate(items):
+            if last is None:
+                x.result = {"why": why}
+            elif k in probs:
+                x.result = dict(last[k], why=probs[k]) if x.kind == "leak" else {"why": probs[k]}
+            else:
+                x.result = last[k]
+
+
+# ---- what the Liberty asks for ------------------------------------------------------------------
+
+def axes(group, lib, want=("input_net_transition", "total_output_net_capacitance")):
+    """(index of slew values, index of load values) of a 2-D table whose template variables are
+    `want` in either order; None when they are not."""
+    t = L.table(group, lib)
+    temp = next((g for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template")
+                 and group.args and g.name == group.args[0]), None)
+    v1 = (temp.attr("variable_1") if temp else None) or want[0]
+    v2 = (temp.attr("variable_2") if temp else None) or want[1]
+    alias = {"input_transition_time": "input_net_transition"}
+    v1, v2 = alias.get(v1, v1), alias.get(v2, v2)
+    if (v1, v2) == want:
+        return t, False
+    if (v2, v1) == want:
+        return t, True
+    return None, None
+
+
+def points2(n, m) -> list[tuple[int, int]]:
+    if n < 3 or m < 3:
+        return sorted({(n // 2, m // 2), (n // 2, m - 1)})
+    return sorted({(1, 1), (n // 2, m // 2), (n - 2, m - 2), (n // 2, m - 1)})
+
+
+def points1(n) -> list[int]:
+    return sorted({0, min(1, n - 1), n // 2, max(n - 2, 0), n - 1})
+
+
+def _at(t, i, j, swapped):
+    """(slew, load) index values and the value of table t at point (i, j) on (slew, load) axes."""
+    if swapped:
+        return t.index_2[i], t.index_1[j], t.at(j, i)
+    return t.index_1[i], t.index_2[j], t.at(i, j)
+
+
+def _shape(t, swapped):
+    n, m = len(t.index_1), len(t.index_2)
+    return (m, n) if swapped else (n, m)
+
+
+def _cons_axes(group, lib):
+    return axes(group, lib, ("related_pin_transition", "constrained_pin_transition"))
+
+
+class Plan:
+    """Every stimulus the Liberty's groups ask for, as Items (by key), and how to find them."""
+
+    def __init__(self, lib, cell, corner: Corner, r):
+        self.lib, self.cell, self.r = lib, cell, r
+        self.thr, self.units = library_setup(lib)
+        self.pins = Pins(cell)
+        self.V = corner.vdd
+        P = self.pins
+        u = self.units
+        self.items: dict[str, Item] = {}
+        self.clock_cache = {}
+        # the clock grid: Y's clock-arc tables (slews, loads); fall back to any Y table
+        self.ytables = []
+        for pin, g in L.timing_groups(cell):
+            if pin != P.out:
+                continue
+            for tg in g.groups:
+                if tg.kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    t, sw = axes(tg, lib)
+                    if t is not None:
+                        self.ytables.append((g, tg, t, sw))
+        ref = [x for x in self.ytables if x[0].attr("related_pin") in P.clocks] or self.ytables
+        if not ref:
+            raise InputError(cell.path, cell.line, f"{cell.name}: no timing table on {P.out} to take the grid from")
+        t0, sw0 = ref[0][2], ref[0][3]
+        self.slews = [x * u.time for x in (t0.index_2 if sw0 else t0.index_1)]
+        self.loads = [x * u.cap for x in (t0.index_1 if sw0 else t0.index_2)]
+        self.s_mid = self.slews[len(self.slews) // 2]
+        self.c_mid = self.loads[len(self.loads) // 2]
+        self.c_min = self.loads[0]
+        self.ret = self.thr.ramp(min(self.slews), True)      # the data inputs' return at precharge
+
+    def clock(self, slew) -> Clock:
+        k = _f(slew)
+        if k not in self.clock_cache:
+            self.clock_cache[k] = Clock(self.thr, slew, self.V)
+        return self.clock_cache[k]
+
+    def add(self, item: Item) -> Item:
+        return self.items.setdefault(item.key, item)
+
+    def clk(self, slew, load, lows) -> Item:
+        return self.add(ClockItem(self.clock(slew), slew, load, tuple(lows), self.ret, self.pins, self.thr, self.V))
+
+    def data(self, pin, slew, load, rise_in) -> Item:
+        return self.add(DataItem(self.clock(self.s_mid), pin, slew, load, rise_in, self.pins, self.thr, self.V))
+
+    def cons(self, pin, sc, sa, o_fs) -> Item:
+        return self.add(ConsItem(self.clock(sc), pin, sc, sa, self.c_mid, o_fs, self.pins, self.thr, self.V))
+
+    def leak(self, mode, lows) -> Item:
+        return self.add(LeakItem(self.clock(min(self.slews)), mode, lows, self.pins, self.thr, self.V))
+
+    # -- vectors
+    def one_low(self):
+        return [(p,) for p in self.pins.data]
+
+    def all_low(self):
+        d = self.pins.data
+        out = []
+        for n in range(1, len(d) + 1):
+            out += list(itertools.combinations(d, n))
+        return out
+
+    def clock_points(self) -> list[tuple[float, float, bool]]:
+        """(slew, load, all vectors) of the clock-arc cycles: the points of every Y table related
+        to a clock pin, and the max_capacitance point."""
+        P, u = self.pins, self.units
+        pts = {}
+        for g, tg, t, sw in self.ytables:
+            if g.attr("related_pin") not in P.clocks:
+                continue
+            n, m = _shape(t, sw)
+            for i, j in points2(n, m):
+                s, c, _ = _at(t, i, j, sw)
+                key = (s * u.time, c * u.cap)
+                pts[key] = pts.get(key, False) or (i, j) == (n // 2, m // 2)
+        for g, tg, t, sw in self._ypower(P.clocks):
+            n, m = _shape(t, sw)
+            for i, j in points2(n, m):
+                s, c, _ = _at(t, i, j, sw)
+                key = (s * u.time, c * u.cap)
+                pts[key] = pts.get(key, False) or (i, j) == (n // 2, m // 2)
+        cmax = self.max_cap()
+        if cmax is not None:
+            pts.setdefault((self.s_mid, cmax), False)
+        return [(s, c, a) for (s, c), a in sorted(pts.items())]
+
+    def _ypower(self, related):
+        out = []
+        for pin, g in L.power_groups(self.cell):
+            if pin != self.pins.out or g.attr("related_pin") not in related:
+                continue
+            for tg in g.groups:
+                if tg.kind in ("rise_power", "fall_power"):
+                    t, sw = axes(tg, self.lib)
+                    if t is not None:
+                        out.append((g, tg, t, sw))
+        return out
+
+    def data_points(self, pin) -> list[tuple[float, float]]:
+        u = self.units
+        pts = set()
+        for g, tg, t, sw in self.ytables + self._ypower([pin]):
+            if g.attr("related_pin") != pin:
+                continue
+            n, m = _shape(t, sw)
+            for i, j in points2(n, m):
+                s, c, _ = _at(t, i, j, sw)
+                pts.add((s * u.time, c * u.cap))
+        cmax = self.max_cap()
+        if cmax is not None:
+            pts.add((self.s_mid, cmax))
+        return sorted(pts)
+
+    def pincap_point(self, pin) -> tuple[float, float]:
+        """(slew, load) of a data pin's capacitance: the middle slew and smallest load of its arc
+        table (else of the clock grid)."""
+        u = self.units
+        for g, tg, t, sw in self.ytables:
+            if g.attr("related_pin") == pin:
+                sl = t.index_2 if sw else t.index_1
+                ld = t.index_1 if sw else t.index_2
+                return sl[len(sl) // 2] * u.time, ld[0] * u.cap
+        return self.s_mid, self.c_min
+
+    def max_cap(self):
+        v = self.pins.group[self.pins.out].attr("max_capacitance")
+        try:
+            return None if v is None else float(v) * self.units.cap
+        except ValueError:
+            g = self.pins.group[self.pins.out]
+            raise InputError(g.path, g.attr_lines.get("max_capacitance", g.line),
+                             f"max_capacitance {v!r} is not a number")
+
+    def clock_power_slews(self) -> list[float]:
+        u = self.units
+        out = set()
+        for pin, g in L.power_groups(self.cell):
+            if pin in self.pins.clocks and g.attr("related_pin") is None:
+                for tg in g.groups:
+                    if tg.kind in ("rise_power", "fall_power"):
+                        t = L.table(tg, self.lib)
+                        if not t.index_2:
+                            out |= {t.index_1[i] * u.time for i in points1(len(t.index_1))}
+        return sorted(out)
+
+    # -- constraints: (kind, clock slew, data slew) -> (points index, {pin/clock: L (s)})
+    def constraints(self):
+        """{(kind, sc, sa): {"interior": bool, "L": {(pin, related, ttype): seconds}}}."""
+        u = self.units
+        out = {}
+        for pin, g in L.timing_groups(self.cell):
+            tt = g.attr("timing_type", "")
+            if pin not in self.pins.data or not tt.startswith(("setup", "hold")):
+                continue
+            kind = "setup" if tt.startswith("setup") else "hold"
+            for tg in g.groups:
+                if tg.kind != "rise_constraint":
+                    continue
+                t, sw = _cons_axes(tg, self.lib)
+                if t is None:
+                    continue
+                n, m = _shape(t, sw)
+                for i in range(n):
+                    for j in range(m):
+                        sc, sa, val = _at(t, i, j, sw)
+                        rec = out.setdefault((kind, sc * u.time, sa * u.time), {"interior": False, "L": {}})
+                        rec["interior"] |= (0 < i < n - 1 and 0 < j < m - 1)
+                        rec["L"][(pin, g.attr("related_pin"), tt)] = val * u.time
+        return out
+
+    def leak_states(self):
+        """[(when, mode or None, lows, why)] of the Liberty's leakage groups."""
+        out = []
+        names = self.pins.data + self.pins.clocks
+        for when, _, g in L.leakage_groups(self.cell):
+            if when is None:
+                out.append((None, None, (), "leakage_power without when: no single state"))
+                continue
+            try:
+                e = L.expr(when)
+            except ValueError as err:
+                raise InputError(g.path, g.attr_lines.get("when", g.line), str(err)) from None
+            extra = e.pins - set(names)
+            if extra:
+                out.append((when, None, (), f"when names pins {sorted(extra)} the cell has not"))
+                continue
+            hits = [v for v in itertools.product((0, 1), repeat=len(names)) if e.eval(dict(zip(names, v)))]
+            if len(hits) != 1:
+                out.append((when, None, (), f"when holds for {len(hits)} states, not one"))
+                continue
+            v = dict(zip(names, hits[0]))
+            if v[CLK] == v[CLKB]:
+                out.append((when, None, (), "CLK = CLKB: not a state of the clock pair"))
+                continue
+            mode = "eval" if v[CLK] else "pre"
+            out.append((when, mode, tuple(p for p in self.pins.data if not v[p]), ""))
+        return out
+
+
+# ---- setup / hold search --------------------------------------------------------------------------
+
+def _fs(x: float) -> int:
+    return int(round(x * 1e15))
+
+
+class Point:
+    """The constraint stimuli of one (clock slew, data slew) point; offsets in fs."""
+
+    def __init__(self, plan: Plan, sc, sa):
+        self.p, self.sc, self.sa = plan, sc, sa
+        rc, ra = plan.thr.ramp(sc, True), plan.thr.ramp(sa, True)
+        self.lo, self.hi = _fs(-(rc + ra) - 0.5e-9), _fs(rc + ra + 1e-9)     # the search range
+
+    def item(self, pin, o_fs):
+        return self.p.cons(pin, self.sc, self.sa, o_fs)
+
+    def refs(self):
+        return [self.item(pin, None) for pin in self.p.pins.data]
+
+    def flags(self, pin, o_fs):
+        """(pass1, clean0, why) of one simulated offset."""
+        return classify(self.item(pin, o_fs).result, self.item(pin, None).result, self.p.r)
+
+    def early(self, kind, pin, o_fs):
+        """Is o_fs on the early side of the pin's boundary (setup: pass-1; hold: not clean-0)?"""
+        p1, c0, why = self.flags(pin, o_fs)
+        if why:
+            raise _Fail(why)
+        return p1 if kind == "setup" else not c0
+
+
+class Boundary:
+    """Bisection of one pin's setup or hold boundary at one point, from a seed offset (fs):
+    setup = -(latest pass-1 offset), hold = earliest clean-0 offset (the passing end of the
+    final interval, which is narrower than char.dyn_resolution)."""
+
+    def __init__(self, pt: Point, kind, pin, seed, res_fs):
+        self.pt, self.kind, self.pin, self.res = pt, kind, pin, res_fs
+        self.a, self.b = seed - 2 * res_fs, seed + 2 * res_fs
+        self.ok_a = self.ok_b = False           # a known early-side, b known late-side
+        self.why = ""
+
+    def needs(self) -> list[int]:
+        if self.why:
+            return []
+        if not (self.ok_a and self.ok_b):
+            return [o for o, ok in ((self.a, self.ok_a), (self.b, self.ok_b)) if not ok]
+        return [(self.a + self.b) // 2] if self.b - self.a > self.res else []
+
+    def update(self):
+        try:
+            if not (self.ok_a and self.ok_b):
+                ea = self.pt.early(self.kind, self.pin, self.a) if not self.ok_a else True
+                if not ea:                      # the boundary is earlier: widen to the left
+                    self.a, self.b, self.ok_b = self.a - 2 * (self.b - self.a), self.a, True
+                elif not self.ok_b and self.pt.early(self.kind, self.pin, self.b):
+                    self.a, self.b, self.ok_a, self.ok_b = self.b, self.b + 2 * (self.b - self.a), True, False
+                else:
+                    self.ok_a = self.ok_b = True
+                if self.a < self.pt.lo or self.b > self.pt.hi:
+                    self.why = (f"boundary outside the search range {self.pt.lo * 1e-3:.0f} .. "
+                                f"{self.pt.hi * 1e-3:.0f} ps")
+                return
+            m = (self.a + self.b) // 2
+            if self.pt.early(self.kind, self.pin, m):
+                self.a = m
+            else:
+                self.b = m
+        except _Fail as e:
+            self.why = str(e)
+
+    @property
+    def done(self):
+        return bool(self.why) or not self.needs()
+
+    def value(self):
+        return (None, self.why) if self.why else ((-self.a, "") if self.kind == "setup" else (self.b, ""))
+
+
+def _solve(bounds: list[Boundary], runner):
+    """Advance every bisection together: each round's offsets of all of them in one run."""
+    while True:
+        reqs = [(B, o) for B in bounds if not B.done for o in B.needs()]
+        if not reqs:
+            return
+        runner.run([B.pt.item(B.pin, o) for B, o in reqs])
+        for B in {id(B): B for B, _ in reqs}.values():
+            B.update()
+
+
+class _Fail(Exception):
+    pass
+
+
+def classify(x, ref, r):
+    """(pass1, clean0, why) of a constraint item result against its reference."""
+    if x is None or ref is None:
+        return False, False, "not measured"
+    if "why" in x or "why" in ref:
+        return False, False, x.get("why") or ref.get("why")
+    if ref["tf"] is None:
+        return False, False, "the reference (input never rising) does not fall"
+    pass1 = x["ymin"] >= 1 - r["char.dyn_droop"] and x["yend"] >= r["sim.high_min"]
+    clean0 = x["yend"] <= r["sim.low_max"] and x["tf"] is not None and \
+        x["tf"] <= (1 + r["char.dyn_pushout"]) * ref["tf"]
+    return pass1, clean0, ""
+
+
+# ---- measure -------------------------------------------------------------------------------------
+
+def check_cell(lib, cell, netlist: Path, corner: Corner, run: Path, r) -> list[Check]:
+    """Every Liberty entry of the clocked cell against the bench (measure + compare)."""
+    return compare_cell(lib, cell, measure_cell(lib, cell, netlist, corner, run, r), corner, r)
+
+
+def measure_cell(lib, cell, netlist: Path, corner: Corner, run: Path, r, cache: dict | None = None,
+                 log=print) -> dict:
+    """Every simulation compare_cell() needs -> {"items": {stimulus key: result}, "cons": ...};
+    `cache` (a previous result of this cell and corner) is reused where the stimulus is the same."""
+    plan = Plan(lib, cell, corner, r)
+    cache = cache or {}
+    old = cache.get("items", {})
+    res = {"items": {}, "cons": {}, "runs": cache.get("runs", 0), "points": cache.get("points", 0)}
+    runner = Runner(lambda: Pool(cell.name, netlist, corner, run, plan.pins), r, old)
+
+    def block(name, items):
+        runner.run(items)
+        pool = runner._pool
+        if pool is not None:
+            log(f"  {corner.name} {cell.name}: {name}: {len(items)} stimuli; so far {pool.runs} transients "
+                f"({pool.reruns} repeated), {pool.steps} slot-points, ngspice {pool.cpu():.1f} CPU-s")
+
+    try:
+        P = plan.pins
+        # 1. clock arcs: the 8 one-low vectors at every point, every vector at the middle point,
+        #    and the quiet cycle (every input high) at each point for the arc energies
+        pts = plan.clock_points()
+        mid = [(s, c) for s, c, a in pts if a]
+        for s, c in mid:
+            vecs = sorted(plan.all_low(), key=lambda v: (len(v), v))
+            block(f"clock arcs, {len(vecs)} vectors at ({s * 1e9:.4g} ns, {c * 1e12:.4g} pF)",
+                  [plan.clk(s, c, v) for v in vecs] + [plan.clk(s, c, ())])
+        its = []
+        for s, c, a in pts:
+            if not a:
+                its += [plan.clk(s, c, v) for v in plan.one_low()] + [plan.clk(s, c, ())]
+        # quiet cycles: clock pin energy over its slews, clock pin charge at the middle slew
+        for s in plan.clock_power_slews() + [plan.s_mid]:
+            its.append(plan.clk(s, plan.c_min, ()))
+        block("clock arcs at the other points, quiet cycles", its)
+        # 2. data arcs and data pin capacitance
+        its = [plan.data(pin, s, c, "eval") for pin in P.data for s, c in plan.data_points(pin)]
+        its += [plan.data(pin, *plan.pincap_point(pin), "pre") for pin in P.data]
+        its.sort(key=lambda x: (x.rise_in, x.slew, x.load, P.data.index(x.pin)))   # one point per transient
+        block("data arcs", its)
+        # 3. leakage
+        its = [plan.leak(mode, lows) for when, mode, lows, why in plan.leak_states() if mode]
+        block("leakage states", its)
+        # 4. setup / hold: every pin's boundary bisected at the interior point; the other points
+        #    bracketed at each Liberty value (a search where no Liberty value of a point brackets)
+        cons = plan.constraints()
+        d = _fs(r["verify.constraint_steps"] * r["char.dyn_resolution"] * 1e-12)
+        res_fs = _fs(r["char.dyn_resolution"] * 1e-12)
+        pts = {(sc, sa): Point(plan, sc, sa) for (kind, sc, sa) in cons}
+        seen = set()
+        block("constraint references", [x for (sc, sa), pt in sorted(pts.items())
+                                         if not (sc in seen or seen.add(sc)) for x in pt.refs()])
+
+        def searches(keys):
+            bounds = {}
+            for (kind, sc, sa) in keys:
+                sign = -1 if kind == "setup" else 1
+                seed = _fs(sign * statistics.median(cons[(kind, sc, sa)]["L"].values()))
+                for pin in P.data:
+                    bounds[(kind, sc, sa, pin)] = Boundary(pts[(sc, sa)], kind, pin, seed, res_fs)
+            _solve(list(bounds.values()), runner)
+            for (kind, sc, sa) in keys:
+                res["cons"].setdefault(f"{kind}|{_f(sc)}|{_f(sa)}", {})["search"] = {
+                    pin: list(bounds[(kind, sc, sa, pin)].value()) for pin in P.data}
+        inner = sorted(k for k, rec in cons.items() if rec["interior"])
+        searches(inner)
+        block(f"setup / hold searches at {len(inner)} interior point(s)", [])
+        # pins in order of their interior boundary (the latest first: the likeliest to fail a bracket)
+        order = {}
+        for kind in ("setup", "hold"):
+            vals = {}
+            for (k2, sc, sa) in inner:
+                if k2 == kind:
+                    for pin, (v, why) in res["cons"][f"{kind}|{_f(sc)}|{_f(sa)}"]["search"].items():
+                        if v is not None:
+                            vals[pin] = max(vals.get(pin, -math.inf), v)
+            order[kind] = sorted(P.data, key=lambda q: (-vals.get(q, -math.inf), P.data.index(q)))
+        brs = []
+        for key in sorted(k for k, rec in cons.items() if not rec["interior"]):
+            kind, sc, sa = key
+            for Lv in sorted(set(cons[key]["L"].values())):
+                brs.append(Bracket(pts[(sc, sa)], kind, Lv, d, order[kind]))
+        block(f"brackets at {len(brs)} (point, Liberty value)", [x for B in brs for x in B.sure()])
+        while True:
+            probes = [x for B in brs for x in B.probe()]
+            if not probes:
+                break
+            runner.run(probes)
+        for B in brs:
+            res["cons"].setdefault(f"{B.kind}|{_f(B.pt.sc)}|{_f(B.pt.sa)}", {}).setdefault(
+                "brackets", {})[str(_fs(B.L))] = B.result()
+        bad = sorted({(B.kind, B.pt.sc, B.pt.sa) for B in brs} - {
+            (B.kind, B.pt.sc, B.pt.sa) for B in brs if B.result()["ok"]})
+        if bad:
+            searches(bad)
+        block(f"bracket probes and {len(bad)} search(es)", [])
+    finally:
+        if runner._pool is not None:
+            res["runs"] += runner._pool.runs
+            res["points"] += runner._pool.steps
+            runner._pool.close()
+    # every stimulus measured so far (a later copy of the Liberty may ask for the earlier ones)
+    res["items"] = dict(old)
+    res["items"].update({k: x.result for k, x in plan.items.items() if x.result is not None})
+    return res
+
+
+class Bracket:
+    """Does the Liberty value L (s) of a setup / hold point bracket the bench's boundary within d
+    (fs)?  setup: every pin pass-1 at -(L+d) and some pin not pass-1 at -(L-d); hold: every pin
+    clean-0 at L+d and some pin not clean-0 at L-d.  The far side is simulated on every pin,
+    the near side one pin at a time in `order` until one fails."""
+
+    def __init__(self, pt: Point, kind, L, d, order):
+        self.pt, self.kind, self.L, self.order = pt, kind, L, list(order)
+        o = _fs(-L if kind == "setup" else L)
+        self.far, self.near = (o - d, o + d) if kind == "setup" else (o + d, o - d)
+        self.tried = []
+
+    def sure(self):
+        return [self.pt.item(p, self.far) for p in self.pt.p.pins.data]
+
+    def _near_fails(self, p):
+        p1, c0, why = self.pt.flags(p, self.near)
+        return (not why) and not (p1 if self.kind == "setup" else c0)
+
+    def probe(self):
+        """The next near-side stimulus to run, or [] when decided (a far side that fails decides)."""
+        far = [self.pt.flags(p, self.far) for p in self.pt.p.pins.data]
+        if any(why or not (p1 if self.kind == "setup" else c0) for p1, c0, why in far):
+            return []
+        if any(self._near_fails(p) for p in self.tried) or len(self.tried) == len(self.order):
+            return []
+        if self.tried and self.pt.item(self.tried[-1], self.near).result is None:
+            return [self.pt.item(self.tried[-1], self.near)]
+        p = self.order[len(self.tried)]
+        self.tried.append(p)
+        return [self.pt.item(p, self.near)]
+
+    def result(self) -> dict:
+        bad, whys = [], []
+        for p in self.pt.p.pins.data:
+            p1, c0, why = self.pt.flags(p, self.far)
+            if why:
+                whys.append(f"{p}: {why}")
+            elif not (p1 if self.kind == "setup" else c0):
+                bad.append(p)
+        fails = [p for p in self.tried if self._near_fails(p)]
+        for p in self.tried:
+            why = self.pt.flags(p, self.near)[2]
+            if why:
+                whys.append(f"{p}: {why}")
+        ok = not bad and bool(fails) and not whys
+        return {"ok": ok, "sure_bad": bad, "fails": fails[0] if fails else None, "why": "; ".join(whys)}
+
+
+# ---- compare ------------------------------------------------------------------------------------
+
+def compare_cell(lib, cell, res: dict, corner: Corner, r) -> list[Check]:
+    """The Liberty's entries of the clocked cell against the measurements `res` (measure_cell)."""
+    plan = Plan(lib, cell, corner, r)
+    return _Compare(plan, res, corner, r).run()
+
+
+class _Compare:
+    def __init__(self, plan: Plan, res, corner, r):
+        self.p, self.res, self.r = plan, res, r
+        self.items = res.get("items", {})
+        self.cn, self.name = corner.name, plan.cell.name
+        u = plan.units
+        self.t_ns, self.c_pf, self.e_pj, self.l_nw = u.time / 1e-9, u.cap / 1e-12, u.energy / 1e-12, u.leak / 1e-9
+        self.V = corner.vdd
+        self.C: list[Check] = []
+
+    def add(self, *a, **k):
+        self.C.append(Check(self.cn, self.name, *a, **k))
+
+    def get(self, item: Item):
+        return self.items.get(item.key)
+
+    def run(self):
+        self._side_vectors()
+        self._timing()
+        self._constraints()
+        self._power()
+        self._leakage()
+        self._pincaps()
+        self._function()
+        self._max_cap()
+        self._min_pulse()
+        return self.C
+
+    # -- clock arcs: the measured direction of each clock edge and the worst over vectors
+    def _phase_of(self, clock, ttype):
+        """'ev' (evaluate) or 'pr' (precharge) for a clock edge named by timing_type."""
+        rising = ttype in ("rising_edge",) or ttype.endswith("_rising")
+        return "ev" if (clock == CLK) == rising else "pr"
+
+    def _clock_values(self, s, c, phase, mid):
+        """{vector: edge dict} over the vectors simulated at (s, c) (all at the middle point)."""
+        p = self.p
+        vecs = p.all_low() if mid else p.one_low()
+        out, missing = {}, []
+        for v in vecs:
+            x = self.get(p.clk(s, c, v))
+            if x is None or "why" in x:
+                missing.append((v, None if x is None else x["why"]))
+                continue
+            out[v] = x
+        return out, missing
+
+    def _measured_dir(self, phase):
+        """Direction of Y at the clock edge `phase` for the one-low vectors at the middle point:
+        'fall', 'rise' or None."""
+        p = self.p
+        dirs = set()
+        for s, c, a in p.clock_points():
+            for v in p.one_low():
+                x = self.get(p.clk(s, c, v))
+                if x and "why" not in x and x[phase]:
+                    dirs.add("rise" if x[phase]["rising"] else "fall")
+        return dirs.pop() if len(dirs) == 1 else (None if not dirs else "both")
+
+    def _side_vectors(self):
+        """[side_vectors] at the middle point: the worst of every vector against the worst of the
+        one-low vectors; vectors with no edge of Y at the evaluate edge."""
+        p, V = self.p, self.V
+        for s, c, a in p.clock_points():
+            if not a:
+                continue
+            allv, miss = self._clock_values(s, c, "ev", True)
+            if miss:
+                self.add("side_vectors", f"{p.pins.out} clock arcs ({s * 1e9:.4g} ns, {c * 1e12:.4g} pF)",
+                         None, None, False, f"{len(miss)} vectors not measured: {miss[0][1]}", pin=p.pins.out)
+                continue
+            q = self.get(p.clk(s, c, ()))
+            no_ev = [v for v, x in allv.items() if not (x["ev"] and not x["ev"]["rising"] and "delay" in x["ev"])]
+            by_n = {}
+            for v in allv:
+                by_n.setdefault(len(v), [0, 0])[1] += 1
+            for v in no_ev:
+                by_n[len(v)][0] += 1
+            parts = [f"{n} low: {a} of {b}" for n, (a, b) in sorted(by_n.items()) if a]
+            ys = [allv[v]["y_pre"] for v in no_ev] or [0.0]
+            self.add("side_vectors", f"{p.pins.out} falls at the evaluate edge, every vector",
+                     len(allv) - len(no_ev), len(allv), not no_ev,
+                     f"{len(no_ev)} vectors ({'; '.join(parts)}) make no clean Y fall at the evaluate edge: "
+                     f"with their inputs low through precharge (the pfets fight the predischarge) Y is "
+                     f"already at {min(ys):.2f}..{max(ys):.2f} VDD before it" if no_ev else
+                     f"every one of {len(allv)} vectors", pin=p.pins.out, related=CLK, sense="rising_edge")
+            for phase, dirn in (("ev", "fall"), ("pr", "rise")):
+                for q_name, fn in (("cell_" + dirn, lambda x: x["delay"]),
+                                   (dirn + "_transition", lambda x: x["trans"]),
+                                   (dirn + "_power", None)):
+                    vals = {}
+                    for v, x in allv.items():
+                        e = x[phase]
+                        if not e or "delay" not in e or e["rising"] != (dirn == "rise"):
+                            continue
+                        if fn is None:
+                            if q is None or "why" in q:
+                                continue
+                            vals[v] = x["e_" + ("eval" if phase == "ev" else "pre")] - \
+                                q["e_" + ("eval" if phase == "ev" else "pre")] - 0.5 * c * V * V
+                        else:
+                            vals[v] = fn(e)
+                    one = {v: x for v, x in vals.items() if len(v) == 1}
+                    if not one:
+                        self.add("side_vectors", f"{q_name} worst of {len(vals)} vs one-low", None, None, False,
+                                 "no one-low vector makes this edge", pin=p.pins.out, related=CLK, sense=q_name)
+                        continue
+                    w_all = max(vals, key=lambda v: vals[v])
+                    w_one = max(one, key=lambda v: one[v])
+                    ok = vals[w_all] <= one[w_one] + SIDE_AGREE * abs(one[w_one])
+                    scale = 1e9 if fn is not None else 1e12
+                    self.add("side_vectors", f"{q_name} worst of {len(vals)} vs one-low", one[w_one] * scale,
+                             vals[w_all] * scale, ok,
+                             (f"worst {'+'.join(w_all)} low, within {SIDE_AGREE:g} of the one-low worst "
+                              f"{'+'.join(w_one)}" if ok else
+                              f"worst vector {'+'.join(w_all)} low is "
+                              f"{100 * (vals[w_all] - one[w_one]) / abs(one[w_one]):.1f} % "
+                              f"over the one-low worst {'+'.join(w_one)}: the one-low vectors simulated at the other "
+                              f"points do not cover it"),
+                             pin=p.pins.out, related=CLK, sense=q_name, point="")
+
+    def _timing(self):
+        p = self.p
+        P = p.pins
+        for pin, g in L.timing_groups(p.cell):
+            rel, tt = g.attr("related_pin", ""), g.attr("timing_type", "combinational")
+            if (pin in P.data and tt.startswith(("setup", "hold"))) or tt == "min_pulse_width":
+                continue            # _constraints, _min_pulse
+            if pin != P.out:
+                self._not_covered(pin, g, f"{tt} group on input {pin}")
+                continue
+            if g.attr("when") or g.attr("sdf_cond"):
+                self._not_covered(pin, g, "timing group with when/sdf_cond")
+                continue
+            if rel in P.clocks:
+                self._clock_arc(g, rel, tt)
+            elif rel in P.data:
+                self._data_arc(g, rel, tt)
+            else:
+                self._not_covered(pin, g, f"related_pin {rel!r}")
+
+    def _not_covered(self, pin, g, what):
+        rel = g.attr("related_pin", "")
+        tt = g.attr("timing_type", "combinational")
+        sense = g.attr("timing_sense", "") if tt == "combinational" else tt
+        entry = "timing_sense" if tt == "combinational" else (
+            "min_pulse_width" if tt == "min_pulse_width" else "timing_type")
+        self.add(entry, f"{pin}<-{rel} {sense}", None, None, False,
+                 f"not covered: {what} is not checked by the bench", pin=pin, related=rel, sense=sense)
+
+    def _clock_arc(self, g, rel, tt):
+        p, P = self.p, self.p.pins
+        where = f"{P.out}<-{rel} {tt}"
+        at = dict(pin=P.out, related=rel, sense=tt)
+        tabs = {t.kind: t for t in g.groups}
+        if tt not in ("rising_edge", "falling_edge"):
+            self.add("timing_type", where, None, None, False,
+                     f"a clock arc must be rising_edge / falling_edge (the clock stops at {rel}), not {tt}", **at)
+            return
+        phase = self._phase_of(rel, tt)
+        dirn = self._measured_dir(phase)
+        if dirn not in ("rise", "fall"):
+            self.add("timing_type", where, None, None, False, f"Y's direction at this edge not measured ({dirn})", **at)
+            return
+        want = {f"cell_{dirn}", f"{dirn}_transition"}
+        have = {k for k in tabs if k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        other = [k for k in tabs if k not in have]
+        ok = have == want
+        edge = f"{rel} {'rising' if tt == 'rising_edge' else 'falling'} " \
+               f"({'evaluate' if phase == 'ev' else 'precharge'})"
+        self.add("timing_type", where, None, None, ok,
+                 f"measured: {edge} makes Y {dirn}; tables {sorted(have)}" +
+                 ("" if ok else f", want exactly {sorted(want)}"), **at)
+        for k in other:
+            self.add("timing_type", where, None, None, False, f"not covered: table {k} in a clock arc", **at)
+        for k in sorted(have & want):
+            for i, j, s, c, val, w, a2, mid in self._table_points(tabs[k], k, where, at):
+                vals, miss = self._clock_values(s, c, phase, mid)
+                sel = {v: x[phase] for v, x in vals.items()
+                       if x[phase] and "delay" in x[phase] and x[phase]["rising"] == (dirn == "rise")}
+                if miss or not sel:
+                    self.add(k, w, val * self.t_ns, None, False,
+                             f"not measured: {miss[0][1] if miss else 'no vector made this edge'}", **a2)
+                    continue
+                fn = (lambda e: e["delay"]) if k.startswith("cell_") else (lambda e: e["trans"])
+                worst = max(sel, key=lambda v: fn(sel[v]))
+                note = f"worst of {len(sel)} vectors ({'+'.join(worst)} low)"
+                if not mid:
+                    note += "; one-low vectors"
+                self.C.append(compare(self.cn, self.name, k, w, val * self.t_ns, fn(sel[worst]) * 1e9, self.r,
+                                      note, **a2))
+
+    def _table_points(self, tab, k, where, at):
+        """(i, j, slew s, load F, Liberty value, where, Check fields, middle?) of the points
+        compared in one 2-D table; a table whose template is not understood fails."""
+        t, sw = axes(tab, self.p.lib)
+        if t is None:
+            self.add(k, where, None, None, False, "table template variables not understood", **at)
+            return
+        n, m = _shape(t, sw)
+        for i, j in points2(n, m):
+            s, c, val = _at(t, i, j, sw)
+            yield (i, j, s * self.p.units.time, c * self.p.units.cap, val, f"{where} ({i},{j})",
+                   dict(at, point=f"{i},{j}"), (i, j) == (n // 2, m // 2))
+
+    def _data_arc(self, g, rel, tt):
+        p, P = self.p, self.p.pins
+        sense = g.attr("timing_sense")
+        where = f"{P.out}<-{rel} {sense}"
+        at = dict(pin=P.out, related=rel, sense=sense or "")
+        tabs = {t.kind: t for t in g.groups}
+        # measured: the pin falling in evaluate makes Y fall; rising in evaluate never raises Y
+        falls, rises, n = set(), [], 0
+        for s, c in p.data_points(rel):
+            x = self.get(p.data(rel, s, c, "eval"))
+            if not x or "why" in x:
+                continue
+            n += 1
+            if x["fall"] and "delay" in x["fall"]:
+                falls.add("rise" if x["fall"]["rising"] else "fall")
+            if x["y_rise_max"] - x["y_rise_start"] > 0.5:
+                rises.append((s, c, x["y_rise_max"]))
+        have = {k for k in tabs if k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        want = {"cell_fall", "fall_transition"} if falls == {"fall"} else set()
+        ok = tt == "combinational" and sense == "positive_unate" and falls == {"fall"} and not rises and have == want
+        self.add("timing_sense", where, None, None, ok,
+                 f"measured over {n} stimuli: {rel} falling -> Y {'/'.join(sorted(falls)) or 'nothing'}, "
+                 f"{rel} rising -> Y {'rises' if rises else 'stays low'}; group: {tt}, {sense}, tables {sorted(have)}"
+                 + ("" if ok else f" (want combinational, positive_unate, {sorted(want)})"), **at)
+        for k in [k for k in tabs if k not in have]:
+            self.add("timing_sense", where, None, None, False, f"not covered: table {k} in a data arc", **at)
+        for k in sorted(have):
+            for i, j, s, c, val, w, a2, _ in self._table_points(tabs[k], k, where, at):
+                x = self.get(p.data(rel, s, c, "eval"))
+                e = None if (x is None or "why" in x) else x["fall"]
+                if k not in want or e is None or "delay" not in e or e["rising"]:
+                    edge = "rise" if "rise" in k else "fall"
+                    why = (x or {}).get("why") or ("not measured" if x is None else
+                                                   f"{rel} falling does not make Y {edge} (measured)")
+                    self.add(k, w, val * self.t_ns, None, False, why, **a2)
+                    continue
+                b = e["delay"] if k.startswith("cell_") else e["trans"]
+                self.C.append(compare(self.cn, self.name, k, w, val * self.t_ns, b * 1e9, self.r,
+                                      f"{rel}'s own stimulus", **a2))
+
+    # -- setup / hold
+    def _constraints(self):
+        p, P, r = self.p, self.p.pins, self.r
+        d_fs = _fs(r["verify.constraint_steps"] * r["char.dyn_resolution"] * 1e-12)
+        cons = self.res.get("cons", {})
+        for pin, g in L.timing_groups(p.cell):
+            tt = g.attr("timing_type", "")
+            if pin not in P.data or not tt.startswith(("setup", "hold")):
+                continue
+            rel = g.attr("related_pin", "")
+            kind = "setup" if tt.startswith("setup") else "hold"
+            at = dict(pin=pin, related=rel, sense=tt)
+            where = f"{pin}<-{rel} {tt}"
+            # the edge: the evaluate edge of the related clock (measured: Y falls there)
+            edge = tt.split("_", 1)[1] if "_" in tt else ""
+            ok_edge = rel in P.clocks and self._measured_dir("ev") == "fall" and \
+                edge == ("rising" if rel == CLK else "falling")
+            tabs = {t.kind: t for t in g.groups}
+            self.add("timing_type", where, None, None, ok_edge and set(tabs) == {"rise_constraint"},
+                     f"the evaluate edge of {rel} is its {'rising' if rel == CLK else 'falling'} edge (measured); "
+                     f"tables {sorted(tabs)} (want rise_constraint only: a falling data input has no constraint)",
+                     **at)
+            if rel not in P.clocks or "rise_constraint" not in tabs:
+                continue
+            for k in tabs:
+                if k != "rise_constraint":
+                    self.add(kind, where, None, None, False, f"not covered: {k}", **at)
+            t, sw = _cons_axes(tabs["rise_constraint"], p.lib)
+            if t is None:
+                self.add(kind, where, None, None, False, "constraint template variables not understood", **at)
+                continue
+            n, m = _shape(t, sw)
+            for i in range(n):
+                for j in range(m):
+                    sc, sa, val = _at(t, i, j, sw)
+                    sc, sa, val = sc * p.units.time, sa * p.units.time, val * p.units.time
+                    ck = f"{kind}|{_f(sc)}|{_f(sa)}"
+                    rec = cons.get(ck, {})
+                    w = f"{where} ({i},{j})"
+                    a2 = dict(at, point=f"{i},{j}")
+                    lib_ns = val * 1e9
+                    tol_ns = d_fs * 1e-6
+                    interior = 0 < i < n - 1 and 0 < j < m - 1
+                    b = None if interior else rec.get("brackets", {}).get(str(_fs(val)))
+                    if b is not None and b["ok"]:
+                        self.add(kind, w, lib_ns, lib_ns, True,
+                                 f"bracketed within {tol_ns * 1e3:g} ps: every pin "
+                                 f"{'pass-1' if kind == 'setup' else 'clean-0'} at the far side, {b['fails']} "
+                                 f"fails at the near side", **a2)
+                        continue
+                    lead = ""
+                    if b is not None:
+                        lead = "bracket fails (" + (b["why"] or (
+                            f"{', '.join(b['sure_bad'])} not {'pass-1' if kind == 'setup' else 'clean-0'} at "
+                            f"{'-(L+d)' if kind == 'setup' else 'L+d'}" if b["sure_bad"] else
+                            f"no pin fails at {'-(L-d)' if kind == 'setup' else 'L-d'}")) + "); "
+                        good = [int(o) for o, x in rec.get("brackets", {}).items() if x["ok"]]
+                        if good:
+                            self.add(kind, w, lib_ns, good[0] * 1e-6, False,
+                                     lead + f"the bench brackets the point's other Liberty value "
+                                     f"{good[0] * 1e-6:.6g} ns within {tol_ns * 1e3:g} ps", **a2)
+                            continue
+                    elif not interior:
+                        self.add(kind, w, lib_ns, None, False, "not measured", **a2)
+                        continue
+                    srch = rec.get("search")
+                    if not srch:
+                        self.add(kind, w, lib_ns, None, False, lead + "not measured (no search)", **a2)
+                        continue
+                    vals = {q: v for q, (v, why) in srch.items() if v is not None}
+                    whys = [f"{q}: {why}" for q, (v, why) in srch.items() if v is None]
+                    if whys or not vals:
+                        self.add(kind, w, lib_ns, None, False, lead + ("; ".join(whys) or "no pin measured"), **a2)
+                        continue
+                    worst = max(vals, key=lambda q: vals[q])
+                    b_ns = vals[worst] * 1e-6
+                    # the interior point: the search decides; a bracket point: the bracket decided
+                    # (failed), the search only gives the value to report
+                    ok = b is None and abs(lib_ns - b_ns) <= tol_ns * (1 + 1e-9)
+                    note = lead + f"max over {len(vals)} pins ({worst}), tol {tol_ns * 1e3:g} ps: " + \
+                        " ".join(f"{q} {vals[q] * 1e-3:.0f}" for q in P.data if q in vals) + " ps"
+                    if not ok:
+                        near = [q for q in vals if abs(lib_ns - vals[q] * 1e-6) <= tol_ns]
+                        if near:
+                            note = f"min taken for max: the Liberty holds {near[0]}'s value, not the worst pin's; " \
+                                + note
+                    self.add(kind, w, lib_ns, b_ns, ok, note, **a2)
+
+    # -- power
+    def _power(self):
+        p, P, V = self.p, self.p.pins, self.V
+        groups = {}
+        for pin, g in L.power_groups(p.cell):
+            groups.setdefault((pin, g.attr("related_pin")), []).append(g)
+        clock_pins = [pin for (pin, rel) in groups if pin in P.clocks and rel is None]
+        if len(clock_pins) > 1:
+            for pin in clock_pins:
+                self.add("clock_power", f"{pin} internal_power", None, None, False,
+                         f"the clock pair's energy is given on {clock_pins}: counted {len(clock_pins)} times",
+                         pin=pin, sense="rise_power")
+        for (pin, rel), gs in groups.items():
+            whens = [g for g in gs if g.attr("when")]
+            for g in whens:
+                for tg in g.groups:
+                    self.add(tg.kind, f"{pin}<-{rel} when {g.attr('when')}", None, None, False,
+                             "not covered: internal_power with when", pin=pin, related=rel or "",
+                             sense=g.attr("when"))
+            gs = [g for g in gs if not g.attr("when")]
+            if not gs:
+                continue
+            kinds = sorted({tg.kind for g in gs for tg in g.groups})
+            for k in kinds:
+                tabs = [tg for g in gs for tg in g.groups if tg.kind == k]
+                if k not in ("rise_power", "fall_power"):
+                    self.add(k, f"{pin}<-{rel}", None, None, False, "not covered", pin=pin, related=rel or "")
+                    continue
+                if rel is None and pin in P.clocks:
+                    self._clock_power(pin, k, tabs)
+                elif pin == P.out and rel in P.clocks:
+                    self._arc_power(rel, k, tabs, clock=True)
+                elif pin == P.out and rel in P.data:
+                    self._arc_power(rel, k, tabs, clock=False)
+                else:
+                    self.add(k, f"{pin}<-{rel}", None, None, False,
+                             "not covered: internal_power the bench has no stimulus for", pin=pin, related=rel or "")
+
+    def _mean_table(self, tabs, kind, want):
+        ts = [axes(tg, self.p.lib) if want else (L.table(tg, self.p.lib), False) for tg in tabs]
+        if any(t is None for t, _ in ts):
+            return None, None, "table template variables not understood"
+        t0, sw0 = ts[0]
+        for t, sw in ts[1:]:
+            if (t.index_1, t.index_2, sw) != (t0.index_1, t0.index_2, sw0):
+                return None, None, "groups of one pin and related pin with different indices"
+        return ts, sw0, ""
+
+    def _clock_power(self, pin, k, tabs):
+        p = self.p
+        ts = [L.table(tg, p.lib) for tg in tabs]
+        t0 = ts[0]
+        at = dict(pin=pin, sense=k)
+        if t0.index_2 or any(t.index_1 != t0.index_1 or t.index_2 for t in ts):
+            self.add("clock_power", f"{pin} {k}", None, None, False, "not covered: a clock pin table over "
+                     "more than the clock slew / groups with different indices", **at)
+            return
+        # rise_power: the pin's rising edge; CLK rising = evaluate, CLKB rising = precharge
+        phase = "eval" if (pin == CLK) == (k == "rise_power") else "pre"
+        for i in points1(len(t0.index_1)):
+            s = t0.index_1[i] * p.units.time
+            val = statistics.mean(t.at(i) for t in ts) * self.e_pj
+            x = self.get(p.clk(s, p.c_min, ()))
+            w = f"{pin} {k} ({i}) {'mean of %d groups' % len(ts) if len(ts) > 1 else ''}".rstrip()
+            a2 = dict(at, point=f"{i}")
+            if x is None or "why" in x:
+                self.add("clock_power", w, val, None, False, (x or {}).get("why", "not measured"), **a2)
+                continue
+            if x["ev"] or x["pr"]:
+                self.add("clock_power", w, val, None, False, "Y switched in the quiet cycle", **a2)
+                continue
+            self.C.append(compare(self.cn, self.name, "clock_power", w, val, x["e_" + phase] * 1e12, self.r,
+                                  f"quiet cycle (every input high), {'evaluate' if phase == 'eval' else 'precharge'} "
+                                  f"edge", **a2))
+
+    def _arc_power(self, rel, k, tabs, clock):
+        p, V = self.p, self.V
+        out = p.pins.out
+        where = f"{out}<-{rel} {k}"
+        at = dict(pin=out, related=rel, sense="")
+        ts, sw, why = self._mean_table(tabs, k, True)
+        if why:
+            self.add(k, where, None, None, False, why, **at)
+            return
+        t = ts[0][0]
+        n, m = _shape(t, sw)
+        dirn = "rise" if k == "rise_power" else "fall"
+        for i, j in points2(n, m):
+            s, c, _ = _at(t, i, j, sw)
+            val = statistics.mean(_at(tt, i, j, sw)[2] for tt, _ in ts) * self.e_pj
+            s, c = s * p.units.time, c * p.units.cap
+            w = f"{where} ({i},{j})" + (f" mean of {len(ts)}" if len(ts) > 1 else "")
+            a2 = dict(at, point=f"{i},{j}")
+            if clock:
+                phase = next((ph for ph in ("ev", "pr") if self._measured_dir(ph) == dirn), None)
+                if phase is None:
+                    self.add(k, w, val, None, False, f"Y does not {dirn} at an edge of {rel} (measured)", **a2)
+                    continue
+                mid = (i, j) == (n // 2, m // 2)
+                vals, miss = self._clock_values(s, c, phase, mid)
+                q = self.get(p.clk(s, c, ()))
+                if miss or q is None or "why" in q:
+                    self.add(k, w, val, None, False, "not measured", **a2)
+                    continue
+                en = "e_eval" if phase == "ev" else "e_pre"
+                sel = {v: x[en] - q[en] - 0.5 * c * V * V for v, x in vals.items()
+                       if x[phase] and "delay" in x[phase] and x[phase]["rising"] == (dirn == "rise")}
+                if not sel:
+                    self.add(k, w, val, None, False, "no vector made this edge", **a2)
+                    continue
+                worst = max(sel, key=lambda v: sel[v])
+                self.C.append(compare(self.cn, self.name, k, w, val, sel[worst] * 1e12, self.r,
+                                      f"worst of {len(sel)} vectors ({'+'.join(worst)} low), minus the quiet cycle "
+                                      f"and 1/2 C VDD^2", **a2))
+            else:
+                x = self.get(p.data(rel, s, c, "eval"))
+                if k != "fall_power":
+                    self.add(k, w, val, None, False, f"not covered: {rel} rising never switches Y", **a2)
+                    continue
+                if x is None or "why" in x or not x["fall"] or "delay" not in x["fall"]:
+                    self.add(k, w, val, None, False, (x or {}).get("why", "not measured"), **a2)
+                    continue
+                self.C.append(compare(self.cn, self.name, k, w, val, (x["e_fall"] - 0.5 * c * V * V) * 1e12,
+                                      self.r, f"{rel} falling in evaluate, minus 1/2 C VDD^2", **a2))
+
+    # -- leakage
+    def _leakage(self):
+        p = self.p
+        got = []
+        for (when, mode, lows, why), (_, value, g) in zip(p.leak_states(), L.leakage_groups(p.cell)):
+            w = when or "(no when)"
+            at = dict(sense=when or "")
+            if not mode:
+                self.add("leakage_power", w, value * self.l_nw, None, False, f"not checked: {why}", **at)
+                continue
+            x = self.get(p.leak(mode, lows))
+            if x is None or ("why" in x and "power" not in x):
+                self.add("leakage_power", w, value * self.l_nw, None, False, (x or {}).get("why", "not measured"), **at)
+                continue
+            want_y = 1 if (mode == "pre" or not lows) else 0
+            y_ok = (x["y"] >= self.r["sim.high_min"]) if want_y else (x["y"] <= self.r["sim.low_max"])
+            desc = f"{'precharge' if mode == 'pre' else 'evaluate'}, " + \
+                (f"{'+'.join(lows)} low" if lows else "inputs high")
+            if not x["settled"] or not y_ok:
+                self.add("leakage_power", w, value * self.l_nw, x["power"] * 1e9, False,
+                         f"{desc}: " + ("not settled: last two tenths of a %.3g us hold differ by %.1f %%"
+                                        % (x["hold"] * 1e6, 100 * abs(x["power"] / x["before"] - 1))
+                                        if not x["settled"] else f"Y at {x['y']:.2f} VDD, want {want_y}"), **at)
+                continue
+            got.append(x["power"])
+            self.C.append(compare(self.cn, self.name, "leakage_power", w, value * self.l_nw, x["power"] * 1e9, self.r,
+                                  f"{desc}, settled over a {x['hold'] * 1e6:.3g} us hold", **at))
+        total = p.cell.attr("cell_leakage_power")
+        states = [s for s in p.leak_states()]
+        if total is not None or states:
+            lib_v = None if total is None else float(total) * self.l_nw
+            if len(got) != len(states) or not got:
+                self.add("cell_leakage_power", "mean of the states", lib_v, None, False,
+                         "not every state measured and settled")
+            else:
+                self.C.append(compare(self.cn, self.name, "cell_leakage_power", "mean of the states", lib_v,
+                                      statistics.mean(got) * 1e9, self.r, f"mean of {len(got)} states"))
+
+    # -- pin capacitance
+    def _pincaps(self):
+        p, V = self.p, self.V
+        for pin in p.pins.data + p.pins.clocks:
+            g = p.pins.group[pin]
+            if pin in p.pins.clocks:
+                x = self.get(p.clk(p.s_mid, p.c_min, ()))
+                if x is None or "why" in x:
+                    bench = None
+                    why = (x or {}).get("why", "not measured")
+                else:
+                    # CLK rises in evaluate, CLKB in precharge
+                    up = x[f"q_{pin}_eval"] if pin == CLK else x[f"q_{pin}_pre"]
+                    dn = x[f"q_{pin}_pre"] if pin == CLK else x[f"q_{pin}_eval"]
+                    bench = (abs(up) / V * 1e12, abs(dn) / V * 1e12)
+                    why = "quiet cycle, middle clock slew"
+            else:
+                s, c = p.pincap_point(pin)
+                x = self.get(p.data(pin, s, c, "pre"))
+                if x is None or "why" in x:
+                    bench, why = None, (x or {}).get("why", "not measured")
+                else:
+                    bench = (abs(x["q_rise"]) / V * 1e12, abs(x["q_fall"]) / V * 1e12)
+                    why = "falls in evaluate, rises in the next precharge; middle slew, smallest load"
+            for a, b in (("rise_capacitance", 0), ("fall_capacitance", 1), ("capacitance", None)):
+                v = g.attr(a)
+                lib_v = None if v is None else float(v) * self.c_pf
+                if bench is None:
+                    self.add(a, pin, lib_v, None, False, why, pin=pin)
+                    continue
+                bv = max(bench) if b is None else bench[b]
+                self.C.append(compare(self.cn, self.name, a, pin, lib_v, bv, self.r,
+                                      why + ("; the larger of rise/fall" if b is None else ""), pin=pin))
+
+    # -- function: Y at the end of evaluate for every simulated vector (CLK = 1, CLKB = 0)
+    def _function(self):
+        p = self.p
+        out = p.pins.out
+        f = p.pins.group[out].attr("function")
+        if f is None:
+            self.add("function", out, None, None, False, "no function on the output", pin=out)
+            return
+        try:
+            e = L.expr(f)
+        except ValueError as err:
+            self.add("function", out, None, None, False, str(err), pin=out)
+            return
+        hi, lo = self.r["sim.high_min"], self.r["sim.low_max"]
+        n, bad = 0, []
+        cycles = {}
+        for s, c, a in p.clock_points():
+            for v in (p.all_low() if a else p.one_low()) + [()]:
+                cycles[p.clk(s, c, v).key] = v
+        for key, lows in cycles.items():
+            x = self.items.get(key)
+            if x is None or "why" in x:
+                continue
+            for clk, y in ((1, x["y_eval_end"]),):
+                vec = {q: 0 if q in lows else 1 for q in p.pins.data}
+                vec.update({CLK: clk, CLKB: 1 - clk})
+                try:
+                    want = e.eval(vec)
+                except ValueError as err:
+                    self.add("function", f"{out} = {f}", None, None, False, str(err), pin=out)
+                    return
+                lvl = 1 if y >= hi else 0 if y <= lo else None
+                n += 1
+                if lvl != want:
+                    bad.append(f"{'+'.join(lows) or 'none'} low, CLK={clk}: Y {y:.2f} VDD, function {want}")
+        self.add("function", f"{out} = {f}", n - len(bad), n, n > 0 and not bad,
+                 f"wrong at {bad[0]}" if bad else f"{n} simulated states (Y at the end of evaluate)", pin=out)
+
+    def _max_cap(self):
+        p = self.p
+        out = p.pins.out
+        cmax = p.max_cap()
+        at = dict(pin=out)
+        lim = self.r["char.max_transition"]
+        if cmax is None:
+            self.add("max_capacitance", out, None, None, False, "no max_capacitance", **at)
+            return
+        tr, miss = [], []
+        for v in p.one_low():
+            x = self.get(p.clk(p.s_mid, cmax, v))
+            if x is None or "why" in x:
+                miss.append(f"clock {v}")
+                continue
+            tr += [(x[ph]["trans"], f"{CLK} {'evaluate' if ph == 'ev' else 'precharge'} ({'+'.join(v)} low)")
+                   for ph in ("ev", "pr") if x[ph] and "trans" in x[ph]]
+        for pin in p.pins.data:
+            x = self.get(p.data(pin, p.s_mid, cmax, "eval"))
+            if x is None or "why" in x:
+                miss.append(pin)
+                continue
+            if x["fall"] and "trans" in x["fall"]:
+                tr.append((x["fall"]["trans"], f"{pin} falling"))
+        if miss or not tr:
+            self.add("max_capacitance", out, lim, None, False, f"not measured: {miss[:3]}", **at)
+            return
+        worst = max(tr)
+        self.C.append(compare(self.cn, self.name, "max_capacitance", f"{out} at {cmax * 1e12:.6g} pF", lim,
+                              worst[0] * 1e9, self.r,
+                              f"worst transition {worst[1]} at the middle slew vs char.max_transition", **at))
+
+    def _min_pulse(self):
+        p = self.p
+        for pin, g in p.pins.group.items():
+            for a in ("min_pulse_width_high", "min_pulse_width_low"):
+                if g.attr(a) is not None:
+                    self.add("min_pulse_width", f"{pin} {a}", None, None, False, "not checked by the bench", pin=pin)
+            for mg in g.sub("min_pulse_width"):
+                self.add("min_pulse_width", f"{pin} min_pulse_width", None, None, False, "not checked by the bench",
+                         pin=pin)
+            for tg in g.sub("timing"):
+                if tg.attr("timing_type") == "min_pulse_width":
+                    self.add("min_pulse_width", f"{pin}<-{tg.attr('related_pin', '')} min_pulse_width", None, None,
+                             False, "not checked by the bench", pin=pin, related=tg.attr("related_pin", ""),
+                             sense="min_pulse_width")

@@ -35,9 +35,11 @@ Why these types:
   same table, each measured from its own pin.
 - **Data falling through.** An input falling in evaluate discharges Y after the A->Y delay; one
   that was already low at the evaluate edge gives the clock arc's delay. STA takes the later of
-  the two paths to Y, the same as the circuit. (An input falling during precharge is legal
-  for Y, which still falls only at the evaluate edge; STA's A-path arrival is then earlier than
-  the clock-launched one, which it also reports against the same capture, so nothing is hidden.)
+  the two paths to Y, the same as the circuit. An input must not fall during precharge: the
+  independent bench (verify/dynamic.py) found Y already between 0.10 and 0.59 VDD before the
+  evaluate edge at tt with four or more inputs held low through precharge (and with some of
+  three), so an earlier note here that this was legal was wrong. The data inputs' precharged
+  level is high, as the datasheet states.
 
 ## Constraints of a data input
 
