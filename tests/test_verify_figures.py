@@ -1,6 +1,7 @@
-"""verify/figures.py: every figure of reports/compare.md re-measured by the independent bench
-(tt and ss, the real cells: ours from build/gds, the kit's hd cells from $PDK_ROOT) and every
-Liberty figure of the datasheets held to its Liberty entry and to the bench's Check of it.
+"""verify/comparison.py and verify/datasheets.py: every figure of reports/compare.md
+re-measured by the independent bench (tt and ss, the real cells: ours from build/gds, the
+kit's hd cells from $PDK_ROOT) and every Liberty figure of the datasheets held to its Liberty
+entry and to the bench's Check of it.
 Planted faults in copies of the files fail; bad input gives one line naming file and line."""
 import os
 import re
@@ -11,7 +12,8 @@ from conftest import ROOT
 from umcheck import rules as rules_mod
 from umcheck.errors import InputError
 from umcheck.unmet import judge
-from verify import figures as F
+from verify import comparison as CM
+from verify import datasheets as DS
 from verify import liberty as L
 from verify.checks import Check
 
@@ -27,13 +29,13 @@ SHEETS = ROOT / "docs" / "datasheets"
 def measured(tmp_path_factory, umc_gds):
     """The comparison bench at tt and ss on every cell of compare.md's tables."""
     work = tmp_path_factory.mktemp("compare")
-    res = F.measure_compare(ROOT / "build" / "gds", work, rules_mod.load(), len(os.sched_getaffinity(0)))
+    res = CM.measure_compare(ROOT / "build" / "gds", work, rules_mod.load(), len(os.sched_getaffinity(0)))
     print(f"measure_compare: {res['cpu_s']:.1f} CPU-s")
     return res
 
 
 def figure_numbers(md_text: str) -> int:
-    """The numbers of compare.md's figure lines, counted here without verify.figures: table
+    """The numbers of compare.md's figure lines, counted here without verify.comparison: table
     rows of cells (less the cell names), the ratio lines (after the colon), and the stated
     bench conditions (corner V and C, input slew, ramp, loads)."""
     num = r"\d+(?:\.\d+)?"
@@ -53,8 +55,8 @@ def figure_numbers(md_text: str) -> int:
 
 
 def test_every_compare_figure_has_a_check(measured, record_property):
-    checks = F.check_compare(COMPARE, measured)
-    figs = F.parse_compare(COMPARE)
+    checks = CM.check_compare(COMPARE, measured)
+    figs = CM.parse_compare(COMPARE)
     assert len(checks) == len(figs) == figure_numbers(COMPARE.read_text())
     assert all(c.entry == "compare" and c.where.startswith("compare.md:") for c in checks)
     # every cell of the tables at both corners, measured without a bench error
@@ -95,7 +97,7 @@ def cell_of(text, row_start, col) -> float:
 
 def test_planted_compare_faults_fail(measured, tmp_path):
     text = COMPARE.read_text()
-    base = {(c.where, c.cell, c.sense): c.ok for c in F.check_compare(COMPARE, measured)}
+    base = {(c.where, c.cell, c.sense): c.ok for c in CM.check_compare(COMPARE, measured)}
     # one delay doubled (tt xor2 @5fF), one energy halved (ss hd xnor2), @5fF/@20fF swapped (tt xor3)
     tt, ss = text.index("## Corner tt"), text.index("## Corner ss")
     d = cell_of(text[tt:], "| umc_xor2_1 |", 3)
@@ -105,7 +107,7 @@ def test_planted_compare_faults_fail(measured, tmp_path):
     bad = bad[:bad.index("## Corner tt")] + plant(bad[bad.index("## Corner tt"):], "| umc_xor3_1 |", 3, swap=4)
     md = tmp_path / "compare.md"
     md.write_text(bad)
-    got = F.check_compare(md, measured)
+    got = CM.check_compare(md, measured)
     flipped = sorted((c.corner, c.cell, c.where.split(" ", 1)[1]) for c in got
                      if c.ok != base[(c.where, c.cell, c.sense)])
     assert flipped == [("ss_100C_1v60", "sky130_fd_sc_hd__xnor2_1", "energy"),
@@ -123,24 +125,24 @@ def test_compare_bad_input_names_file_and_line(tmp_path):
     md = tmp_path / "compare.md"
     md.write_text("\n".join(lines) + "\n")
     with pytest.raises(InputError) as e:
-        F.parse_compare(md)
+        CM.parse_compare(md)
     assert str(e.value).startswith(f"{md}:{k + 1}: ") and "\n" not in str(e.value)
     lines = text.splitlines()
     k = next(i for i, s in enumerate(lines) if s.startswith("- umc_xor3_1 / "))
     lines[k] = lines[k].replace("energy ", "energy 1.0x")             # not a number list any more
     md.write_text("\n".join(lines) + "\n")
     with pytest.raises(InputError) as e:
-        F.parse_compare(md)
+        CM.parse_compare(md)
     assert str(e.value).startswith(f"{md}:{k + 1}: ")
     with pytest.raises(InputError) as e:
-        F.parse_compare(tmp_path / "none.md")
+        CM.parse_compare(tmp_path / "none.md")
     assert str(e.value) == f"{tmp_path / 'none.md'}: no such file"
 
 
 def test_corner_labels_are_the_kit_corners():
     r = rules_mod.load()
-    assert F.kit_name(r, "tt") == "tt_025C_1v80" and F.kit_name(r, "ss") == "ss_100C_1v60"
-    area, ins, outs = F.hd_macro("sky130_fd_sc_hd__xor3_1")
+    assert CM.kit_name(r, "tt") == "tt_025C_1v80" and CM.kit_name(r, "ss") == "ss_100C_1v60"
+    area, ins, outs = CM.hd_macro("sky130_fd_sc_hd__xor3_1")
     assert (ins, outs) == (["A", "B", "C"], ["X"]) and abs(area - 23.7728) < 1e-9
 
 
@@ -199,7 +201,7 @@ def by_where(checks):
 
 def test_every_datasheet_figure_is_its_liberty_entry():
     """The real datasheets: (a) holds for every figure; with no bench Check each is 'not covered'."""
-    got = F.check_datasheets([], SHEETS, LIBS)
+    got = DS.check_datasheets([], SHEETS, LIBS)
     assert len(got) > 2000 and all(not c.ok for c in got)
     assert [c.line() for c in got if not c.note.startswith("not covered: no bench Check of ") or ";" in c.note] == []
     pages = {c.cell for c in got}
@@ -207,7 +209,7 @@ def test_every_datasheet_figure_is_its_liberty_entry():
 
 
 def test_static_datasheet_with_agreeing_bench(tmp_path):
-    got = F.check_datasheets(hand_checks("umc_nand2_1"), sheet(tmp_path, "umc_nand2_1"), LIBS)
+    got = DS.check_datasheets(hand_checks("umc_nand2_1"), sheet(tmp_path, "umc_nand2_1"), LIBS)
     # 3 corners x (function, truth table, 2 pin C, size, leakage, 6 rows x 4 figures)
     assert len(got) == 3 * (1 + 1 + 2 + 1 + 1 + 24)
     assert [c.line() for c in got if not c.ok] == []
@@ -231,7 +233,7 @@ def test_static_datasheet_faults_fail(tmp_path):
                             "| tt_025C_1v80 | B->Y | negative | 23.05 | 1.255 | 28.64 | 40.95 |")
     # (iii) no matching Check: the ss capacitance of B dropped
     hand = [c for c in hand if not (c.corner, c.entry, c.pin) == ("ss_100C_1v60", "capacitance", "B")]
-    got = F.check_datasheets(hand, sheet(tmp_path, "umc_nand2_1", edit), LIBS)
+    got = DS.check_datasheets(hand, sheet(tmp_path, "umc_nand2_1", edit), LIBS)
     bad = {c.corner + " " + c.where: c.note for c in got if not c.ok}
     row = "umc_nand2_1.md:46 tt_025C_1v80 B->Y negative @(23.05 ps, 1.255 fF)"
     assert sorted(bad) == sorted([
@@ -253,7 +255,7 @@ def test_rows_it_cannot_map_fail_as_not_covered(tmp_path):
                             "| tt_025C_1v80 | B->Y | negative | 122.5 | 7.5 |")
         text = text.replace("| C ff_n40C_1v95 (fF) |", "| C at ff (pF) |")
         return text + "\n## Speed\n\n| corner | ps |\n|---|---|\n| tt_025C_1v80 | 12.5 |\n"
-    got = F.check_datasheets(hand_checks("umc_nand2_1"), sheet(tmp_path, "umc_nand2_1", edit), LIBS)
+    got = DS.check_datasheets(hand_checks("umc_nand2_1"), sheet(tmp_path, "umc_nand2_1", edit), LIBS)
     bad = [c for c in got if not c.ok]
     assert len(bad) == 4 + 4 + 2 + 1 and all("not covered" in c.note for c in bad), [c.line() for c in bad]
     assert sorted(c.liberty for c in bad if "not 'C <corner> (fF)'" in c.note) == [2.42, 2.44]
@@ -264,7 +266,7 @@ def test_rows_it_cannot_map_fail_as_not_covered(tmp_path):
 
 def test_dynamic_datasheet(tmp_path):
     hand = hand_checks("umc_pdl_and8")
-    got = F.check_datasheets(hand, sheet(tmp_path, "umc_pdl_and8"), LIBS)
+    got = DS.check_datasheets(hand, sheet(tmp_path, "umc_pdl_and8"), LIBS)
     # per corner: phase table, 10 pin C, size, 3 leakage states, 9 delay rows x 2,
     # 2 x 9 setup / hold, 6 clock energies
     assert len(got) == 3 * (1 + 10 + 1 + 3 + 18 + 18 + 6)
@@ -281,7 +283,7 @@ def test_dynamic_datasheet(tmp_path):
     hand[k] = Check(**{**hand[k].__dict__, "ok": False})
     hand = [c for c in hand if not (c.corner == "ff_n40C_1v95" and c.entry == "leakage_power"
                                     and c.sense.startswith("!A0"))]
-    got = F.check_datasheets(hand, sheet(tmp_path, "umc_pdl_and8", lambda t: t.replace(
+    got = DS.check_datasheets(hand, sheet(tmp_path, "umc_pdl_and8", lambda t: t.replace(
         "| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 122.5 | 9.387 | 171.9 |",
         "| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 122.5 | 9.387 | 343.8 |")), LIBS)
     bad = sorted(c.corner + " " + c.where.split(" ", 1)[1] for c in got if not c.ok)
@@ -295,12 +297,12 @@ def test_datasheet_bad_input_names_file_and_line(tmp_path):
                                                            "| A | input | 2.39 | 2.36 |"))
     line = (d / "umc_nand2_1.md").read_text().splitlines().index("| A | input | 2.39 | 2.36 |") + 1
     with pytest.raises(InputError) as e:
-        F.check_datasheets([], d, LIBS)
+        DS.check_datasheets([], d, LIBS)
     assert str(e.value) == f"{d / 'umc_nand2_1.md'}:{line}: table row of 4 cells under a header of 5"
     d2 = sheet(tmp_path / "x", "umc_nand2_1", lambda t: t.replace("| 0 | 0 | 1 |", "| 0 | 0 | one |"))
     with pytest.raises(InputError) as e:
-        F.check_datasheets([], d2, LIBS)
+        DS.check_datasheets([], d2, LIBS)
     assert "'one' is not a number" in str(e.value) and str(e.value).startswith(f"{d2 / 'umc_nand2_1.md'}:")
     with pytest.raises(InputError) as e:
-        F.check_datasheets([], tmp_path / "nowhere", LIBS)
+        DS.check_datasheets([], tmp_path / "nowhere", LIBS)
     assert str(e.value) == f"{tmp_path / 'nowhere'}: no such datasheet folder"

@@ -16,7 +16,7 @@ import plant_lib  # noqa: E402
 
 from umcheck import rules as rules_mod  # noqa: E402
 from umcheck.unmet import judge  # noqa: E402
-from verify import figures, liberty, static  # noqa: E402
+from verify import datasheets, liberty, static  # noqa: E402
 from verify import run as vrun  # noqa: E402
 from verify.bench import library_setup  # noqa: E402
 from verify.coverage import entries  # noqa: E402
@@ -92,7 +92,7 @@ def test_entry_type_against_the_unmet_list(bench, entry):
 
 def test_datasheet_figures(bench):
     """Every Liberty figure printed in docs/datasheets/ against the bench's Check of its entry."""
-    got = figures.check_datasheets(bench["checks"], ROOT / "docs" / "datasheets",
+    got = datasheets.check_datasheets(bench["checks"], ROOT / "docs" / "datasheets",
                                    {c: lib_path(c) for c in CORNERS})
     assert len(got) > 300
     bad = [c for c in got if not c.ok]

@@ -77,7 +77,7 @@ SCHEMA: dict[str, str] = {
     "verify.tol_delay": "ratio", "verify.tol_transition": "ratio", "verify.tol_capacitance": "ratio",
     "verify.tol_power": "ratio", "verify.tol_leakage": "ratio", "verify.leakage_floor": "pW",
     "verify.constraint_steps": _N, "verify.steps_per_edge": _N, "verify.settle": "ratio",
-    "verify.reruns": _N,
+    "verify.reruns": _N, "verify.leak_hold": "ns", "verify.leak_agree": "ratio", "verify.side_agree": "ratio",
     # stated figures: targets measured by the tests (umcheck/unmet.py; reports/unmet.md lists those not met)
     "figure.char_corner_2core": "s", "figure.char_ci_corners": "count", "figure.bench_check_cpu": "s",
     "figure.verify_cpu": "s",

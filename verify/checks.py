@@ -28,7 +28,7 @@ class Check:
     bench: float | None
     ok: bool
     note: str = ""
-    # what the entry is, for readers that look one up (verify/figures.py): the pin it sits on,
+    # what the entry is, for readers that look one up (verify/datasheets.py): the pin it sits on,
     # the related pin, the sense or timing type, and the table point "i,j" ("i" in 1-D)
     pin: str = ""
     related: str = ""

@@ -76,7 +76,7 @@ def _digest(netlist: Path) -> str:
     stored result with another digest is measured again."""
     h = hashlib.sha1(Path(netlist).read_bytes())
     for f in sorted(Path(__file__).parent.glob("*.py")):
-        if f.name not in ("run.py", "figures.py", "coverage.py", "checks.py"):
+        if f.name not in ("run.py", "datasheets.py", "comparison.py", "markdown.py", "coverage.py", "checks.py"):
             h.update(f.read_bytes())
     h.update(Path(rules_mod.load().path).read_bytes())
     return h.hexdigest()

@@ -92,7 +92,7 @@ of every cell of `lib/umc__<corner>.lib` against a bench that shares no code wit
 own Magic R+C extraction (`verify/extract.py`), one ngspice process per cell and corner in pipe
 mode on the kit's full model library (`verify/spice.py`, `verify/bench.py`), its own stimulus,
 its own measurements on the waveforms (`verify/measure.py`) and its own Liberty reader
-(`verify/liberty.py`). Combinational cells: `verify/static.py`; cells with clock pins:
+(`verify/liberty.py`). Combinational cells: `verify/static.py`; cells with clock pins (their bench `verify/clocked.py`):
 `verify/dynamic.py`. Per table it simulates the interior points (1,1), (mid,mid), (n-2,m-2)
 and the max_capacitance point; a group without `when` must hold the worst over every
 sensitizing side vector (found from the cell's DC truth table, not from the Liberty);
@@ -102,7 +102,7 @@ vectors; internal energy against the sum of the switching outputs' tables (group
 without `when` averaged, as OpenSTA reads them); setup and hold to one search step, the
 largest over the data pins. Tolerances are `verify.*` rows of the rule table. An entry the
 bench does not compare fails as `coverage`. The datasheets' and `reports/compare.md`'s
-figures are checked against the same bench (`verify/figures.py`). What disagrees today is
+figures are checked against the same bench (`verify/datasheets.py`, `verify/comparison.py`). What disagrees today is
 counted per entry type in `reports/unmet.md` (`indep.*`).
 
 ## umcheck
