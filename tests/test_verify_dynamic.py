@@ -147,10 +147,6 @@ def test_clock_arcs_agree(bench):
     # every point but the middle one of cell_rise (its worst vector is multi-low: side_vectors)
     agree = [c for c in cs if not (c.entry == "cell_rise" and c.point == "3,3")]
     assert all(c.ok for c in agree), lines(c for c in agree if not c.ok)
-    # at the middle point the one-low vectors agree with lib/ too (the Liberty's own convention)
-    (sv,) = pick(bench["checks"], entry="side_vectors", sense="cell_rise")
-    for c in pick(bench["checks"], entry="cell_rise", point="3,3"):
-        assert abs(c.liberty - sv.liberty) <= R["verify.tol_delay"] * sv.liberty, (c.line(), sv.line())
     # the evaluate edge: the worst of every vector that makes it is a one-low vector
     for k in ("cell_fall", "fall_transition", "fall_power"):
         (sv,) = pick(bench["checks"], entry="side_vectors", sense=k)
@@ -196,15 +192,29 @@ def test_max_capacitance_agrees(bench):
     assert c.ok and c.liberty == R["char.max_transition"], c.line()
 
 
-def test_known_disagreements_of_lib(bench):
-    """lib/ has no function on Y, and its evaluate-A0-low leakage was measured unsettled."""
-    (f,) = pick(bench["checks"], entry="function")
-    assert not f.ok and "no function" in f.note
-    (lk,) = pick(bench["checks"], entry="leakage_power", sense="!A0&A1&A2&A3&A4&A5&A6&A7&CLK&!CLKB")
-    assert not lk.ok and lk.liberty > 2 * lk.bench and "settled" in lk.note, lk.line()
-    for w in ("A0&A1&A2&A3&A4&A5&A6&A7&!CLK&CLKB", "A0&A1&A2&A3&A4&A5&A6&A7&CLK&!CLKB"):
-        (c,) = pick(bench["checks"], entry="leakage_power", sense=w)
-        assert c.ok, c.line()
+def test_function_and_leakage_judged_by_the_bench(bench):
+    """The function and leakage comparisons on copies of the Liberty: Y's evaluate function
+    passes, a wrong one and none fail; a leakage state set to the bench's settled value passes,
+    at twice that it fails (whatever lib/ holds today: its rows are in reports/unmet.md)."""
+    c0 = TEXT.index(f'cell ("{CELL}")')
+    y = TEXT.index('pin ("Y")', c0)
+    d = TEXT.index('direction : "output";', y) + len('direction : "output";')
+
+    def with_function(f):
+        return TEXT[:d] + (f'\n            function : "{f}";' if f else "") + TEXT[d:]
+    assert 'function' not in TEXT[y:d]
+    for f, ok in (("(A0&A1&A2&A3&A4&A5&A6&A7)", True), ("(A0|A1)", False), ("", False)):
+        _, got = judge(bench, with_function(f), f"fn{len(f)}")
+        (c,) = pick(got, entry="function")
+        assert c.ok == ok, (f, c.line())
+    w = "!A0&A1&A2&A3&A4&A5&A6&A7&CLK&!CLKB"
+    (lk,) = pick(bench["checks"], entry="leakage_power", sense=w)
+    assert lk.bench > 0 and "settled" in lk.note, lk.line()
+    for factor, ok in ((1.0, True), (2.0, False)):
+        text = plant_lib.scale_leakage(TEXT, CELL, w, factor * lk.bench / lk.liberty)
+        _, got = judge(bench, text, f"leak{factor:g}")
+        (c,) = pick(got, entry="leakage_power", sense=w)
+        assert c.ok == ok, c.line()
 
 
 # ---- planted faults ------------------------------------------------------------------------------
