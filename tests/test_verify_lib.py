@@ -194,3 +194,31 @@ def test_par4_worst_side_vector_replaced_by_its_fastest(bench, tmp_path):
     got = [x for x in rerun(bench, text, "umc_par4", tmp_path)
            if (x.entry, x.pin, x.related, x.sense, x.point) == (c.entry, c.pin, c.related, c.sense, c.point)]
     assert len(got) == 1 and not got[0].ok, [x.line() for x in got]
+
+
+def test_tie_cell_max_capacitance(bench, tmp_path):
+    """A tie cell's max_capacitance is judged by the transition with which it pulls its output
+    back after the output is held at the other rail: a value where that is the library's
+    max_transition passes, twice it fails (lib/ has none today: a row of reports/unmet.md)."""
+    text = lib_path(TT).read_text()
+    i = text.index('cell ("umc_conb_1")')
+
+    def with_cap(caps):
+        t = text
+        for pin, c in caps.items():
+            j = t.index(f'pin ("{pin}")', i)
+            e = t.index(";", t.index("function", j)) + 1
+            t = t[:e] + f"\n            max_capacitance : {c:.6g};" + t[e:]
+        return t
+
+    def transitions(caps):
+        got = rerun(bench, with_cap(caps), "umc_conb_1", tmp_path)
+        return {c.pin: c for c in got if c.entry == "max_capacitance"}
+    lo, hi = transitions({"HI": 0.05, "LO": 0.05}), transitions({"HI": 0.5, "LO": 0.5})
+    limit = float(liberty.parse(lib_path(TT)).attr("default_max_transition"))
+    # the load where the transition reaches the limit, on the line through the two probes
+    fit = {p: 0.05 + (limit - lo[p].bench) * 0.45 / (hi[p].bench - lo[p].bench) for p in ("HI", "LO")}
+    at = transitions(fit)
+    assert all(c.ok for c in at.values()), [c.line() for c in at.values()]
+    twice = transitions({p: 2 * c for p, c in fit.items()})
+    assert not any(c.ok for c in twice.values()), [c.line() for c in twice.values()]

@@ -99,6 +99,14 @@ class CellBench:
         deck += [f"V{n} {n} 0 {V:g}" for n in SUPPLIES.values()]
         deck += [f"V{node[p]} {node[p]} 0 PULSE(0 0 0 1p 1p 1n 2n)" for p in self.inputs]
         deck += [f"C{node[p]} {node[p]} 0 1f" for p in self.outputs]
+        if not self.inputs:
+            # a tie cell: each output can be pulled to the other rail through a switch and let
+            # go (release()); open, the switch leaks 1e-15 S (fW at the operating point)
+            deck.append(f".model vrelease sw vt={V / 2:g} vh=0 ron=10 roff=1e15")
+            for p in self.outputs:
+                n = node[p]
+                deck += [f"S{n} {n} f_{n} k_{n} 0 vrelease", f"Vf_{n} f_{n} 0 PULSE(0 0 0 1p 1p 1n 2n)",
+                         f"Vk_{n} k_{n} 0 PULSE(0 0 0 1p 1p 1n 2n)"]
         deck.append("XDUT " + " ".join(node[p] for p in have if p in node) + f" {name}")
         unknown = [p for p in have if p not in node]
         if unknown:
@@ -190,6 +198,38 @@ class CellBench:
             step_ps = min(e[1] for e in edges) * 1e3 / n_edge / 1.25
         raise RuntimeError(f"{self.s.run}: {self.name} {pin} edge not measured within "
                            f"{int(self.r['verify.reruns'])} reruns: {why}")
+
+    def release(self, out: str, level: int, load_pf: float, window: float, step_ps: float) -> float:
+        """A tie cell's output `out` (which sits at `level`) held at the other rail through a
+        switch, then let go: the 20-80 % transition (ns) with which the cell pulls it back,
+        under `load_pf` (accuracy rules as toggle())."""
+        n, V = self.node[out], self.c.vdd
+        self.load(out, load_pf)
+        a, b = (0.2, 0.8) if level else (0.8, 0.2)
+        t_on, t_off = 0.05, 0.5                    # switch closed from t_on, opened at t_off (ns)
+        for _ in range(int(self.r["verify.reruns"]) + 1):
+            stop = t_off + window
+            self.s.cmd(f"alter @vf_{n}[pulse] = [ {level * V:.6g} {(1 - level) * V:.6g} {t_on:g}n 0.05n 0.05n "
+                       f"{stop:.9g}n 0 ]")
+            self.s.cmd(f"alter @vk_{n}[pulse] = [ 0 {V:.6g} {t_on:g}n 1p 1p {t_off - t_on:.9g}n 0 ]")
+            w = self.s.tran(step_ps, stop, ["time", f"v({n})"])
+            self.runs += 1
+            t, v = w["time"], w[f"v({n})"]
+            T0, T1 = (t_off + 0.002) * 1e-9, stop * 1e-9
+            ta = measure.last_crossing(t, v, a * V, bool(level), T0, T1)
+            tb = measure.last_crossing(t, v, b * V, bool(level), T0, T1)
+            end = measure.value_at(t, v, T1) / V
+            if None in (ta, tb) or abs(end - level) > self.r["verify.settle"]:
+                window *= 2
+                continue
+            tr = (tb - ta) * 1e9 * self.thr.derate
+            if measure.largest_step(t, min(ta, tb), max(ta, tb)) * 1e9 > tr / self.r["verify.steps_per_edge"]:
+                step_ps = tr * 1e3 / self.r["verify.steps_per_edge"] / 1.25
+                continue
+            self.s.cmd(f"alter @vk_{n}[pulse] = [ 0 0 0 1p 1p 1n 2n ]")
+            return tr
+        raise RuntimeError(f"{self.s.run}: {self.name} {out}: release not measured within "
+                           f"{int(self.r['verify.reruns'])} reruns")
 
     def _edge(self, w, pin, rising, a, b) -> Edge:
         """Measurements of the input edge that starts at a (ns) and whose window ends at b."""

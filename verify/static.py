@@ -135,6 +135,15 @@ def measure_cell(lib, cell, netlist: Path, corner: Corner, run: Path, r, cache: 
                 leak, lv = get_bench().dc(vec)
                 res["dc"][k] = {"leak": leak, "out": lv}
         plan = Plan(ins, outs, res["dc"], r["sim.high_min"], r["sim.low_max"])
+        # a tie cell: its outputs pulled to the other rail and let go at max_capacitance
+        if not ins:
+            for o in outs:
+                mc = cell_pin(cell, o).attr("max_capacitance")
+                key = f"release|{o}|{mc}"
+                if mc is not None and key not in res["edges"]:
+                    level = plan.level[(_vkey({}), o)]
+                    c = float(mc) * units.cap / 1e-12
+                    res["edges"][key] = get_bench().release(o, 1 if level else 0, c, 1.0 + 25.0 * c, 5.0)
         for key, (pin, side, slew, loads, window, step) in stimuli(lib, cell, plan, units).items():
             if key in res["edges"]:
                 continue
@@ -346,14 +355,20 @@ def compare_cell(lib, cell, res: dict, corner: Corner, r) -> list[Check]:
             C.append(compare(cn, name, attr, f"{p} over {len(sides)} vector(s)",
                              None if lib_v is None else float(lib_v) * c_pf, max(vals) if vals else None, r, pin=p))
 
-    # max_capacitance: the worst transition at that load and the middle slew
-    dmt = lib.attr("default_max_transition")
+    # max_capacitance: the worst transition at that load and the middle slew (a tie cell: the
+    # transition with which it pulls its output back), against the pin's or the library's
+    # max_transition
     for o in outs:
-        mc = cell_pin(cell, o).attr("max_capacitance")
+        pg = cell_pin(cell, o)
+        mc = pg.attr("max_capacitance")
         if mc is None:
             C.append(Check(cn, name, "max_capacitance", o, None, None, False, "no max_capacitance", pin=o))
             continue
+        limit = pg.attr("max_transition", lib.attr("default_max_transition"))
         trs = []
+        if not ins:
+            if isinstance(edges.get(f"release|{o}|{mc}"), float):
+                trs.append(edges[f"release|{o}|{mc}"])
         for po, g in liberty.timing_groups(cell):
             if po != o or g.attr("related_pin") not in ins:
                 continue
@@ -370,8 +385,8 @@ def compare_cell(lib, cell, res: dict, corner: Corner, r) -> list[Check]:
                         if e and e["outputs"].get(o):
                             trs.append(e["outputs"][o][1])
         C.append(compare(cn, name, "max_capacitance", f"{o}: worst transition at {float(mc):g}",
-                         None if dmt is None else float(dmt) * t_ns, max(trs) if trs else None, r,
-                         note="" if dmt is not None else "no default_max_transition", pin=o))
+                         None if limit is None else float(limit) * t_ns, max(trs) if trs else None, r,
+                         note="" if limit is not None else "no max_transition", pin=o))
     return C
 
 
