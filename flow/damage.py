@@ -86,7 +86,7 @@ def _liberty_halved(work):
     damaged = work / f"umc__{corner}.damaged.lib"
     damaged.write_text(plant_lib.set_entry(src.read_text(), "umc_inv_1", "Y", "A", "cell_rise", m, n,
                                            t.at(m, n) / 2))
-    checks = vrun.run({corner: damaged}, GDS, work / "verify", 1, cells=["umc_inv_1"], log=lambda s: None)
+    checks = vrun.run({corner: damaged}, GDS, work / "verify", 1, cells=["umc_inv_1"], log=lambda s: None)[0]
     bad = [c for c in checks if c.entry == "cell_rise" and not c.ok]
     return (f"{src.name}: umc_inv_1 A->Y cell_rise[{m}][{n}] halved (independent re-simulation at that point)",
             ["indep"] if bad else [])

@@ -41,17 +41,17 @@ def lib_path(corner):
 def bench(umc_gds, tmp_path_factory):
     """The bench on lib/ at the three corners, in a fresh folder (no stored measurement)."""
     work = tmp_path_factory.mktemp("verify")
-    checks = vrun.run({c: lib_path(c) for c in CORNERS}, umc_gds.parent, work,
-                      len(os.sched_getaffinity(0)))
+    checks, cpu = vrun.run({c: lib_path(c) for c in CORNERS}, umc_gds.parent, work,
+                           len(os.sched_getaffinity(0)))
     vrun.write(REPORT, checks)
-    return {"work": work, "gds": umc_gds.parent, "checks": checks, "cpu": vrun.run.cpu}
+    return {"work": work, "gds": umc_gds.parent, "checks": checks, "cpu": cpu}
 
 
 def rerun(bench, text: str, cell: str, tmp_path: Path):
     """The comparison of one cell at tt on a Liberty text (the stored measurements reused)."""
     p = tmp_path / "planted.lib"
     p.write_text(text)
-    return vrun.run({TT: p}, bench["gds"], bench["work"], 2, cells=[cell], log=lambda s: None)
+    return vrun.run({TT: p}, bench["gds"], bench["work"], 2, cells=[cell], log=lambda s: None)[0]
 
 
 def pick(checks, **kv):

@@ -45,7 +45,6 @@ from __future__ import annotations
 import functools
 import itertools
 import re
-import resource
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -56,9 +55,9 @@ from umcheck.errors import InputError
 from . import liberty, measure
 from .bench import CellBench, Thresholds, corner as kit_corner
 from .checks import TOLERANCE, Check
-from .extract import extract, kit_root, ports
+from .extract import boundary_area, extract, kit_root, ports
 from .markdown import MdTable, half_fixed, number, read_md
-from .spice import Session, model_lines
+from .spice import Session, cpu_seconds, model_lines
 
 REPO = Path(__file__).resolve().parent.parent
 COMPARE_MD = REPO / "reports" / "compare.md"
@@ -216,11 +215,6 @@ def _settings(md, text) -> list[Figure]:
 
 # ---- reports/compare.md: the bench --------------------------------------------------------------
 
-def _cpu() -> float:
-    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
-
-
 def kit_name(r, label: str, where=("", 0)) -> str:
     """A comparison corner label -> the kit corner of its rule rows: tt -> tt_025C_1v80."""
     v, t = r.get(f"sim.{label}.vdd"), r.get(f"sim.{label}.temp")
@@ -299,7 +293,7 @@ def _sensitizing(ins: list[str], level: dict) -> list[tuple[str, dict, int]]:
 def _static_job(job) -> dict:
     """One static cell at one corner: its DC truth table, then every arc at both loads."""
     cell, netlist, kit, run, ins, outs, slew, loads, hi, lo = job
-    t0 = _cpu()
+    t0 = cpu_seconds()
     rec = {"kind": "static", "errors": [], "delay": {}, "energy": None, "arcs": 0}
     if len(outs) != 1:
         rec["errors"].append(f"the bench wants one output, the cell has {outs}")
@@ -333,7 +327,7 @@ def _static_job(job) -> dict:
         rec["errors"].append(str(e))
     finally:
         b.close()
-    rec["cpu_s"] = _cpu() - t0
+    rec["cpu_s"] = cpu_seconds() - t0
     return rec
 
 
@@ -428,7 +422,7 @@ class _Clocked:
 def _clocked_job(job) -> dict:
     """One clocked cell at one corner: every data input at both loads, one Session."""
     cell, netlist, kit, run, data, clocks, out, slew, loads, idle, r = job
-    t0 = _cpu()
+    t0 = cpu_seconds()
     rec = {"kind": "dynamic", "errors": [], "delay": {}, "energy": None, "clock_energy": None, "arcs": len(data)}
     b = _Clocked(cell, netlist, kit, run, data, clocks, out, slew, idle, r)
     try:
@@ -449,20 +443,8 @@ def _clocked_job(job) -> dict:
             rec["energy"], rec["clock_energy"] = best[0] * 1e15, best[1] * 1e15
     finally:
         b.close()
-    rec["cpu_s"] = _cpu() - t0
+    rec["cpu_s"] = cpu_seconds() - t0
     return rec
-
-
-def boundary_area(gds: Path, cell: str) -> float:
-    """um2 of the cell's prBoundary (235/4) in its GDS."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    top, li = ly.cell(cell), ly.find_layer(235, 4)
-    box = None if top is None or li is None else top.dbbox_per_layer(li)
-    if box is None or box.empty():
-        raise InputError(gds, 0, f"{cell}: no prBoundary (235/4)")
-    return box.width() * box.height()
 
 
 def _plan(md: Path, r) -> tuple[dict, dict]:
@@ -482,7 +464,7 @@ def measure_compare(gds_dir: Path, work: Path, r, jobs: int, md: Path = COMPARE_
     docstring).  -> {'corners': {label: {name, vdd, temp}}, 'slew_ps', 'loads_ff',
     'cells': {label: {cell: record}}, 'cpu_s'}; a record: kind, area (um2), delay {load: ps},
     energy (fJ), clock_energy (clocked cells), errors, arcs, cpu_s."""
-    t0 = _cpu()
+    t0 = cpu_seconds()
     gds_dir, work = Path(gds_dir).resolve(), Path(work).resolve()
     corners, plan = _plan(Path(md), r)
     slew = float(r["compare.slew"])
@@ -529,7 +511,7 @@ def measure_compare(gds_dir: Path, work: Path, r, jobs: int, md: Path = COMPARE_
                 " / ".join(f"{v:.1f}" for v in d.values()) + f" ps, {rec['energy']:.1f} fJ"
             log(f"  compare {label} {n:28s} {rec['kind']:7s} {rec['arcs']:2d} arcs  {state}  "
                 f"({rec['cpu_s']:.1f} CPU-s)")
-    res["cpu_s"] = _cpu() - t0
+    res["cpu_s"] = cpu_seconds() - t0
     return res
 
 

@@ -93,6 +93,18 @@ def extract(gds: Path, top: str, work: Path) -> Path:
     return out
 
 
+def boundary_area(gds: Path, cell: str) -> float:
+    """um2 of the cell's prBoundary (235/4) in its GDS."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top, li = ly.cell(cell), ly.find_layer(235, 4)
+    box = None if top is None or li is None else top.dbbox_per_layer(li)
+    if box is None or box.empty():
+        raise InputError(gds, 0, f"{cell}: no prBoundary (235/4)")
+    return box.width() * box.height()
+
+
 def ports(netlist: Path, top: str) -> list[str]:
     """The port order of `.subckt top` (continuation lines joined)."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())

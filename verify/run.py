@@ -38,7 +38,8 @@ from . import liberty  # noqa: E402
 from .bench import corner as corner_of  # noqa: E402
 from .checks import Check  # noqa: E402
 from .coverage import uncovered  # noqa: E402
-from .extract import extract  # noqa: E402
+from .extract import boundary_area, extract  # noqa: E402
+from .spice import cpu_seconds  # noqa: E402
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
@@ -50,25 +51,6 @@ def kind(cell) -> str:
     if not any(p.attr("direction") == "output" for p in pins):
         return "physical"
     return "static"
-
-
-def boundary_area(gds: Path, name: str) -> float:
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.cell(name)
-    li = ly.find_layer(235, 4)
-    if c is None or li is None or c.bbox_per_layer(li).empty():
-        raise InputError(gds, 0, f"{name}: no prBoundary (235/4)")
-    b = c.bbox_per_layer(li)
-    return b.width() * ly.dbu * b.height() * ly.dbu
-
-
-def _cpu() -> float:
-    """CPU seconds of this process and of its finished children (the ngspice and Magic runs)."""
-    import resource
-    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
 
 
 def _digest(netlist: Path) -> str:
@@ -84,7 +66,7 @@ def _digest(netlist: Path) -> str:
 
 def job(lib_path: str, name: str, corner: str, netlist: str, work: str, gds: str) -> tuple[list[dict], str, float]:
     """Measure and compare one cell at one corner (a pool worker)."""
-    t0 = _cpu()
+    t0 = cpu_seconds()
     r = rules_mod.load()
     lib = liberty.parse(lib_path)
     cell = liberty.cells(lib)[name]
@@ -117,11 +99,12 @@ def job(lib_path: str, name: str, corner: str, netlist: str, work: str, gds: str
         checks += mod.compare_cell(lib, cell, res, c, r)
         note = k
     checks += uncovered(lib, cell, checks, corner)
-    return [asdict(x) for x in checks], note, _cpu() - t0
+    return [asdict(x) for x in checks], note, cpu_seconds() - t0
 
 
-def run(libs: dict, gds_dir: Path, work: Path, jobs: int, cells=None, log=print) -> list[Check]:
-    """Every cell of every Liberty {corner: path} (or only `cells`) on one pool of `jobs`."""
+def run(libs: dict, gds_dir: Path, work: Path, jobs: int, cells=None, log=print) -> tuple[list[Check], float]:
+    """Every cell of every Liberty {corner: path} (or only `cells`) on one pool of `jobs`: the
+    Checks and the CPU seconds the jobs spent."""
     plan = []                                   # (corner, lib path, cell, kind)
     for corner, lib_path in libs.items():
         corner_of(corner)
@@ -155,8 +138,7 @@ def run(libs: dict, gds_dir: Path, work: Path, jobs: int, cells=None, log=print)
             out.append((corner, n, cs, cpu))
     order = {c: i for i, c in enumerate(libs)}
     out.sort(key=lambda x: (order[x[0]], x[1]))
-    run.cpu = sum(x[3] for x in out)
-    return [c for x in out for c in x[2]]
+    return [c for x in out for c in x[2]], sum(x[3] for x in out)
 
 
 def summary(checks: list[Check]) -> str:
@@ -201,7 +183,7 @@ def main(argv=None) -> int:
         (out / f).unlink(missing_ok=True)
     libs = {c: Path(a.lib) if a.lib else REPO / "lib" / f"umc__{c}.lib" for c in corners}
     try:
-        checks = run(libs, Path(a.gds).resolve(), work, a.j, a.cells.split(",") if a.cells else None)
+        checks, cpu = run(libs, Path(a.gds).resolve(), work, a.j, a.cells.split(",") if a.cells else None)
     except InputError as e:
         print(e, file=sys.stderr)
         return 2
@@ -209,7 +191,7 @@ def main(argv=None) -> int:
     print(summary(checks), end="")
     bad = [c for c in checks if not c.ok]
     print(f"verify: {len(checks)} entries compared, {len(bad)} disagree with the bench "
-          f"({run.cpu:.0f} CPU-s; {out / 'checks.txt'})")
+          f"({cpu:.0f} CPU-s; {out / 'checks.txt'})")
     return 1 if bad else 0
 
 

@@ -11,6 +11,7 @@ other process writes there.
 """
 from __future__ import annotations
 
+import resource
 import shutil
 import struct
 import subprocess
@@ -27,6 +28,12 @@ set ng_nomodcheck
 set num_threads=1
 set filetype=binary
 """
+
+
+def cpu_seconds() -> float:
+    """CPU seconds of this process and of its finished children (the ngspice and Magic runs)."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
 
 
 def model_lines(process: str) -> list[str]:

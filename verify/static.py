@@ -94,9 +94,6 @@ class Plan:
                 x = rec["out"][o]
                 self.level[(vec, o)] = 1 if x >= hi else 0 if x <= lo else None
 
-    def vec(self, d: dict) -> str:
-        return _vkey(d)
-
     def sens(self, pin, out) -> list[tuple[dict, str]]:
         """[(side vector, 'positive_unate'|'negative_unate')] under which `out` follows `pin`."""
         others = [p for p in self.ins if p != pin]
