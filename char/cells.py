@@ -63,6 +63,11 @@ class Cell:
         ones = [v for v, e in zip(self.vecs, self.table) if e[j]]
         return expression(self.ins, ones)
 
+    def power_when(self, arc: Arc) -> str:
+        """The side vectors of an arc as a Liberty `when` over the other inputs."""
+        others = [p for p in self.ins if p != arc.inp]
+        return expression(others, [tuple(s[p] for p in others) for s in arc.sides])
+
     def value(self, vec: dict, out: str) -> int:
         key = tuple(vec[p] for p in self.ins)
         return self.table[self.vecs.index(key)][self.outs.index(out)]
@@ -92,9 +97,7 @@ def boundary(gds: Path, name: str) -> tuple[float, float]:
 
 
 def load(name: str, gds_dir: Path, work: Path, vdir=None) -> Cell:
-    from . import dynamic
-    if dynamic.is_dynamic(name):          # clocked: no truth table (char/dynamic.py)
-        return dynamic.load(name, gds_dir, vdir)
+    """A combinational cell (a clocked one: char/dynamic.py load())."""
     r = rules_mod.load()
     gds = Path(gds_dir) / f"{name}.gds"
     w, h = boundary(gds, name)

@@ -205,7 +205,8 @@ def page(cell: cells_mod.Cell, libs: dict, png_note: str, sch: Path | None) -> s
     if cell.kind == "logic":
         L += ["## Delay and internal energy", "",
               "At grid points (slew index, load index) of each corner's tables; delays in ps "
-              "(50-50 %), energies in fJ (internal, 1/2 C V^2 taken off).", "",
+              "(50-50 %), energies in fJ (internal, 1/2 C V^2 taken off; in the arc's own input state:",
+              "the output's group plus the input pin's own group where its `when` holds).", "",
               "| corner | arc | sense | slew (ps) | load (fF) | rise (ps) | fall (ps) | E rise (fJ) | E fall (fJ) |",
               "|---|---|---|---|---|---|---|---|---|"]
         for c in CORNERS:
@@ -225,8 +226,9 @@ def page(cell: cells_mod.Cell, libs: dict, png_note: str, sch: Path | None) -> s
                         k = [g for g in libread.timing_groups(libs[c], cell.name)
                              if g[0] == out and g[1] == rel].index((out, rel, sense, t))
                         k = min(k, len(ip) - 1)
-                        er = _fmt(libread.table(ip[k].one("rise_power"))[2][a][b] * 1e3)
-                        ef = _fmt(libread.table(ip[k].one("fall_power"))[2][a][b] * 1e3)
+                        own = _own_energy(libs[c], cell, out, rel, sense, a)
+                        er = _fmt((libread.table(ip[k].one("rise_power"))[2][a][b] + own["r"]) * 1e3)
+                        ef = _fmt((libread.table(ip[k].one("fall_power"))[2][a][b] + own["f"]) * 1e3)
                     L.append(f"| {c} | {rel}->{out} | {sense.split('_')[0]} | {_fmt(i1[a] * 1e3)} | "
                              f"{_fmt(i2[b] * 1e3)} | {_fmt(cr[a][b] * 1e3)} | {_fmt(cf[a][b] * 1e3)} | {er} | {ef} |")
         L.append("")
@@ -258,6 +260,26 @@ def page(cell: cells_mod.Cell, libs: dict, png_note: str, sch: Path | None) -> s
             L.append(f"| not computed: {e} |")
         L.append("")
     return "\n".join(L)
+
+
+def _own_energy(lib, cell, out, rel, sense, i) -> dict:
+    """The energy (pJ) the input pin `rel`'s own internal_power group adds, in the state of the
+    arc (out, rel, sense), to the output's rising ('r') and falling ('f') edge, at slew index i:
+    the group whose `when` is that arc's side vectors (char/liberty.py state_power()); 0 without one."""
+    arc = [x for x in cell.arcs if (x.inp, x.out, x.sense) == (rel, out, sense)]
+    res = {"r": 0.0, "f": 0.0}
+    if not arc:
+        return res
+    want = cell.power_when(arc[0])
+    for g in lib.one("cell", cell.name).one("pin", rel).find("internal_power"):
+        if "related_pin" in g.attrs or g.attrs.get("when") != want:
+            continue
+        vals = {k: libread.floats([c for c in g.one(k).calls if c[0] == "values"][0][1][0])
+                for k in ("rise_power", "fall_power")}
+        pos = sense == "positive_unate"
+        res["r"] += vals["rise_power" if pos else "fall_power"][i]
+        res["f"] += vals["fall_power" if pos else "rise_power"][i]
+    return res
 
 
 def _cell_of(lib, name):

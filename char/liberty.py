@@ -1,32 +1,11 @@
-"""Liberty writer for the characterized cells (NLDM, one file per corner)."""
+"""Liberty writer for the characterized cells (NLDM, one file per corner); a dynamic cell's group:
+char/dynamic_lib.py."""
 from __future__ import annotations
 
 from .bench import cons_slews, corner_of, grid
 from .cells import CLOCK_PINS, Cell, when
-
-TEMPLATE = "umc_nldm_grid"
-PTEMPLATE = "umc_energy_grid"
-CTEMPLATE = "umc_constraint"        # setup/hold of the dynamic cells' data pins
-STEMPLATE = "umc_energy_slew"       # clock pin energy of the dynamic cells
-
-
-def num(v: float) -> str:
-    s = f"{v:.6g}"
-    return "0" if s in ("-0", "0") else s
-
-
-def _lst(xs) -> str:
-    return '"' + ", ".join(num(x) for x in xs) + '"'
-
-
-def _table(name, tmpl, T, key, ind):
-    lines = [f"{ind}{name} (\"{tmpl}\") {{",
-             f"{ind}    index_1({_lst(T['slews'])});",
-             f"{ind}    index_2({_lst(T['loads'])});"]
-    rows = [_lst(row) for row in T[key]]
-    lines.append(f"{ind}    values(" + ", \\\n{0}           ".format(ind).join(rows) + ");")
-    lines.append(f"{ind}}}")
-    return lines
+from .dynamic_lib import dynamic_group
+from .libtext import CTEMPLATE, PTEMPLATE, STEMPLATE, TEMPLATE, lst, num, pg_pins, table, table1
 
 
 def header(corner: str, provenance: list[str], r) -> list[str]:
@@ -75,9 +54,9 @@ def header(corner: str, provenance: list[str], r) -> list[str]:
     # templates carry the real slew grid and as many load points as every table; each table
     # states its own load grid (top load = the cell's max_capacitance), so the template's
     # loads are the grid's point numbers.  Readers that demand equal sizes (ABC) read it as is.
-    slews = _lst(grid(r))
-    places = _lst(range(1, int(r["char.grid_n"]) + 1))
-    cons = _lst(cons_slews(r))
+    slews = lst(grid(r))
+    places = lst(range(1, int(r["char.grid_n"]) + 1))
+    cons = lst(cons_slews(r))
     L += [f'    lu_table_template ("{TEMPLATE}") {{',
           '        variable_1 : "input_net_transition";',
           '        variable_2 : "total_output_net_capacitance";',
@@ -103,15 +82,55 @@ def header(corner: str, provenance: list[str], r) -> list[str]:
     return L
 
 
-def pg_pins(ind) -> list[str]:
-    L = []
-    for name, typ, extra in (("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
-                             ("VNB", "pwell", 'physical_connection : "device_layer";'),
-                             ("VPB", "nwell", 'physical_connection : "device_layer";'),
-                             ("VPWR", "primary_power", 'related_bias_pin : "VPB";')):
-        L += [f'{ind}pg_pin ("{name}") {{', f'{ind}    pg_type : "{typ}";',
-              f'{ind}    voltage_name : "{name}";', f"{ind}    {extra}", f"{ind}}}"]
-    return L
+def fit(diff: list, total: list) -> float:
+    """The value v minimizing max over i of |diff[i] - v| / |total[i]| (a weighted Chebyshev
+    centre: the optimum balances two points, so every pair is tried; a zero total fixes v)."""
+    zero = [d for d, t in zip(diff, total) if t == 0]
+    if zero:
+        return zero[0]
+    w = [1 / abs(t) for t in total]
+    cands = list(diff) + [(diff[a] * w[a] + diff[b] * w[b]) / (w[a] + w[b])
+                          for a in range(len(diff)) for b in range(a + 1, len(diff))]
+    return min(cands, key=lambda v: (max(abs(d - v) * x for d, x in zip(diff, w)), v))
+
+
+def state_power(cell: Cell, tables: list) -> tuple[set, dict]:
+    """Internal power of an input that drives an output with both senses (an XOR-like input) in
+    the form STA reads per state.  OpenSTA weighs the internal_power groups of an output by the
+    Boolean difference of its function, ignoring their `when` when the function holds the
+    related pin, so two groups of one pin pair would be averaged in every state.  Written instead:
+    one output-pin group (no `when`) with the tables of the sense whose cycle energy (rise +
+    fall at the middle point) is the larger, the worst; and on the input pin a group with the
+    `when` of the other sense's side vectors holding the difference, per input edge, of the
+    two senses' energies of the output edge that input edge makes there.  An input pin's energy
+    has no load axis (OpenSTA reads it at no load): per slew it is the one value whose largest
+    error relative to the other sense's energy over the table's loads is smallest (fit()).
+    Returns (arc indices whose output group is written, {input pin: [(when, rise_power by
+    slew, fall_power by slew)]})."""
+    keep, extra = set(), {}
+    for ai, arc in enumerate(cell.arcs):
+        pair = [bi for bi, b in enumerate(cell.arcs) if b.inp == arc.inp and b.out == arc.out]
+        if len(pair) == 1:
+            keep.add(ai)
+            continue
+        if ai != pair[0]:
+            continue
+
+        def cycle(bi):
+            T = tables[bi]
+            m, n = len(T["slews"]) // 2, len(T["loads"]) // 2
+            return T["e_r"][m][n] + T["e_f"][m][n]
+        w = max(pair, key=cycle)
+        o = [b for b in pair if b != w][0]
+        keep.add(w)
+        tw, to = tables[w], tables[o]
+        # the output edge an input edge makes under the other sense
+        kr, kf = ("e_r", "e_f") if cell.arcs[o].sense == "positive_unate" else ("e_f", "e_r")
+        ns = len(tw["slews"])
+        rise = [fit([a - b for a, b in zip(to[kr][s], tw[kr][s])], to[kr][s]) for s in range(ns)]
+        fall = [fit([a - b for a, b in zip(to[kf][s], tw[kf][s])], to[kf][s]) for s in range(ns)]
+        extra.setdefault(arc.inp, []).append((cell.power_when(cell.arcs[o]), rise, fall))
+    return keep, extra
 
 
 def cell_group(cell: Cell, res: dict | None, r) -> list[str]:
@@ -127,6 +146,7 @@ def cell_group(cell: Cell, res: dict | None, r) -> list[str]:
                 L += [f"{i2}leakage_power () {{", f"{i3}value : {num(p)};",
                       f'{i3}when : "{when(cell.ins, v)}";', f"{i2}}}"]
     L += pg_pins(i2)
+    keep, extra = state_power(cell, res["tables"]) if cell.kind == "logic" else (set(), {})
     for p in cell.ins:
         caps = res["pincap"].get(p, (0.0, 0.0)) if res else (0.0, 0.0)
         L += [f'{i2}pin ("{p}") {{', f'{i3}direction : "input";',
@@ -137,13 +157,20 @@ def cell_group(cell: Cell, res: dict | None, r) -> list[str]:
               f'{i3}related_power_pin : "VPWR";', f'{i3}related_ground_pin : "VGND";']
         if p in CLOCK_PINS:
             L.append(f"{i3}clock : true;")
+        for w, rise, fall in extra.get(p, []):
+            slews = res["tables"][0]["slews"]
+            L += [f"{i3}internal_power () {{", f'{i4}when : "{w}";']
+            L += table1("rise_power", STEMPLATE, slews, rise, i4)
+            L += table1("fall_power", STEMPLATE, slews, fall, i4)
+            L.append(f"{i3}}}")
         L.append(f"{i2}}}")
     for o in cell.outs:
         L += [f'{i2}pin ("{o}") {{', f'{i3}direction : "output";',
               f'{i3}function : "{cell.function(o)}";',
               f'{i3}related_power_pin : "VPWR";', f'{i3}related_ground_pin : "VGND";']
-        if cell.kind == "logic":
+        if cell.kind in ("logic", "tie"):
             L.append(f"{i3}max_capacitance : {num(res['cmax'][o])};")
+        if cell.kind == "logic":
             for ai, arc in enumerate(cell.arcs):
                 if arc.out != o:
                     continue
@@ -152,94 +179,15 @@ def cell_group(cell: Cell, res: dict | None, r) -> list[str]:
                       f'{i4}timing_sense : "{arc.sense}";', f'{i4}timing_type : "combinational";']
                 for name, key in (("cell_rise", "d_r"), ("rise_transition", "t_r"),
                                   ("cell_fall", "d_f"), ("fall_transition", "t_f")):
-                    L += _table(name, TEMPLATE, T, key, i4)
+                    L += table(name, TEMPLATE, T, key, i4)
                 L.append(f"{i3}}}")
+                if ai not in keep:
+                    continue
                 L += [f"{i3}internal_power () {{", f'{i4}related_pin : "{arc.inp}";']
-                L += _table("rise_power", PTEMPLATE, T, "e_r", i4)
-                L += _table("fall_power", PTEMPLATE, T, "e_f", i4)
+                L += table("rise_power", PTEMPLATE, T, "e_r", i4)
+                L += table("fall_power", PTEMPLATE, T, "e_f", i4)
                 L.append(f"{i3}}}")
         L.append(f"{i2}}}")
-    L.append(f"{i1}}}")
-    return L
-
-
-def _table1(name, tmpl, xs, vals, ind):
-    return [f"{ind}{name} (\"{tmpl}\") {{", f"{ind}    index_1({_lst(xs)});",
-            f"{ind}    values({_lst(vals)});", f"{ind}}}"]
-
-
-def _ctable(name, xs, ys, rows, ind):
-    return _table(name, CTEMPLATE, {"slews": xs, "loads": ys, "v": rows}, "v", ind)
-
-
-def dynamic_group(cell: Cell, res: dict, r) -> list[str]:
-    """A dynamic 'HH' cell (char/dynamic.py; the model: docs/dynamic_liberty.md)."""
-    from .dynamic import CLK, CLKB, data_pins, leak_states
-    i1, i2, i3, i4 = "    ", "        ", "            ", "                "
-    L = [f'{i1}cell ("{cell.name}") {{', f"{i2}area : {num(round(cell.area, 6))};"]
-    states = leak_states(cell)
-    leak = res["leak"]
-    L.append(f"{i2}cell_leakage_power : {num(sum(leak) / len(leak))};")
-    for (desc, vec, w, ev), p in zip(states, leak):
-        L += [f"{i2}leakage_power () {{", f"{i3}value : {num(p)};", f'{i3}when : "{w}";', f"{i2}}}"]
-    L += pg_pins(i2)
-    G = {"slews": res["slews"], "loads": res["loads"]}
-    cs = res["cons_slews"]
-
-    def pin_head(p, caps):
-        return [f'{i2}pin ("{p}") {{', f'{i3}direction : "input";',
-                f"{i3}capacitance : {num(max(caps))};",
-                f"{i3}rise_capacitance : {num(caps[0])};",
-                f"{i3}fall_capacitance : {num(caps[1])};",
-                f"{i3}max_transition : {num(r['char.slew_max'])};",
-                f'{i3}related_power_pin : "VPWR";', f'{i3}related_ground_pin : "VGND";']
-    for p in cell.ins:
-        L += pin_head(p, res["pincap"][p])
-        if p in (CLK, CLKB):
-            L.append(f"{i3}clock : true;")
-            if p == CLK:
-                # the clock pair's own energy per edge with Y not switching (CLKB's included)
-                en = res["clock_energy"]
-                L += [f"{i3}internal_power () {{"]
-                L += _table1("rise_power", STEMPLATE, res["slews"], [e[0] for e in en], i4)
-                L += _table1("fall_power", STEMPLATE, res["slews"], [e[1] for e in en], i4)
-                L.append(f"{i3}}}")
-        else:
-            for clk, edge in ((CLK, "rising"), (CLKB, "falling")):
-                for kind in ("setup", "hold"):
-                    L += [f"{i3}timing () {{", f'{i4}related_pin : "{clk}";',
-                          f'{i4}timing_type : "{kind}_{edge}";']
-                    L += _ctable("rise_constraint", cs, cs, res[kind][p], i4)
-                    L.append(f"{i3}}}")
-        L.append(f"{i2}}}")
-    T = res["T"]
-    L += [f'{i2}pin ("Y") {{', f'{i3}direction : "output";',
-          f'{i3}related_power_pin : "VPWR";', f'{i3}related_ground_pin : "VGND";',
-          f"{i3}max_capacitance : {num(res['cmax'])};"]
-    # evaluate: CLK rise / CLKB fall -> Y fall; precharge: CLK fall / CLKB rise -> Y rise
-    for clk, ev, pre, key in ((CLK, "rising_edge", "falling_edge", "d"), (CLKB, "falling_edge", "rising_edge", "db")):
-        for tt, fam, dname, tname in ((ev, "clk_f", "cell_fall", "fall_transition"),
-                                      (pre, "clk_r", "cell_rise", "rise_transition")):
-            L += [f"{i3}timing () {{", f'{i4}related_pin : "{clk}";', f'{i4}timing_type : "{tt}";']
-            L += _table(dname, TEMPLATE, {**G, "v": T[fam][key]}, "v", i4)
-            L += _table(tname, TEMPLATE, {**G, "v": T[fam]["t"]}, "v", i4)
-            L.append(f"{i3}}}")
-    for p in data_pins(cell):
-        t = T[("data_f", p)]
-        L += [f"{i3}timing () {{", f'{i4}related_pin : "{p}";', f'{i4}timing_sense : "positive_unate";',
-              f'{i4}timing_type : "combinational";']
-        L += _table("cell_fall", TEMPLATE, {**G, "v": t["d"]}, "v", i4)
-        L += _table("fall_transition", TEMPLATE, {**G, "v": t["t"]}, "v", i4)
-        L.append(f"{i3}}}")
-    L += [f"{i3}internal_power () {{", f'{i4}related_pin : "{CLK}";']
-    L += _table("rise_power", PTEMPLATE, {**G, "v": T["clk_r"]["e"]}, "v", i4)
-    L += _table("fall_power", PTEMPLATE, {**G, "v": T["clk_f"]["e"]}, "v", i4)
-    L.append(f"{i3}}}")
-    for p in data_pins(cell):
-        L += [f"{i3}internal_power () {{", f'{i4}related_pin : "{p}";']
-        L += _table("fall_power", PTEMPLATE, {**G, "v": T[("data_f", p)]["e"]}, "v", i4)
-        L.append(f"{i3}}}")
-    L.append(f"{i2}}}")
     L.append(f"{i1}}}")
     return L
 

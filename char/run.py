@@ -55,15 +55,19 @@ def provenance(corner, r) -> list[str]:
             f"Bench: transient step {r['char.tstep']:g} ps; input a linear 0-100 % ramp of slew/0.6",
             "  (slews are 20-80 %); delay 50-50 %; DUT supplies VPWR=VPB separate per instance.",
             f"Grid: {r['char.grid_n']} slews geometric {r['char.slew_min']:g}..{r['char.slew_max']:g} ns x "
-            f"{r['char.grid_n']} loads geometric {r['char.load_min']:g} fF..max_capacitance.",
-            f"max_capacitance: load where the worst 20-80 output transition reaches "
-            f"{r['char.max_transition']:g} ns at the",
-            f"  middle slew (linear fit between {r['char.load_min']:g} fF and {r['char.probe_load']:g} fF).",
-            "Internal energy: VPWR+VPB energy of the edge window minus 1/2 C_load VDD^2 (pJ).",
-            "Pin capacitance: input charge per edge / VDD at the smallest load, middle slew.",
-            f"Leakage: supplies ramped, current averaged over the last quarter of {r['char.leak_settle']:g} ns.",
-            f"Arcs with several side-input vectors: up to {r['char.max_sides']} screened at the probe; the slowest",
-            "  at each probe load are simulated on the grid and each table entry is their worst."]
+            f"{r['char.grid_n']} loads geometric {r['char.load_min']:g} fF..max_capacitance; a DUT's other",
+            f"  outputs at {r['char.load_min']:g} fF; side inputs held high from their own source.",
+            f"max_capacitance: load where the worst 20-80 output transition over every arc and side vector",
+            f"  reaches {r['char.max_transition']:g} ns at the middle slew (secant steps from a two-point fit, each",
+            f"  simulated, within {r['char.cmax_agree']:g}); a tie cell: its output let go from the other rail.",
+            "Internal energy: VPWR+VPB energy of the edge window minus 1/2 C_load VDD^2 of each switching",
+            "  output (pJ); n outputs switching on one edge: each table its load's share (char/bench.py).",
+            "Pin capacitance: largest input charge per edge over the side vectors / VDD at the smallest",
+            "  load, middle slew.",
+            "Leakage: VPWR+VPB power at the DC operating point of each input vector.",
+            "Every sensitizing side-input vector of an arc is simulated; each table entry is their worst;",
+            "  an input that drives an output with both senses has one internal_power group per sense,",
+            "  with the `when` of its side vectors."]
 
 
 def _task_pex(name, gds_dir, root):
@@ -97,25 +101,43 @@ def dyn_part_name(part) -> str:
     return kind
 
 
-def _task_probe(name, gds_dir, corner, pexnet, part, leakage, root=WORK):
-    """One part of a cell's probe: the leakage states and/or the screening of some arcs."""
+def _task_probe(name, gds_dir, corner, pexnet, part, root=WORK):
+    """One part of a cell's probe: the fits of some arcs."""
     t0 = time.time()
     r = rules_mod.load()
-    work = part_dir(root, corner, name, "probe_leak" if part < 0 else f"probe{part}")
+    work = part_dir(root, corner, name, f"probe{part}")
     cell = cells_mod.load(name, gds_dir, work / "meta")
-    arcs = _chunks(cell)[part] if part >= 0 else []
-    pr = bench.probe(cell, Path(pexnet), corner, work, r, leakage=leakage, arcs=arcs, tag=f"_{part}")
+    pr = bench.probe(cell, Path(pexnet), corner, work, r, arcs=_chunks(cell)[part], tag=f"_{part}")
     return pr, time.time() - t0
 
 
-def _task_grid(name, gds_dir, corner, pexnet, part, pr, root=WORK):
+def _task_leak(name, gds_dir, corner, pexnet, root=WORK):
+    """The leakage of every input vector (DC operating points)."""
+    t0 = time.time()
+    r = rules_mod.load()
+    work = part_dir(root, corner, name, "leak")
+    cell = cells_mod.load(name, gds_dir, work / "meta")
+    return bench.leakage(cell, Path(pexnet), corner, work, r), time.time() - t0
+
+
+def _task_cmax(name, gds_dir, corner, pexnet, out, fits, root=WORK):
+    """max_capacitance of one output (every output of a tie cell when out is None): {out: pF}."""
+    t0 = time.time()
+    r = rules_mod.load()
+    work = part_dir(root, corner, name, f"cmax_{out or 'tie'}")
+    cell = cells_mod.load(name, gds_dir, work / "meta")
+    if out is None:
+        return bench.cmax_tie(cell, Path(pexnet), corner, work, r), time.time() - t0
+    return {out: bench.cmax_logic(cell, Path(pexnet), corner, work, r, out, fits)[0]}, time.time() - t0
+
+
+def _task_grid(name, gds_dir, corner, pexnet, part, cmax, fits, root=WORK):
     t0 = time.time()
     r = rules_mod.load()
     work = part_dir(root, corner, name, f"grid{part}")
     cell = cells_mod.load(name, gds_dir, work / "meta")
-    arcs = _chunks(cell)[part]
-    tabs = bench.char_grid(cell, Path(pexnet), corner, work, r, pr["side"], pr["cmax"], pr["fit"],
-                           only=arcs, tag=f"_{part}")
+    tabs = bench.char_grid(cell, Path(pexnet), corner, work, r, cmax, fits, only=_chunks(cell)[part],
+                           tag=f"_{part}")
     return tabs, time.time() - t0
 
 
@@ -165,17 +187,19 @@ def _run_cells(ex, corners, names, meta, gds_dir, nets, log, root=WORK):
                 f = ex.submit(_task_dyn_probe, n, str(gds_dir), corner, nets[n], root)
                 pending[f] = ("dprobe", corner, n, None)
                 continue
-            ch = _chunks(cell)
-            parts = list(range(len(ch)))
-            # leakage with the first part for small cells, on its own for many states
-            own = len(cell.vecs) > 4 or not ch
-            if own:
-                parts.append(-1)
-            state[(corner, n)] = {"probe": [], "left": len(parts), "tabs": {}, "cpu": 0.0}
-            for p in parts:
-                f = ex.submit(_task_probe, n, str(gds_dir), corner, nets[n], p, p == -1 or (not own and p == 0),
-                              root)
-                pending[f] = ("probe", corner, n, p)
+            # leakage at once; a logic cell's probe parts, then max_capacitance per output,
+            # then grid parts; a tie cell's max_capacitance at once
+            state[(corner, n)] = {"left": 0, "leak": None, "cmax": {}, "tabs": {}, "cpu": 0.0}
+            jobs_ = [("leak", None, (_task_leak, n, str(gds_dir), corner, nets[n], root))]
+            if cell.kind == "tie":
+                jobs_.append(("cmax", None, (_task_cmax, n, str(gds_dir), corner, nets[n], None, None, root)))
+            else:
+                jobs_ += [("probe", p, (_task_probe, n, str(gds_dir), corner, nets[n], p, root))
+                          for p in range(len(_chunks(cell)))]
+                state[(corner, n)]["probe"] = []
+            for kind, p, args in jobs_:
+                state[(corner, n)]["left"] += kind != "leak"
+                pending[ex.submit(*args)] = (kind, corner, n, p)
     while pending:
         done, _ = wait(list(pending), return_when=FIRST_COMPLETED)
         for f in done:
@@ -200,24 +224,30 @@ def _run_cells(ex, corners, names, meta, gds_dir, nets, log, root=WORK):
                     cpu[(corner, n)] = st["cpu"]
                     log(f"  {corner} {n:20s} {st['cpu']:6.1f} s of jobs")
                 continue
-            if kind == "probe":
+            if kind == "leak":
+                st["leak"] = val
+            elif kind == "probe":
                 st["probe"].append(val)
                 st["left"] -= 1
-                if st["left"]:
-                    continue
-                pr = bench.merge(cell, r, st["probe"])
-                st["pr"] = pr
-                ch = _chunks(cell)
-                st["left"] = len(ch) if cell.kind == "logic" else 0
-                for q in range(st["left"]):
-                    g = ex.submit(_task_grid, n, str(gds_dir), corner, nets[n], q, pr, root)
-                    pending[g] = ("grid", corner, n, q)
+                if not st["left"]:
+                    st["fit"] = bench.merge(cell, st["probe"])["fit"]
+                    for o in cell.outs:
+                        g = ex.submit(_task_cmax, n, str(gds_dir), corner, nets[n], o, st["fit"], root)
+                        pending[g] = ("cmax", corner, n, o)
+                        st["left"] += 1
+            elif kind == "cmax":
+                st["cmax"].update(val)
+                st["left"] -= 1
+                if not st["left"] and cell.kind == "logic":
+                    for q in range(len(_chunks(cell))):
+                        g = ex.submit(_task_grid, n, str(gds_dir), corner, nets[n], q, st["cmax"], st["fit"], root)
+                        pending[g] = ("grid", corner, n, q)
+                        st["left"] += 1
             else:
                 st["tabs"][p] = val
                 st["left"] -= 1
-            if st["left"] == 0:
-                pr = st["pr"]
-                res = {"leak": pr["leak"], "cmax": pr["cmax"], "pincap": {}, "tables": []}
+            if st["left"] == 0 and st["leak"] is not None:
+                res = {"leak": st["leak"], "cmax": st["cmax"], "pincap": {}, "tables": []}
                 if cell.kind == "logic":
                     res["tables"] = [T for q in sorted(st["tabs"]) for T in st["tabs"][q]]
                     for arc, T in zip(cell.arcs, res["tables"]):

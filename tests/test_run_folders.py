@@ -180,14 +180,15 @@ def test_margin_decks_in_own_folders(traced, tmp_path):
 
 
 def test_char_parts_in_own_folders(traced, tmp_path, umc_gds):
-    """char.run of umc_xor2_1 (4 arcs: two probe parts, then two grid parts, each pair at once
-    with -j 2), in run/<corner>/<cell>/<part>/; the Liberty group is the committed one."""
+    """char.run of umc_xor2_1 (4 arcs: the leakage and two probe parts, then max_capacitance of Y,
+    then two grid parts, at once as they come with -j 2), in run/<corner>/<cell>/<part>/; the
+    Liberty group is the committed one."""
     corner, cell = char_run.CORNERS[0], "umc_xor2_1"
     work, out = tmp_path / "char", tmp_path / "lib"
     written = char_run.characterize([corner], [cell], 2, out, umc_gds.parent, log=lambda *a: None, work=work)
     rs = runs(traced)
     base = work / "run" / corner / cell
-    assert folder_problems(rs, [base / p for p in ("probe0", "probe1", "grid0", "grid1")],
+    assert folder_problems(rs, [base / p for p in ("leak", "probe0", "probe1", "cmax_Y", "grid0", "grid1")],
                            [base, work, work / "pex" / cell], extra=("meta",)) == []
     # the folder change moves files, not numbers: bit-identical to lib/
     assert char_run.compare(written[0], ROOT / "lib" / written[0].name, [cell]) == []

@@ -12,7 +12,9 @@ import pytest
 from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "verify"))
+sys.path.insert(0, str(ROOT / "tests" / "cases" / "sta_power"))
 import plant_lib  # noqa: E402
+import plant_power  # noqa: E402
 
 from umcheck import rules as rules_mod  # noqa: E402
 from umcheck.unmet import judge  # noqa: E402
@@ -28,7 +30,7 @@ WHERE = "tests/test_verify_lib.py"
 REPORT = ROOT / "build" / "verify" / "report"
 # every entry type the bench compares; each is a figure (entries that disagree: target 0)
 ENTRY_TYPES = ("area", "function", "timing_sense", "timing_type", "side_vectors", "cell_rise", "cell_fall",
-               "rise_transition", "fall_transition", "rise_power", "fall_power", "clock_power",
+               "rise_transition", "fall_transition", "rise_power", "fall_power", "clock_power", "input_power",
                "leakage_power", "cell_leakage_power", "capacitance", "rise_capacitance",
                "fall_capacitance", "max_capacitance", "setup", "hold", "min_pulse_width", "coverage")
 
@@ -199,7 +201,9 @@ def test_par4_worst_side_vector_replaced_by_its_fastest(bench, tmp_path):
 def test_tie_cell_max_capacitance(bench, tmp_path):
     """A tie cell's max_capacitance is judged by the transition with which it pulls its output
     back after the output is held at the other rail: a value where that is the library's
-    max_transition passes, twice it fails (lib/ has none today: a row of reports/unmet.md)."""
+    max_transition passes, twice it fails; lib/'s own value passes."""
+    got = pick(bench["checks"], cell="umc_conb_1", entry="max_capacitance", corner=TT)
+    assert len(got) == 2 and all(c.ok for c in got), [c.line() for c in got]
     text = lib_path(TT).read_text()
     i = text.index('cell ("umc_conb_1")')
 
@@ -207,8 +211,14 @@ def test_tie_cell_max_capacitance(bench, tmp_path):
         t = text
         for pin, c in caps.items():
             j = t.index(f'pin ("{pin}")', i)
-            e = t.index(";", t.index("function", j)) + 1
-            t = t[:e] + f"\n            max_capacitance : {c:.6g};" + t[e:]
+            end = t.index("}", j)
+            k = t.find("max_capacitance", j, end)
+            if k >= 0:
+                e = t.index(";", k) + 1
+                t = t[:k] + f"max_capacitance : {c:.6g};" + t[e:]
+            else:
+                e = t.index(";", t.index("function", j)) + 1
+                t = t[:e] + f"\n            max_capacitance : {c:.6g};" + t[e:]
         return t
 
     def transitions(caps):
@@ -222,3 +232,30 @@ def test_tie_cell_max_capacitance(bench, tmp_path):
     assert all(c.ok for c in at.values()), [c.line() for c in at.values()]
     twice = transitions({p: 2 * c for p, c in fit.items()})
     assert not any(c.ok for c in twice.values()), [c.line() for c in twice.values()]
+
+
+def test_xor_input_power_state_swapped(bench, tmp_path):
+    """umc_xor2_1's input A carries its own internal_power group with a `when` (the energy of the
+    state its output group does not hold, as OpenSTA reads it); that group's `when` replaced by
+    its complement fails at every corner point the bench compares it, and so do its tables
+    doubled."""
+    where = dict(cell="umc_xor2_1", entry="input_power", pin="A", corner=TT)
+    assert pick(bench["checks"], **where) and all(c.ok for c in pick(bench["checks"], **where))
+    text = plant_power.complement_when(lib_path(TT).read_text(), "umc_xor2_1", "A")
+    got = rerun(bench, text, "umc_xor2_1", tmp_path)
+    power = [c for c in got if c.entry in ("rise_power", "fall_power") and c.related == "A"]
+    assert sum(not c.ok for c in power) >= 2, [c.line() for c in power]
+    text = plant_lib.scale_own_power(lib_path(TT).read_text(), "umc_xor2_1", "A", 2.0)
+    got = pick(rerun(bench, text, "umc_xor2_1", tmp_path), **where)
+    assert got and not any(c.ok for c in got), [c.line() for c in got]
+
+
+def test_xor_output_groups_split_by_when_are_averaged(bench, tmp_path):
+    """Two output-pin groups of one related pin told apart only by `when` (the form OpenSTA
+    averages, its findInputDuty ignoring `when` where the function holds the pin): a copy of
+    umc_xor2_1's Y<-A group with the input group's tables folded in and its `when` is judged
+    as OpenSTA reads it, averaged with the other, and fails."""
+    text = plant_lib.split_output_power(lib_path(TT).read_text(), "umc_xor2_1", "Y", "A")
+    got = [c for c in rerun(bench, text, "umc_xor2_1", tmp_path)
+           if c.entry in ("rise_power", "fall_power") and c.related == "A"]
+    assert got and sum(not c.ok for c in got) >= 2, [c.line() for c in got]

@@ -13,6 +13,7 @@ TOLERANCE = {
     "capacitance": "verify.tol_capacitance", "rise_capacitance": "verify.tol_capacitance",
     "fall_capacitance": "verify.tol_capacitance",
     "rise_power": "verify.tol_power", "fall_power": "verify.tol_power", "clock_power": "verify.tol_power",
+    "input_power": "verify.tol_power",
     "leakage_power": "verify.tol_leakage", "cell_leakage_power": "verify.tol_leakage",
     "max_capacitance": "verify.tol_transition",
 }

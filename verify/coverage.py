@@ -57,8 +57,14 @@ def entries(lib, cell) -> list[tuple[str, str, str, str, tuple]]:
         for g in p.sub("internal_power"):
             rel = g.attr("related_pin", "")
             for t in g.groups:
-                kind = t.kind if rel else "clock_power"
-                out.append((kind, p.name, rel, g.attr("when", "") if rel else t.kind, liberty.table(t, lib).shape))
+                if rel:
+                    out.append((t.kind, p.name, rel, g.attr("when", ""), liberty.table(t, lib).shape))
+                elif p.attr("clock") == "true":
+                    out.append(("clock_power", p.name, rel, t.kind, liberty.table(t, lib).shape))
+                else:       # an input pin's own energy (verify/static.py)
+                    w = g.attr("when")
+                    out.append(("input_power", p.name, "", t.kind + (f" when {w}" if w else ""),
+                                liberty.table(t, lib).shape))
         for g in p.sub("min_pulse_width"):
             out.append(("min_pulse_width", p.name, "", "", ()))
     return out
@@ -86,7 +92,7 @@ def uncovered(lib, cell, checks: list[Check], corner: str) -> list[Check]:
                 return True
             if entry == "leakage_power":
                 return c.sense == sense
-            if entry == "clock_power":
+            if entry in ("clock_power", "input_power"):
                 return c.pin == pin and c.sense == sense
             return c.pin == pin and c.related == rel and (entry not in TABLES + ("timing_sense", "timing_type", "setup", "hold") or c.sense == sense)
         hits = [c for c in mine if match(c)]

@@ -21,6 +21,8 @@ Datasheets -- check_datasheets(checks, folder, libs)
                                E rise / E fall: rise_power / fall_power of the internal_power
                                group paired with it (same pin and related pin, same position
                                among them, or the only one)                   at "i,j"
+                               plus the input pin's own group whose `when` holds in the
+                               arc's state (the input edge of that output edge, same slew)
     Delays (dynamic)           cell_rise|cell_fall and the transition of the group of the arc
                                and timing type (sense: the timing type or the timing sense)
     Setup and hold (dynamic)   rise_constraint of setup_rising / hold_rising to the clock, the
@@ -386,7 +388,14 @@ class _Page:
             self.value(n, corner, what, text, why, SHEET_DIGITS, None, unit, why)
             return
         want = Want(want.entries, want.pins, want.related, want.senses, f"{i},{j}")
-        self.value(n, corner, what, text, t.at(i, j) * lib.to[unit], SHEET_DIGITS, want, unit)
+        value = t.at(i, j)
+        if unit == "energy":
+            own = _own_power(lib, cell, out, rel, group.attr("timing_sense"), kind, t.index_1[i])
+            if isinstance(own, str):
+                self.value(n, corner, what, text, own, SHEET_DIGITS, None, unit, own)
+                return
+            value += own
+        self.value(n, corner, what, text, value * lib.to[unit], SHEET_DIGITS, want, unit)
 
     def constraint(self, t: MdTable, edge: str):
         m = re.fullmatch(r"\*\*(\S+), (\w+) to (\S+)\*\*", t.caption)
@@ -482,6 +491,44 @@ def _column_kind(head: str, edge: str | None) -> str | None:
     return {"rise (ps)": "cell_rise", "fall (ps)": "cell_fall", "E rise (fJ)": "rise_power",
             "E fall (fJ)": "fall_power", "delay (ps)": edge and f"cell_{edge}",
             "transition (ps)": edge and f"{edge}_transition"}.get(head)
+
+
+def _own_power(lib, cell, out, rel, sense, kind, slew):
+    """The energy (Liberty units) the input pin `rel`'s own internal_power groups add to output
+    `out`'s `kind` edge in the state of the arc (rel -> out, sense): the groups (no related_pin)
+    whose `when` holds at every side vector of that sense (from the output's function; the
+    input edge is the output's for a positive arc, the opposite for a negative one), read at
+    `slew`, a point of their table; a str when a group holds at some of them only, or the
+    state cannot be told."""
+    f = (_pin(cell, out) or cell).attr("function")
+    ins = [q.name for q in cell.sub("pin") if q.attr("direction") == "input"]
+    groups = [g for p, g in liberty.power_groups(cell) if p == rel and g.attr("related_pin") is None]
+    if not groups:
+        return 0.0
+    if f is None or sense not in ("positive_unate", "negative_unate"):
+        return f"{rel}'s own power groups: the state of {rel}->{out} {sense} cannot be told"
+    fx = liberty.expr(f)
+    others = [q for q in ins if q != rel]
+    sides = []
+    for side in _vectors(others):
+        y0, y1 = fx.eval({**side, rel: 0}), fx.eval({**side, rel: 1})
+        if y0 != y1 and (y1 == 1) == (sense == "positive_unate"):
+            sides.append(side)
+    in_kind = kind if sense == "positive_unate" else {"rise_power": "fall_power", "fall_power": "rise_power"}[kind]
+    total = 0.0
+    for g in groups:
+        w = g.attr("when")
+        hold = [bool(liberty.expr(w).eval(sd)) if w else True for sd in sides]
+        if any(hold) and not all(hold):
+            return f"{rel}'s own power group when {w} holds at some of the {sense} side vectors only"
+        if not all(hold) or not g.sub(in_kind):
+            continue
+        t = lib.table(g.sub(in_kind)[0])
+        k = [x for x, v in enumerate(t.index_1) if abs(v - slew) <= 1e-9 * abs(slew)]
+        if len(k) != 1:
+            return f"{rel}'s own {in_kind} has no point at slew {slew:g}"
+        total += t.at(k[0])
+    return total
 
 
 def _paired_power(cell, out, rel, group):

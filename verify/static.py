@@ -21,9 +21,11 @@ How the Liberty is judged (tolerances: verify.* rows; checks.py):
     vector that sensitizes it with its sense (a group with `when`: the vectors it names);
   * timing_sense and the table kinds a group carries must match the measured directions, and
     every arc the circuit has must have a group;
-  * internal power: supply energy of an input edge minus 1/2 C VDD^2 of each switching output
-    equals the sum of the switching outputs' tables (one output: its table); groups of one pin
-    and related pin without `when` are averaged first, as OpenSTA reads them;
+  * internal power, read as OpenSTA reads it: supply energy of an input edge minus 1/2 C VDD^2
+    of each switching output equals the sum of the switching outputs' tables (one output: its
+    table) and of the toggled input's own groups whose `when` holds; an output's groups of one
+    related pin are averaged whatever their `when` (OpenSTA ignores it where the function holds
+    the pin); an input pin's group is judged in the totals it adds to;
   * leakage_power of a `when`: the mean over the vectors it names; cell_leakage_power: the mean
     over every vector;
   * pin capacitance: the largest charge per edge over the side vectors / VDD (rise, fall; the
@@ -432,27 +434,64 @@ def _when_ok(when, side, rel) -> bool:
 
 
 def _power(lib, cell, plan, edges, lmin, corner, units, r) -> list[Check]:
-    """Power groups: per (output, related pin, when) the groups' tables (averaged when several
-    have no `when`); per stimulus of an arc at a table point, the energy against the sum of
-    the switching outputs' entries."""
+    """Power groups, read as OpenSTA reads them: an output pin's groups of one related pin are
+    averaged whatever their `when` when the output's function holds that pin (OpenSTA weighs
+    them by the function's Boolean difference, power/Power.cc findInputDuty); an input pin's
+    groups (no related pin, by slew) add their energy when their `when` holds.  Per stimulus
+    of an arc at a table point, the energy against the sum of the switching outputs' entries
+    and the toggled input's own groups (judged there: an input_power Check per total one of
+    them adds to)."""
     cn, name, V = corner.name, cell.name, corner.vdd
     t_ns, c_pf, e_pj = units.time / 1e-9, units.cap / 1e-12, units.energy / 1e-12
+    outs = set(plan.outs)
     groups = {}                   # (out, rel, when) -> [group]
+    ingroups = {}                 # (input pin, when) -> [group]
     for o, g in liberty.power_groups(cell):
-        groups.setdefault((o, g.attr("related_pin"), g.attr("when")), []).append(g)
+        if o in outs:
+            groups.setdefault((o, g.attr("related_pin"), g.attr("when")), []).append(g)
+        elif g.attr("related_pin") is None:
+            ingroups.setdefault((o, g.attr("when")), []).append(g)
+    funcs = {}
+    for o in outs:
+        f = cell_pin(cell, o).attr("function")
+        try:
+            funcs[o] = liberty.expr(f).pins if f else set()
+        except ValueError:
+            funcs[o] = set()
     C = []
 
     def entry(o, rel, side, kind, slew, load):
         """The Liberty's energy (pJ) of output o's `kind` edge as OpenSTA reads it, or None."""
-        gs = [g for (oo, rr, w), lst in groups.items() if oo == o and rr == rel and _when_ok(w, side, rel)
-              for g in lst]
+        gs = [g for (oo, rr, w), lst in groups.items() if oo == o and rr == rel
+              and (rel in funcs[o] or _when_ok(w, side, rel)) for g in lst]
         tabs = [t for g in gs for t in g.groups if t.kind == kind]
         if not tabs:
             return None
         vals = [_interp(liberty.table(t, lib), slew / t_ns, load / c_pf) for t in tabs]
         return sum(vals) / len(vals) * e_pj
-    for (o, rel, when), gs in sorted(groups.items(), key=lambda kv: (kv[0][0], kv[0][1], kv[0][2] or "")):
-        label = f"{o}<-{rel}" + (f" when {when}" if when else "") + (f" ({len(gs)} groups averaged)" if len(gs) > 1 else "")
+
+    def in_entry(pin, side, in_rise, slew):
+        """(energy pJ, when) of the input pin's own groups whose `when` holds at this edge (each
+        adds, as OpenSTA weighs an input pin's group by its `when`), or None when none holds."""
+        kind = "rise_power" if in_rise else "fall_power"
+        tot, whens = 0.0, []
+        for (pp, w), lst in ingroups.items():
+            if pp != pin or not _when_ok(w, side, pin):
+                continue
+            for g in lst:
+                for t in g.groups:
+                    if t.kind == kind:
+                        tot += _interp(liberty.table(t, lib), slew / t_ns, 0.0) * e_pj
+                        whens.append(w)
+        return (tot, whens[0] if len(whens) == 1 else None) if whens else None
+
+    def outputs_sum(rel, side, e, slew, loads):
+        sw = {oo: v for oo, v in e["outputs"].items() if v}
+        libs = [entry(oo, rel, side, "rise_power" if v[2] else "fall_power", slew, loads[oo]) for oo, v in sw.items()]
+        return sw, (None if any(x is None for x in libs) else sum(libs))
+    for (o, rel, when), gs in sorted(groups.items(), key=lambda kv: (kv[0][0], kv[0][1] or "", kv[0][2] or "")):
+        n_avg = len(gs) if rel not in funcs[o] else sum(len(lst) for (oo, rr, w), lst in groups.items() if (oo, rr) == (o, rel))
+        label = f"{o}<-{rel}" + (f" when {when}" if when else "") + (f" ({n_avg} groups averaged)" if n_avg > 1 else "")
         for kind in ("rise_power", "fall_power"):
             tabs = [t for g in gs for t in g.groups if t.kind == kind]
             if not tabs:
@@ -463,7 +502,9 @@ def _power(lib, cell, plan, edges, lmin, corner, units, r) -> list[Check]:
                 slew, load = t.index_1[i] * t_ns, t.index_2[j] * c_pf
                 loads = dict(lmin)
                 loads[o] = load
-                best = None
+                # side vectors the Liberty tells apart (by the toggled input's groups that hold
+                # there) are judged apart; those it does not, by their worst (pessimism)
+                best = {}
                 for side, m in plan.sens(rel, o):
                     if not _when_ok(when, side, rel):
                         continue
@@ -472,23 +513,37 @@ def _power(lib, cell, plan, edges, lmin, corner, units, r) -> list[Check]:
                     if rec is None:
                         continue
                     e = rec["up" if in_rise else "down"]
-                    sw = {oo: v for oo, v in e["outputs"].items() if v}
+                    sw, lib_sum = outputs_sum(rel, side, e, slew, loads)
                     bench = e["energy"] - sum(0.5 * loads[oo] * V * V for oo in sw)
-                    libs = [entry(oo, rel, side, "rise_power" if v[2] else "fall_power", slew, loads[oo])
-                            for oo, v in sw.items()]
-                    lib_sum = None if any(x is None for x in libs) else sum(libs)
-                    if best is None or bench > best[1]:
-                        best = (lib_sum, bench, side, sorted(sw))
-                w = f"{label} ({i},{j})"
+                    own = in_entry(rel, side, in_rise, slew)
+                    if lib_sum is not None and own is not None:
+                        lib_sum += own[0]
+                    cls = None if own is None else (own[1], in_rise)
+                    if cls not in best or bench > best[cls][1]:
+                        best[cls] = (lib_sum, bench, side, sorted(sw), own, in_rise)
                 at = dict(pin=o, related=rel, sense=when or "", point=f"{i},{j}")
-                if best is None:
-                    C.append(Check(cn, name, kind, w, t.at(i, j) * e_pj, None, False, "no sensitizing vector", **at))
+                if not best:
+                    C.append(Check(cn, name, kind, f"{label} ({i},{j})", t.at(i, j) * e_pj, None, False,
+                                   "no sensitizing vector", **at))
                     continue
-                lib_sum, bench, side, sw = best
-                if len(sw) > 1:
-                    w += " sum of " + "+".join(sw)
-                C.append(compare(cn, name, kind, w, lib_sum, bench, r, **at))
+                for cls in sorted(best, key=lambda c: (c is not None, str(c))):
+                    lib_sum, bench, side, sw, own, in_rise = best[cls]
+                    w = f"{label} ({i},{j})"
+                    if len(sw) > 1:
+                        w += " sum of " + "+".join(sw)
+                    if own is not None:
+                        w += f" + {rel}'s own" + (f" when {own[1]}" if own[1] else "")
+                    C.append(compare(cn, name, kind, w, lib_sum, bench, r, **at))
+                    if own is not None:          # the input pin's group, judged in the total it adds to
+                        C.append(compare(cn, name, "input_power", w, lib_sum, bench, r, pin=rel, related="",
+                                         sense=power_sense("rise_power" if in_rise else "fall_power", own[1]),
+                                         point=str(i)))
     return C
+
+
+def power_sense(kind: str, when: str | None) -> str:
+    """The `sense` field of an input-pin power Check (verify/coverage.py matches on it)."""
+    return kind + (f" when {when}" if when else "")
 
 
 def _interp(t: liberty.Table, x: float, y: float) -> float:

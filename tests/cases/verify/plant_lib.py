@@ -189,6 +189,54 @@ def scale_power(text, cell, out_pin, related_pin, which, factor, nth=0):
     return _changed(text, _finish(text, edits), f"scale_power {cell}/{out_pin} {which}")
 
 
+def _own_state(text, cell, pin):
+    """The one internal_power group of pin's own (no related_pin) with a `when`."""
+    return _one([g for g in _pin(text, cell, pin).kids("internal_power")
+                 if "related_pin" not in g.attrs(text) and "when" in g.attrs(text)],
+                f"internal_power of {cell}/{pin} with a when and no related_pin")
+
+
+def scale_own_power(text, cell, pin, factor):
+    """Every value of the rise_power and fall_power tables of pin's own group with a `when` times factor."""
+    g = _own_state(text, cell, pin)
+    edits = []
+    for kind in ("rise_power", "fall_power"):
+        _, rows = _values(text, _one(g.kids(kind), kind))
+        edits += [(s, e, "%.6g" % (x * factor)) for row in rows for s, e, x in row]
+    return _changed(text, _finish(text, edits), f"scale_own_power {cell}/{pin}")
+
+
+def split_output_power(text, cell, out_pin, related_pin):
+    """The state-dependent power of related_pin in the form OpenSTA averages: out_pin's group
+    related to it (no `when`) gets the complement of the `when` of related_pin's own group, a
+    copy of it gets that `when` and the own group's values added to each row (by slew), and the
+    own group is removed."""
+    own = _own_state(text, cell, related_pin)
+    when = own.attrs(text)["when"][0]
+    g = _one(_related(text, _pin(text, cell, out_pin).kids("internal_power"), related_pin),
+             f"internal_power of {cell}/{out_pin} from {related_pin}")
+    if "when" in g.attrs(text):
+        raise ValueError(f"split_output_power {cell}/{out_pin}: the group already has a when")
+    start = text.rindex("\n", 0, g.open) + 1
+    block = text[start:g.close + 1]
+    indent = re.match(r"\s*", block)[0] + "    "
+    first = text[start:g.open + 1]
+    copy = block
+    for kind in ("rise_power", "fall_power"):
+        _, add_rows = _values(text, _one(own.kids(kind), kind))
+        adds = [x for _, _, x in add_rows[0]]
+        _, rows = _values(text, _one(g.kids(kind), kind))
+        edits = [(s - start, e - start, "%.6g" % (x + adds[row_i])) for row_i, row in enumerate(rows) for s, e, x in row]
+        for s, e, new in sorted(edits, reverse=True):
+            copy = copy[:s] + new + copy[e:]
+    head = len(first)
+    copy = copy[:head] + f'\n{indent}when : "{when}";' + copy[head:]
+    orig = block[:head] + f'\n{indent}when : "!({when})";' + block[head:]
+    own_start = text.rindex("\n", 0, own.open) + 1
+    edits = [(start, g.close + 1, orig + "\n" + copy), (own_start, own.close + 2, "")]
+    return _changed(text, _finish(text, edits), f"split_output_power {cell}/{out_pin}")
+
+
 def swap_setup_hold(text, cell, pin, related_pin):
     """Exchange the rise_constraint values of the setup_* and hold_* groups of pin / related_pin."""
     groups = _related(text, _pin(text, cell, pin).kids("timing"), related_pin)

@@ -85,6 +85,28 @@ tap.max_distance of a contacted tap (`flow/arrays.py` latchup(), the cells' own 
 `make check` (umcheck on our library), `make lef`, `make lib`, `make verify`, `make block`, `make kitxor`,
 `make compare`, `make margins`, `make test`, `make bench-check`.
 
+## Characterization (char/)
+
+`python3 -m char.run --corner C [--cells ...] [--merge] [-j N]` (`make lib`: the three corners)
+extracts every cell with Magic R+C and simulates it with ngspice, one process per part of a cell
+in a run folder of its own. What lib/ holds, and how (the file header states it too):
+- every sensitizing side-input vector of an arc is simulated at every table point, and a group
+  without `when` holds their worst (pessimism);
+- leakage per input vector at the DC operating point (settled by definition); a clocked cell's
+  held states: `docs/dynamic_liberty.md`;
+- max_capacitance: the load where the worst transition over every arc and side vector at the
+  middle slew is `char.max_transition`, found by simulated secant steps (a tie cell: its output
+  pulled to the other rail and let go);
+- internal energy: VPWR+VPB energy of the edge less 1/2 C VDD^2 of each switching output; side
+  inputs are held from their own source; outputs that switch together (umc_clkinv_pair) each
+  carry their share, so their tables add up to the cell's energy;
+- an input that drives an output with both senses (the XOR family) in the form OpenSTA reads
+  per state: OpenSTA ignores `when` on an output's internal_power group whose related pin is in
+  the function (power/Power.cc, findInputDuty), so the output has one group per related pin, with
+  the worse state's tables, and the input pin a group of its own with the `when` of the other
+  state holding the difference by slew (`char/liberty.py` state_power(); tests/test_sta_power.py
+  holds OpenSTA's power of umc_xor2_1 in both states against a simulation).
+
 ## Independent re-simulation of the Liberty (verify/)
 
 `python3 -m verify.run [--corner C ...] [--lib FILE] [--cells a,b] [-j N]` checks every entry
@@ -98,8 +120,9 @@ and the max_capacitance point; a group without `when` must hold the worst over e
 sensitizing side vector (found from the cell's DC truth table, not from the Liberty);
 timing_sense, timing types and table kinds are checked by the measured directions; leakage at
 the DC operating point (settled), per `when` and as the mean; pin capacitance over the side
-vectors; internal energy against the sum of the switching outputs' tables (groups of one pin
-without `when` averaged, as OpenSTA reads them); setup and hold to one search step, the
+vectors; internal energy against the sum of the switching outputs' tables and the toggled input's
+own groups, read as OpenSTA reads them (an output's groups of one related pin averaged whatever
+their `when`; an input pin's group added where its `when` holds); setup and hold to one search step, the
 largest over the data pins. Tolerances are `verify.*` rows of the rule table. An entry the
 bench does not compare fails as `coverage`. The datasheets' and `reports/compare.md`'s
 figures are checked against the same bench (`verify/datasheets.py`, `verify/comparison.py`). What disagrees today is
