@@ -221,14 +221,13 @@ def split_output_power(text, cell, out_pin, related_pin):
     block = text[start:g.close + 1]
     indent = re.match(r"\s*", block)[0] + "    "
     first = text[start:g.open + 1]
-    copy = block
+    edits = []
     for kind in ("rise_power", "fall_power"):
         _, add_rows = _values(text, _one(own.kids(kind), kind))
         adds = [x for _, _, x in add_rows[0]]
         _, rows = _values(text, _one(g.kids(kind), kind))
-        edits = [(s - start, e - start, "%.6g" % (x + adds[row_i])) for row_i, row in enumerate(rows) for s, e, x in row]
-        for s, e, new in sorted(edits, reverse=True):
-            copy = copy[:s] + new + copy[e:]
+        edits += [(s - start, e - start, "%.6g" % (x + adds[row_i])) for row_i, row in enumerate(rows) for s, e, x in row]
+    copy = _finish(block, edits)
     head = len(first)
     copy = copy[:head] + f'\n{indent}when : "{when}";' + copy[head:]
     orig = block[:head] + f'\n{indent}when : "!({when})";' + block[head:]
