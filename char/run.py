@@ -60,14 +60,18 @@ def provenance(corner, r) -> list[str]:
             f"max_capacitance: load where the worst 20-80 output transition over every arc and side vector",
             f"  reaches {r['char.max_transition']:g} ns at the middle slew (secant steps from a two-point fit, each",
             f"  simulated, within {r['char.cmax_agree']:g}); a tie cell: its output let go from the other rail.",
-            "Internal energy: VPWR+VPB energy of the edge window minus 1/2 C_load VDD^2 of each switching",
-            "  output (pJ); n outputs switching on one edge: each table its load's share (char/bench.py).",
+            "Internal energy: VPWR+VPB energy of the edge window (the input ramp, then the estimated",
+            f"  delay + {r['char.settle_trans']:g} output transitions) minus 1/2 C_load VDD^2 of each switching output",
+            "  (pJ); n outputs switching on one edge: each table its load's share (char/bench.py).",
             "Pin capacitance: largest input charge per edge over the side vectors / VDD at the smallest",
             "  load, middle slew.",
-            "Leakage: VPWR+VPB power at the DC operating point of each input vector.",
-            "Every sensitizing side-input vector of an arc is simulated; each table entry is their worst;",
-            "  an input that drives an output with both senses has one internal_power group per sense,",
-            "  with the `when` of its side vectors."]
+            "Leakage: VPWR+VPB power at the DC operating point of each input vector (a clocked cell:",
+            "  each held state settled, docs/dynamic_liberty.md).",
+            "Every sensitizing side-input vector of an arc is simulated; each table entry is their worst.",
+            "An input that drives an output with both senses (XOR family): one output group with the",
+            "  tables of the state of the larger cycle energy, and on the input pin a group with the",
+            "  `when` of the other state holding its difference by slew (OpenSTA ignores `when` on an",
+            "  output's group whose related pin is in the function; char/liberty.py state_power())."]
 
 
 def _task_pex(name, gds_dir, root):

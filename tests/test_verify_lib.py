@@ -1,8 +1,8 @@
 """The independent re-simulation of lib/ (verify/, no code shared with char/): every entry
 type of every cell at tt, ss and ff against its own extraction, decks, stimulus and
-measurements.  What disagrees today is counted per entry type against reports/unmet.md (one
-row per entry type; the next issue fixes the characterizer), and the planted faults of the
-issue each make the same comparison fail on a copy of the Liberty."""
+measurements.  Each entry type is a figure (entries that disagree: 0; a shortfall would have to
+be a row of reports/unmet.md), and each planted fault makes the same comparison fail on a copy
+of the Liberty."""
 import os
 import sys
 from pathlib import Path
