@@ -348,7 +348,7 @@ def dynamic_page(cell: cells_mod.Cell, libs: dict, png_note: str) -> str:
         L.append(f"| {desc} | " + " | ".join(vals) + " |")
     L += ["", "## Delays", "",
           "At grid points (slew index, load index) of each corner's tables; ps, 50-50 %. Clock arcs: "
-          "worse of the first or the last data pin low.", "",
+          "the worst of the simulated low-input vectors (docs/dynamic_liberty.md).", "",
           "| corner | arc | slew (ps) | load (fF) | delay (ps) | transition (ps) |", "|---|---|---|---|---|---|"]
     for c in CORNERS:
         cg = _cell_of(libs.get(c), cell.name)

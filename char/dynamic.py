@@ -10,15 +10,20 @@ Benches (one ngspice session each, models loaded once, one thread):
 probe   middle slew, loads char.probe_load/4 and char.probe_load: linear fits of delay and
         20-80 transition against load for every arc family -> max_capacitance of Y and the
         grid's step and windows.
-grid    per slew (a part = some slews), loads altered: for each simulated data pin k (the first and
-        the last, clock_pins_low())
-        - a clock DUT: A_k falls char.dyn_lead before the evaluate ramp (others high); CLK
-          rise -> Y fall (evaluate), CLK fall -> Y rise (precharge, A_k rises with it);
-        - a data DUT: evaluate running (middle clock slew), then A_k falls -> Y falls;
+grid    per slew (a part = some slews), loads altered:
+        - a clock DUT per data vector of clock_vectors() (the first or the last pin low alone,
+          the first k pins low for every k >= 2): every input high through precharge, the
+          vector's low inputs falling to reach 0 V as the evaluate clock ramps start (the
+          stimulus of docs/dynamic_liberty.md); CLK rise -> Y fall (evaluate), CLK fall -> Y
+          rise (precharge, the low inputs rise with it); each entry the worst over the vectors;
+        - a data DUT per data pin: evaluate running (middle clock slew), then A_k falls -> Y
+          falls, A_k rises with the next precharge; each pin its own tables (the pins' arc
+          energies differ by up to 15 %: ff, slow input, large load) and, at the middle slew
+          and the smallest load, its own input charge per edge (pin capacitance);
         plus one quiet DUT (every input high, Y stays 1) on the clock of the clock DUTs:
-        the clock pair's own energy per edge (CLK pin internal power) and the pin charges.
-        Arc energies are supply energy minus the quiet DUT's energy of the same edge minus
-        1/2 C VDD^2 (so the clock pin energy is not counted twice).
+        the clock pair's own energy per edge (CLK pin internal power) and the clock pins'
+        charges.  Arc energies are supply energy minus the quiet DUT's energy of the same edge
+        minus 1/2 C VDD^2 (so the clock pin energy is not counted twice).
 cons    per (clock slew, data slew) point: A_k low from the start of precharge, rising at
         offset o from the evaluate clock edge (50 %-50 %); other inputs high.  o is a *pass1*
         when Y never dips below (1-char.dyn_droop) VDD in evaluate and ends >= sim.high_min
@@ -28,18 +33,21 @@ cons    per (clock slew, data slew) point: A_k low from the start of precharge, 
         at the earliest o), hold = earliest o after which every o is clean0; searched in rounds
         of char.dyn_offsets offsets per pin and boundary down to char.dyn_resolution.
 leak    steady states: precharge (inputs high), evaluate held (inputs high, Y=1), evaluate
-        discharged (A0 low, Y=0); supplies ramped, current averaged over the last quarter of
-        char.leak_settle.
+        discharged (A0 low, Y=0), each reached by the clock and the input as in operation and
+        held until its power settles (leakage(): char.leak_hold, char.leak_agree,
+        char.leak_doublings).
 """
 from __future__ import annotations
 
 import re
+import tempfile
 from pathlib import Path
 
+from flow import vref
 from flow.common import verilog_ports
 
 from .bench import SLEW_FULL, Deck, cons_slews, corner_of, grid, load_grid, run_ngspice
-from .cells import Cell, boundary
+from .cells import Cell, boundary, expression
 
 CLK, CLKB = "CLK", "CLKB"
 
@@ -61,17 +69,41 @@ def load(name: str, gds_dir: Path, vdir=None) -> Cell:
     return c
 
 
+def evaluate_function(cell: Cell) -> dict:
+    """{output: Liberty function}: the value each output holds at the end of evaluate (CLK = 1,
+    CLKB = 0) for every data vector, from the Verilog model walked one clock cycle per vector
+    with the data inputs high in precharge (flow.vref.expected_clocked).  The model must give 1
+    in precharge for every vector (the 'HH' cell: docs/dynamic_liberty.md)."""
+    pre = {p: 1 for p in data_pins(cell)}
+    with tempfile.TemporaryDirectory() as d:
+        ins, outs, vecs, in_pre, in_eval = vref.expected_clocked(cell.name, Path(d), [CLK, CLKB], pre)
+    if any(v != (1,) * len(outs) for v in in_pre):
+        raise RuntimeError(f"verilog/{cell.name}.v: the model's outputs are not 1 in precharge")
+    return {o: expression(ins, [v for v, e in zip(vecs, in_eval) if e[j]]) for j, o in enumerate(outs)}
+
+
 def data_pins(cell: Cell) -> list[str]:
     return [p for p in cell.ins if p not in (CLK, CLKB)]
 
 
 def clock_pins_low(cell: Cell) -> list[str]:
     """The simulated data pins: the first and the last (the ends of the evaluation bank).
-    A tt probe of all eight: clock-arc delays within 6 %, A->Y delays within 1 %, the first
-    the slowest in both.  They are the clock benches' low input, the data benches' falling
-    input and the setup/hold benches' late input; every data pin gets the worse of the two."""
+    They are the setup/hold benches' late input; every data pin gets the worse of the two."""
     d = data_pins(cell)
     return [d[0], d[-1]]
+
+
+def clock_vectors(cell: Cell) -> list[tuple]:
+    """The clock benches' data vectors (the pins held low): the first and the last pin alone, and
+    the first k pins for every k from 2 to all.  The count of low inputs decides how fast Z
+    charges: one low input gives the slowest evaluate edge, every input low the slowest
+    precharge edge, and with a slow clock a few low inputs the slowest Y fall (Y starts to fall
+    before the clock's 50 % point); where a vector sits in the bank moves a figure by ~1 %
+    (one low input: up to 4 %, the first pin the slowest)."""
+    d = data_pins(cell)
+    out = [(d[0],), (d[-1],)]
+    out += [tuple(d[:k]) for k in range(2, len(d) + 1)]
+    return list(dict.fromkeys(out))
 
 
 # ---- deck pieces -------------------------------------------------------------------------
@@ -166,12 +198,15 @@ def _ramp(slew):
 
 def _arc_bench(cell, pexnet, corner, r, slew, load_pf, mid, window):
     """Deck of the clock and data DUTs at one clock/data slew; returns (bench, plan, times).
-    plan: [('clk'|'data', pin, k)] and the quiet DUT ('quiet', None, k)."""
+    plan: [('clk', vector, k)], [('data', pin, k)] and the quiet DUT ('quiet', None, k).
+    A clock DUT's low inputs fall with the grid's smallest slew and reach 0 V as the clock
+    pair's evaluate ramps start (no input is low in precharge: docs/dynamic_liberty.md); they
+    rise again with that slew, 50 % at the precharge clock's 50 %."""
     B = Bench(cell, pexnet, corner, r)
     rc, rm = _ramp(slew), _ramp(mid)
     fast = _ramp(r["char.slew_min"])
     lead = r["char.dyn_lead"]
-    te0 = lead + fast + 0.1
+    te0 = fast + 0.1
     tp0 = te0 + rc + window
     end1 = tp0 + rc + window
     ta0 = te0 + rm + lead
@@ -182,11 +217,10 @@ def _arc_bench(cell, pexnet, corner, r, slew, load_pf, mid, window):
     ck, cb = B.clock(rc, te0, tp0)
     mk, mb = B.clock(rm, te0, tpm)
     plan = []
-    for p in clock_pins_low(cell):
-        a = B.wave([(0, 1), (te0 - lead - fast, 1), (te0 - lead, 0), (tp0 + rc / 2 - fast / 2, 0),
-                    (tp0 + rc / 2 + fast / 2, 1)])
-        plan.append(("clk", p, B.dut(ck, cb, {p: a}, load_pf)))
-    for p in clock_pins_low(cell):
+    for v in clock_vectors(cell):
+        a = B.wave([(0, 1), (te0 - fast, 1), (te0, 0), (tp0 + rc / 2 - fast / 2, 0), (tp0 + rc / 2 + fast / 2, 1)])
+        plan.append(("clk", v, B.dut(ck, cb, {p: a for p in v}, load_pf)))
+    for p in data_pins(cell):
         a = B.wave([(0, 1), (ta0, 1), (ta0 + rc, 0), (tpm, 0), (tpm + rc, 1)])
         plan.append(("data", p, B.dut(mk, mb, {p: a}, load_pf, amm=(p,))))
     plan.append(("quiet", None, B.dut(ck, cb, {}, r["char.load_min"] * 1e-3, amm=(CLK, CLKB))))
@@ -335,7 +369,7 @@ def char_grid(cell, pexnet, corner, work, r, pr, slew_idx, load_idx=None, tag=""
 
 
 def point(cell, pexnet, corner, work, r, slew, load_pf) -> dict:
-    """The clock arcs at one (clock slew, load), worst over the low input as in the library:
+    """The clock arcs at one (clock slew, load), worst over the data vectors as in the library:
     {'clk_f': (delay, transition), 'clk_r': (...)} in ns."""
     sl = grid(r)
     mid = sl[len(sl) // 2]
@@ -494,22 +528,51 @@ def leak_states(cell) -> list[tuple[str, dict, str]]:
 
 
 def leakage(cell, pexnet, corner, work, r) -> list[float]:
-    B = Bench(cell, pexnet, corner, r)
-    ls = r["char.leak_settle"]
-    ks = []
-    for desc, vec, when, ev in leak_states(cell):
-        # precharged at power-up, evaluate from ls/4 (the held state is reached by evaluation)
-        ck, cb = B.clock(_ramp(r["char.slew_min"]), ls / 4 if ev else 10 * ls, 0)
-        k = str(B.D.n)
-        conn = {p: vec[p] for p in data_pins(cell)}
-        conn.update({CLK: ck, CLKB: cb, "Y": f"y{k}"})
-        B.D.dut(conn, f"PWL(0 0 1n {B.V})")
-        ks.append(k)
-    for k in ks:
-        B.m(f"l{k}", f"avg i(vd{k}) from={0.75 * ls}n to={ls}n")
+    """Settled leakage (nW) of the leak_states(), reached legally: supplies and the precharge
+    state from t = 0 (every input high), the evaluate states by an evaluate edge, the low input
+    falling after it.  Each state is held char.leak_hold; the VPWR+VPB power of the hold's last
+    tenth must agree with the tenth before within char.leak_agree (a dynamic cell's floating
+    internal nodes settle by leakage, over microseconds), else the hold is doubled, at most
+    char.leak_doublings times (then an error: no unsettled figure is written)."""
+    fast = _ramp(r["char.slew_min"])
+    te0 = 1.0                                       # ns: the evaluate ramp starts
+    tf0 = te0 + fast + 0.1                          # the low input's fall starts
+    h0 = tf0 + fast + 1.0                           # the hold starts
+    hold = r["char.leak_hold"]
     path = Path(work) / f"leak_{corner}.sp"
-    vals = B.run(path, [f"tran {ls / 400:g}n {ls}n"] + B.meas)
-    return [-_get(vals, f"l{k}", path) * B.V * 1e9 for k in ks]
+    for _ in range(int(r["char.leak_doublings"]) + 1):
+        B = Bench(cell, pexnet, corner, r)
+        stop = h0 + hold
+        ks = []
+        for desc, vec, when, ev in leak_states(cell):
+            ck, cb = B.clock(fast, te0 if ev else 2 * stop, 0)
+            data = {p: (1 if v else B.wave([(0, 1), (tf0, 1), (tf0 + fast, 0)])) for p, v in vec.items()}
+            k = str(B.D.n)
+            conn = {**data, CLK: ck, CLKB: cb, "Y": f"y{k}"}
+            B.D.dut(conn, f"{B.V}")
+            B.D.saves.append(f"y{k}")
+            ks.append(k)
+        for k in ks:
+            B.m(f"p{k}", f"avg i(vd{k}) from={h0 + 0.8 * hold:.6g}n to={h0 + 0.9 * hold:.6g}n")
+            B.m(f"l{k}", f"avg i(vd{k}) from={h0 + 0.9 * hold:.6g}n to={stop:.6g}n")
+            B.m(f"w{k}", f"find v(y{k}) at={h0 + 0.95 * hold:.6g}n")
+        # Gear integration: the trapezoidal rule rings on Y (a dynamic node, steps of hold/400)
+        # and its supply current never settles
+        vals = B.run(path, ["option method=gear", f"tran {hold / 400:g}n {stop:.6g}n"] + B.meas)
+        late = [-_get(vals, f"l{k}", path) * B.V * 1e9 for k in ks]
+        before = [-_get(vals, f"p{k}", path) * B.V * 1e9 for k in ks]
+        for (desc, vec, when, ev), k in zip(leak_states(cell), ks):
+            want = 0 if (ev and not all(vec.values())) else 1
+            y = _get(vals, f"w{k}", path) / B.V
+            if (y >= r["sim.high_min"]) if want else (y <= r["sim.low_max"]):
+                continue
+            raise RuntimeError(f"{path}: {cell.name} leakage state '{desc}': Y at {y:.2f} VDD, want {want}")
+        if all(abs(a - b) <= r["char.leak_agree"] * abs(a) for a, b in zip(late, before)):
+            return late
+        hold *= 2
+    bad = [d for (d, *_), a, b in zip(leak_states(cell), late, before) if abs(a - b) > r["char.leak_agree"] * abs(a)]
+    raise RuntimeError(f"{path}: {cell.name} leakage not settled after {int(r['char.leak_doublings'])} doublings "
+                       f"of the hold (states: {'; '.join(bad)})")
 
 
 # ---- assembly -----------------------------------------------------------------------------
@@ -544,7 +607,7 @@ def assemble(cell, r, pr, results: list[tuple]) -> dict:
                 arcs.setdefault(key, {}).update(d)
             quiet.update(val["quiet"])
             for s, v in val["q"].items():
-                q[s] = v
+                q.setdefault(s, {}).update(v)
         elif kind == "cons":
             cons[arg] = val
         else:
@@ -557,22 +620,19 @@ def assemble(cell, r, pr, results: list[tuple]) -> dict:
     T = {}
     for e in ("f", "r"):
         fam = f"clk_{e}"
-        # the clock arcs: worst over the low input (every A_k) per entry
-        T[fam] = {x: tab(lambda s, l, i=i: max(arcs[(fam, p)][(s, l)][i] for p in clock_pins_low(cell)))
+        # the clock arcs: worst over the data vectors (clock_vectors()) per entry
+        T[fam] = {x: tab(lambda s, l, i=i: max(arcs[(fam, v)][(s, l)][i] for v in clock_vectors(cell)))
                   for x, i in (("d", 0), ("t", 1), ("e", 2), ("db", 3))}
-    sim = clock_pins_low(cell)
-    worst = {x: tab(lambda s, l, i=i: max(arcs[("data_f", p)][(s, l)][i] for p in sim))
-             for x, i in (("d", 0), ("t", 1), ("e", 2))}
-    for p in pins:
-        T[("data_f", p)] = worst
+    for p in pins:          # each data pin its own A->Y tables
+        T[("data_f", p)] = {x: tab(lambda s, l, i=i, p=p: arcs[("data_f", p)][(s, l)][i])
+                            for x, i in (("d", 0), ("t", 1), ("e", 2))}
     mid = ns // 2
     pincap = {pin: q[mid][pin] for pin in (CLK, CLKB)}
-    qd = (max(v[0] for v in q["data"].values()), max(v[1] for v in q["data"].values()))
-    pincap.update({p: qd for p in pins})
+    pincap.update({p: q["data"][p] for p in pins})
     m = int(r["char.dyn_cons_n"])
     setup = {p: [[cons[(ic, ia)][p][0] for ia in range(m)] for ic in range(m)] for p in pins}
     hold = {p: [[cons[(ic, ia)][p][1] for ia in range(m)] for ic in range(m)] for p in pins}
     return {"slews": slews, "loads": loads, "cmax": pr["cmax"], "T": T, "pincap": pincap,
             "clock_energy": [quiet[s] for s in range(ns)], "setup": setup, "hold": hold,
-            "cons_slews": cons_slews(r), "leak": leak,
+            "cons_slews": cons_slews(r), "leak": leak, "function": evaluate_function(cell),
             "dref": {p: cons[(m // 2, m // 2)][p][3] for p in pins}}

@@ -2,19 +2,14 @@
 every entry type of its Liberty compared, the entries the characterizer got right agree, and
 planted faults fail.
 
-Measured once (module fixture, ~50 CPU-s), then every planted fault is judged by compare_cell()
-on a copy of the Liberty (measure_cell() with the first results as cache: only stimuli that the
-copy asks for and the first run did not make are simulated -- the setup/hold brackets of the
-swapped values).
-
-Known disagreements with lib/ (findings of this bench, reported, not asserted here):
-  * cell_rise at the middle point: the worst of the 255 side vectors is all-inputs-low (the
-    precharge edge fights eight input pfets), 7.7 % over the one-low vectors lib/ simulated;
-  * pin capacitance of A0 (and the rise of A1, A3, A5): lib/ gives every data pin the larger of
-    A0's and A7's charge (A7's), A0's own is 10 % lower;
-  * the evaluate-A0-low leakage state (lib/ measured it unsettled) and so cell_leakage_power;
-  * Y has no function.
+Measured once (module fixture, ~130 CPU-s), then
+every planted fault is judged by compare_cell() on a copy of the Liberty (measure_cell() with the
+first results as cache: only stimuli that the copy asks for and the first run did not make are
+simulated -- the setup/hold brackets of the swapped values) or on a copy of the measurements (the
+bench's own checks: side_vectors).
 """
+import copy
+import re
 import sys
 
 import pytest
@@ -141,16 +136,20 @@ def test_every_leakage_state_compared(bench):
 # ---- agreement where the characterizer is right ----------------------------------------------
 
 def test_clock_arcs_agree(bench):
+    """Every clock-arc entry is the worst over the vectors (the precharge edge's is all inputs
+    low, the evaluate edge's one input low), and the bench's own side-vector checks pass at the
+    full point: every vector makes a clean Y fall at the evaluate edge with the legal stimulus
+    (the low inputs reach 0 V as the clock ramps start), and the a-priori vectors of the other
+    points cover its worst."""
     cs = [c for c in bench["checks"] if c.pin == "Y" and c.related in ("CLK", "CLKB")
           and c.entry in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")]
     assert len(cs) == 2 * 4 * 4
-    # every point but the middle one of cell_rise (its worst vector is multi-low: side_vectors)
-    agree = [c for c in cs if not (c.entry == "cell_rise" and c.point == "3,3")]
-    assert all(c.ok for c in agree), lines(c for c in agree if not c.ok)
-    # the evaluate edge: the worst of every vector that makes it is a one-low vector
-    for k in ("cell_fall", "fall_transition", "fall_power"):
-        (sv,) = pick(bench["checks"], entry="side_vectors", sense=k)
-        assert sv.ok, sv.line()
+    assert all(c.ok for c in cs), lines(c for c in cs if not c.ok)
+    sv = pick(bench["checks"], entry="side_vectors")
+    assert len(sv) == 1 + 6 and all(c.ok for c in sv), lines(sv)
+    assert {c.point for c in sv} == {"middle"}
+    (c,) = pick(bench["checks"], entry="cell_rise", related="CLK", point="3,3")
+    assert "A0+A1+A2+A3+A4+A5+A6+A7 low" in c.note, c.line()
 
 
 def test_data_arcs_agree(bench):
@@ -161,12 +160,10 @@ def test_data_arcs_agree(bench):
 
 
 def test_pin_capacitance_agrees(bench):
-    for pin in ("CLK", "CLKB", "A7"):   # A7: the data pin whose charge lib/ holds for every data pin
+    for pin in ["CLK", "CLKB"] + DATA:
         for e in ("capacitance", "rise_capacitance", "fall_capacitance"):
             (c,) = pick(bench["checks"], entry=e, pin=pin)
             assert c.ok, c.line()
-    for pin in DATA:
-        assert len(pick(bench["checks"], pin=pin, entry="rise_capacitance")) == 1
 
 
 def test_constraints_agree(bench):
@@ -198,12 +195,18 @@ def test_function_and_leakage_judged_by_the_bench(bench):
     at twice that it fails (whatever lib/ holds today: its rows are in reports/unmet.md)."""
     c0 = TEXT.index(f'cell ("{CELL}")')
     y = TEXT.index('pin ("Y")', c0)
-    d = TEXT.index('direction : "output";', y) + len('direction : "output";')
+    end = TEXT.index("timing () {", y)
+    body = re.sub(r'\n\s*function : "[^"]*";', "", TEXT[y:end])
+    d = body.index('direction : "output";') + len('direction : "output";')
 
     def with_function(f):
-        return TEXT[:d] + (f'\n            function : "{f}";' if f else "") + TEXT[d:]
-    assert 'function' not in TEXT[y:d]
-    for f, ok in (("(A0&A1&A2&A3&A4&A5&A6&A7)", True), ("(A0|A1)", False), ("", False)):
+        return TEXT[:y] + body[:d] + (f'\n            function : "{f}";' if f else "") + body[d:] + TEXT[end:]
+    (fn,) = pick(bench["checks"], entry="function")
+    # Y at the end of evaluate of every cycle: 255 vectors and the quiet one at the full point,
+    # at least the 21 a-priori vectors and the quiet one at the other three
+    assert fn.ok and fn.bench >= 256 + 3 * 22 and "Y = (A0&A1&A2&A3&A4&A5&A6&A7)" in fn.where, fn.line()
+    for f, ok in (("(A0&A1&A2&A3&A4&A5&A6&A7)", True), ("(A0|A1)", False), ("(A0&A1&A2&A3&A4&A5&A6)", False),
+                  ("", False)):
         _, got = judge(bench, with_function(f), f"fn{len(f)}")
         (c,) = pick(got, entry="function")
         assert c.ok == ok, (f, c.line())
@@ -218,6 +221,109 @@ def test_function_and_leakage_judged_by_the_bench(bench):
 
 
 # ---- planted faults ------------------------------------------------------------------------------
+
+def _pwl_at(pts, t):
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return pts[-1][1]
+
+
+def test_clock_arc_stimulus_is_the_legal_one():
+    """The clock-arc cycle's waveforms (no simulation), as docs/dynamic_liberty.md defines them:
+    every input high through precharge; the low inputs fall with the table's smallest slew and
+    reach 0 V exactly as the clock ramps start, then rise crossing 50 % at the precharge
+    instant; the other inputs stay high; CLK and CLKB cross 50 % together."""
+    lib = liberty.parse_text(TEXT, "tt.lib")
+    plan = dynamic.Plan(lib, liberty.cells(lib)[CELL], corner_of(TT), R)
+    V = corner_of(TT).vdd
+    x = plan.clk(plan.slews[3], plan.loads[3], ("A2", "A5"))
+    w = x.layout(x.lead())
+    ev0, te, tp = x.ev0, x.te, x.tp
+    assert _pwl_at(w["CLK"], ev0) == 0 and _pwl_at(w["CLKB"], ev0) == V
+    assert abs(_pwl_at(w["CLK"], te) - V / 2) < 1e-9 and abs(_pwl_at(w["CLKB"], te) - V / 2) < 1e-9
+    for pin in ("A2", "A5"):
+        ramp = plan.thr.ramp(min(plan.slews), False)
+        assert _pwl_at(w[pin], ev0 - ramp - 1e-15) == V and abs(_pwl_at(w[pin], ev0)) < 1e-9
+        assert abs(_pwl_at(w[pin], ev0 - ramp / 2) - V / 2) < 1e-6
+        assert _pwl_at(w[pin], (ev0 + tp) / 2) == 0 and abs(_pwl_at(w[pin], tp) - V / 2) < 1e-6
+    for pin in set(DATA) - {"A2", "A5"}:
+        assert {v for t, v in w[pin]} == {V}
+
+
+def _full(bench):
+    lib = liberty.parse(LIB)
+    plan = dynamic.Plan(lib, liberty.cells(lib)[CELL], bench["corner"], R)
+    return lib, plan, [(s, c, role) for s, c, role in plan.clock_points() if role]
+
+
+def test_side_vectors_catch_a_vector_the_other_points_miss(bench):
+    """Planted in a copy of the measurements: at the full point a vector that the other points
+    would not simulate is made the slowest evaluate edge (its delay 1.2 x the worst): the
+    side-vector check of cell_fall fails and names it (and so does the Liberty's cell_fall
+    there); one vector without a Y fall at the evaluate edge fails the clean-fall check."""
+    lib, plan, full = _full(bench)
+    assert len(full) == 1
+    cell = liberty.cells(lib)[CELL]
+    for s, c, role in full:
+        res = copy.deepcopy(bench["res"])
+        items = res["items"]
+
+        def get(it):
+            return items.get(it.key)
+        side = plan.side_set(get, leave_out=(s, c))
+        v = ("A1", "A4", "A6")
+        assert v not in side and len(side) >= 21
+        worst = max(items[plan.clk(s, c, u).key]["ev"]["delay"] for u in plan.every_vector())
+        items[plan.clk(s, c, v).key]["ev"]["delay"] = 1.2 * worst
+        got = dynamic.compare_cell(lib, cell, res, bench["corner"], R)
+        (sv,) = [x for x in pick(got, entry="side_vectors", sense="cell_fall", point=role)]
+        assert not sv.ok and "A1+A4+A6" in sv.note, sv.line()
+        others = [x for x in pick(got, entry="side_vectors", point=role) if x.sense != "cell_fall"]
+        assert all(x.ok for x in others), lines(others)
+        res = copy.deepcopy(bench["res"])
+        x = res["items"][plan.clk(s, c, v).key]
+        x["ev"], x["y_pre"] = None, 0.2
+        got = dynamic.compare_cell(lib, cell, res, bench["corner"], R)
+        (sv,) = [x for x in pick(got, entry="side_vectors", point=role) if "every vector" in x.where]
+        assert not sv.ok and "3 low: 1 of 56" in sv.note, sv.line()
+
+
+def test_other_points_carry_every_vector_that_can_be_worst(bench):
+    """At the points not simulated in full the bench has the a-priori vectors (each input low
+    alone; the first and the last k inputs low) and each full point's worst, and takes their
+    worst: the precharge edge's is every input low.  Planted: cell_rise at such a point set to
+    the worst of the one-low vectors (the one-low worst taken for the worst over the vectors)
+    fails there."""
+    lib, plan, full = _full(bench)
+    items = bench["res"]["items"]
+    g = [g for p, g in liberty.timing_groups(liberty.cells(lib)[CELL])
+         if p == "Y" and g.attr("related_pin") == "CLK" and g.attr("timing_type") == "falling_edge"][0]
+    t = liberty.table(g.sub("cell_rise")[0], lib)
+    s, c = t.index_1[1] * plan.units.time, t.index_2[1] * plan.units.cap
+    assert (s, c) not in [(a, b) for a, b, _ in full]
+    have = {k.split("|")[3] for k in items if k.startswith(f"clk|{dynamic.sci(s)}|{dynamic.sci(c)}|")}
+    allv = "A0.A1.A2.A3.A4.A5.A6.A7"
+    assert {".".join(v) for v in plan.a_priori()} <= have and allv in have and len(plan.a_priori()) == 21
+    one = max(items[plan.clk(s, c, (p,)).key]["pr"]["delay"] for p in DATA) / plan.units.time
+    (ok,) = pick(bench["checks"], entry="cell_rise", related="CLK", point="1,1")
+    assert ok.ok and "A0+A1+A2+A3+A4+A5+A6+A7 low" in ok.note and ok.bench > 1.06 * one, ok.line()
+    text = plant_lib.set_entry(TEXT, CELL, "Y", "CLK", "cell_rise", 1, 1, one, sense="falling_edge")
+    _, got = judge(bench, text, "onelow")
+    (c1,) = pick(got, entry="cell_rise", related="CLK", point="1,1")
+    assert not c1.ok, c1.line()
+
+
+def test_pin_capacitance_is_each_pins_own(bench):
+    """Planted: A0 carrying A7's capacitance (the characterizer once simulated two data pins and
+    gave every pin the larger) fails; A3's doubled fails; the other pins still agree."""
+    cap = {p: pick(bench["checks"], entry="capacitance", pin=p)[0].liberty for p in DATA}
+    assert cap["A7"] > 1.05 * cap["A0"], cap
+    for pin, factor in (("A0", cap["A7"] / cap["A0"]), ("A3", 2.0)):
+        _, got = judge(bench, plant_lib.scale_pin_cap(TEXT, CELL, pin, factor), f"cap{pin}")
+        bad = [c for c in got if c.entry in ("capacitance", "rise_capacitance", "fall_capacitance") and not c.ok]
+        assert bad and {c.pin for c in bad} == {pin}, lines(bad)
+
 
 def test_setup_and_hold_swapped(bench):
     where = dict(pin="A0", related="CLK")
@@ -244,6 +350,17 @@ def test_clock_arc_fall_power_doubled(bench):
     after = pick(got, entry="fall_power", pin="Y", related="CLK")
     assert len(after) == 4 and not any(c.ok for c in after), lines(after)
     assert all(c.ok for c in pick(got, entry="rise_power", pin="Y", related="CLK"))
+
+
+def test_data_arc_fall_power_is_each_pins_own(bench):
+    """Each data pin's A->Y energy against its own stimulus: A3's doubled fails at every point,
+    the other pins' groups still agree."""
+    res, got = judge(bench, plant_lib.scale_power(TEXT, CELL, "Y", "A3", "fall_power", 2.0), "a3power")
+    assert set(res["items"]) == set(bench["res"]["items"])
+    after = pick(got, entry="fall_power", pin="Y", related="A3")
+    assert len(after) == 4 and not any(c.ok for c in after), lines(after)
+    others = [c for c in got if c.entry == "fall_power" and c.related in set(DATA) - {"A3"}]
+    assert len(others) == 7 * 4 and all(c.ok for c in others), lines(c for c in others if not c.ok)
 
 
 def test_clock_arc_cell_fall_halved(bench):

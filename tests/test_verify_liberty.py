@@ -58,7 +58,7 @@ def test_reads_every_cell_arc_and_table(corner):
     shapes = {L.table(t, lib).shape for g in arcs + powers for t in g.groups}
     assert shapes == {(7, 7), (3, 3), (7,)}
     outs = [(c, p) for c in cells.values() for p in c.sub("pin") if p.attr("function") is not None]
-    assert len(outs) == text.count("function : ") == 20
+    assert len(outs) == text.count("function : ") == 21
     for cell, p in outs:
         inputs = {q.name for q in cell.sub("pin") if q.attr("direction") == "input"}
         assert L.expr(p.attr("function")).pins <= inputs, (cell.name, p.name)
@@ -80,7 +80,7 @@ def test_tt_attributes_and_a_2d_table():
     assert nand.args == ["umc_nand2_1"] and nand.name == "umc_nand2_1"
     assert nand.line == line_of(TT_TEXT, 'cell ("umc_nand2_1")') and nand.path == str(TT)
     pins = {p.name: p for p in nand.sub("pin")}
-    assert pins["A"].attrs["capacitance"] == "0.00239288" and float(pins["A"].attr("capacitance")) == 0.00239288
+    assert pins["A"].attrs["capacitance"] == "0.00239284" and float(pins["A"].attr("capacitance")) == 0.00239284
     assert pins["Y"].attr("function") == "(!A | !B)" and pins["Y"].attr("direction") == "output"
     t = arc(lib, "umc_nand2_1", "Y", "A")
     assert t.kind == "timing" and t.args == [] and t.name == ""
@@ -98,7 +98,7 @@ def test_tt_attributes_and_a_2d_table():
     assert len(rows) == 7 and rows[0].startswith("0.0395647, ") and rows.lines[6] == rows.line + 6
     assert rows.line == line_of(TT_TEXT, "values(", nand_at)
     leak = {w: v for w, v, _ in L.leakage_groups(nand)}
-    assert leak == {"!A&!B": 0.0060595, "!A&B": 1.82338, "A&!B": 0.00606004, "A&B": 0.76669}
+    assert leak == {"!A&!B": 0.00370773, "!A&B": 0.0109468, "A&!B": 0.00605786, "A&B": 0.766687}
     assert [p for p, _ in L.power_groups(nand)] == ["Y", "Y"]
     assert [g.attr("related_pin") for _, g in L.power_groups(nand)] == ["A", "B"]
 
@@ -114,7 +114,7 @@ def test_pdl_and8_1d_energy_table_and_constraints():
     tmpl = one([g for g in lib.sub("power_lut_template") if g.name == "umc_energy_slew"])
     assert tb.index_2 == [] and tb.shape == (7,) and len(tb.values) == 1 and len(tb.values[0]) == 7
     assert tb.index_1 == [float(x) for x in tmpl.cattrs["index_1"][0][0].split(",")] and len(tb.index_1) == 7
-    assert tb.at(0) == -0.00327328 and tb.at(6) == -0.00325476 and tb.values[0][6] == -0.00325476
+    assert tb.at(0) == -0.00304576 and tb.at(6) == -0.0030271 and tb.values[0][6] == -0.0030271
     with pytest.raises(IndexError):
         tb.at(0, 1)
     setup = arc(lib, "umc_pdl_and8", "A0", "CLK", "setup_rising")
@@ -274,10 +274,10 @@ def test_missing_binary_and_empty_file(tmp_path):
 
 def test_damaged_real_library_names_its_line(tmp_path):
     at = TT_TEXT.index('cell ("umc_nand2_1")')
-    cut = TT_TEXT.index("capacitance : 0.00239288;", at) + len("capacitance : 0.00239288")
+    cut = TT_TEXT.index("capacitance : 0.00239284;", at) + len("capacitance : 0.00239284")
     p = bad_lib(tmp_path, TT_TEXT[:cut] + TT_TEXT[cut + 1:])
     e = parse_error(p)
-    assert e.line == line_of(TT_TEXT, "capacitance : 0.00239288;", at) and "missing ';'" in e.what
+    assert e.line == line_of(TT_TEXT, "capacitance : 0.00239284;", at) and "missing ';'" in e.what
     row = TT_TEXT.index('"0.05514, ', at)
     p = bad_lib(tmp_path, TT_TEXT[:row + 1] + "O" + TT_TEXT[row + 2:])
     lib = L.parse(p)
@@ -360,7 +360,7 @@ def test_plant_scale_pin_cap():
     after = check_plant(TT_TEXT, plant_lib.scale_pin_cap(TT_TEXT, "umc_nand2_1", "A", 2.5), exp,
                         [pin.attr_lines[n] for n in names])
     a = one([p for p in L.cells(after)["umc_nand2_1"].sub("pin") if p.name == "A"])
-    assert float(a.attr("capacitance")) == pytest.approx(0.00239288 * 2.5, rel=1e-6)
+    assert float(a.attr("capacitance")) == pytest.approx(0.00239284 * 2.5, rel=1e-6)
 
 
 def test_plant_scale_leakage():
@@ -369,12 +369,12 @@ def test_plant_scale_leakage():
     g.attrs["value"] = "%.6g" % (v * 10)
     after = check_plant(TT_TEXT, plant_lib.scale_leakage(TT_TEXT, "umc_nand2_1", "A&B", 10), exp,
                         [g.attr_lines["value"]])
-    assert dict((x[0], x[1]) for x in L.leakage_groups(L.cells(after)["umc_nand2_1"]))["A&B"] == pytest.approx(7.6669)
+    assert dict((x[0], x[1]) for x in L.leakage_groups(L.cells(after)["umc_nand2_1"]))["A&B"] == pytest.approx(7.66687)
 
 
 def test_plant_scale_power():
     for cell, pin, rel, which, nth in (("umc_nand2_1", "Y", "B", "fall_power", 0),
-                                       ("umc_xor2_1", "Y", "A", "rise_power", 1),
+                                       ("umc_xor2_1", "Y", "B", "rise_power", 0),
                                        ("umc_pdl_and8", "CLK", None, "rise_power", 0)):
         exp = L.parse_text(TT_TEXT)
         g = [g for p, g in L.power_groups(L.cells(exp)[cell]) if p == pin and g.attr("related_pin") == rel][nth]

@@ -29,7 +29,7 @@ def test_dynamic_cells_are_library_cells():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_has_the_clocked_model(corner):
+def test_liberty_has_the_clocked_model(corner, umc_gds):
     lib = libread.parse(lib_path(corner))
     for name in CELLS:
         c, tg = _groups(lib, name)
@@ -37,7 +37,11 @@ def test_liberty_has_the_clocked_model(corner):
         for clk in ("CLK", "CLKB"):
             assert pins[clk].attrs.get("clock") == "true"
             assert float(pins[clk].attrs["capacitance"]) > 0
-        assert "function" not in pins["Y"].attrs           # not a combinational AND for synthesis
+        # Y's function: its value at the end of evaluate (docs/dynamic_liberty.md "Function"),
+        # the model's evaluated function; synthesis keeps off the cell (block/run.py -dont_use)
+        data = [p for p in pins if p not in ("CLK", "CLKB", "Y")]
+        assert pins["Y"].attrs.get("function") == dynamic.evaluate_function(dynamic.load(name, umc_gds.parent))["Y"] \
+            == "(" + "&".join(data) + ")"
         kinds = {(p, t.attrs["related_pin"], t.attrs["timing_type"]): t for p, t in tg}
         # evaluate edge -> Y fall only, precharge edge -> Y rise only
         for key, tab in (((("Y", "CLK", "rising_edge")), "cell_fall"), (("Y", "CLK", "falling_edge"), "cell_rise"),
@@ -45,7 +49,8 @@ def test_liberty_has_the_clocked_model(corner):
             t = kinds[key]
             other = "cell_rise" if tab == "cell_fall" else "cell_fall"
             assert t.find(tab) and not t.find(other), key
-        data = [p for p in pins if p not in ("CLK", "CLKB", "Y")]
+        # every data pin its own charge (the bank's wiring makes A0 and A7 differ)
+        assert len({pins[p].attrs["rise_capacitance"] for p in data}) > 1
         for p in data:
             t = kinds[("Y", p, "combinational")]
             assert t.attrs["timing_sense"] == "positive_unate" and t.find("cell_fall") and not t.find("cell_rise")
@@ -56,7 +61,9 @@ def test_liberty_has_the_clocked_model(corner):
             assert kinds[(p, "CLKB", "setup_falling")] and kinds[(p, "CLKB", "hold_falling")]
         ip = pins["CLK"].one("internal_power")
         assert ip.find("rise_power") and ip.find("fall_power")
-        assert len(c.find("leakage_power")) == 3 and float(c.attrs["cell_leakage_power"]) > 0
+        states = [float(g.attrs["value"]) for g in c.find("leakage_power")]
+        assert len(states) == 3 and all(v > 0 for v in states)
+        assert abs(float(c.attrs["cell_leakage_power"]) - sum(states) / 3) <= 1e-5 * max(states)
 
 
 # ---- OpenSTA: a path through the dynamic cell ------------------------------------------------
@@ -182,3 +189,24 @@ def test_verilog_specify_names_the_liberty_arcs():
             pat = (rf"\$setup\(posedge {p}, {e} {rel}," if kind == "setup"
                    else rf"\$hold\({e} {rel}, posedge {p},")
         assert re.search(pat, text), (p, rel, tt)
+
+
+# ---- the characterizer's leakage states --------------------------------------------------------
+
+def test_leakage_states_are_settled_or_an_error(umc_gds, tmp_path):
+    """char.dynamic.leakage(): each state reached as in operation and held until the power of the
+    hold's last tenth agrees with the tenth before (char.leak_*).  With the table's rows it gives
+    three settled states (the A0-low one below the held-high ones at tt); planted: a 1 ns hold
+    and no doubling cannot settle the A0-low state, which is an error, not a figure."""
+    from flow.sim import pex
+    from umcheck import rules as rules_mod
+    cell = dynamic.load(CELL, umc_gds.parent)
+    net, _ = pex(umc_gds.parent / f"{CELL}.gds", CELL, tmp_path / "pex")
+    r = rules_mod.load()
+    got = dynamic.leakage(cell, net, "tt_025C_1v80", tmp_path, r)
+    assert len(got) == 3 and all(v > 0 for v in got) and got[2] < 0.5 * min(got[:2]), got
+    bad = rules_mod.Rules(r)
+    bad.update({"char.leak_hold": 1.0, "char.leak_doublings": 0})
+    (tmp_path / "bad").mkdir()
+    with pytest.raises(RuntimeError, match="not settled after 0 doublings.*A0 low"):
+        dynamic.leakage(cell, net, "tt_025C_1v80", tmp_path / "bad", bad)

@@ -59,7 +59,7 @@ SCHEMA: dict[str, str] = {
     # char: Liberty characterization (char/)
     "char.slew_min": "ns", "char.slew_max": "ns", "char.grid_n": "count", "char.load_min": "fF",
     "char.max_transition": "ns", "char.probe_load": "fF", "char.settle": "ns", "char.tstep": "ps",
-    "char.leak_settle": "ns",
+    "char.leak_hold": "ns", "char.leak_agree": "ratio", "char.leak_doublings": "count",
     "char.probe_step": "ps", "char.cmax_steps": "count", "char.cmax_agree": "ratio", "char.steps_per_edge": "count",
     "char.settle_trans": "ratio",
     "char.dyn_lead": "ns", "char.dyn_eval": "ns", "char.dyn_droop": "ratio", "char.dyn_pushout": "ratio",

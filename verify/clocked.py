@@ -249,23 +249,29 @@ def _settled(t, y, V, at, settle):
 
 
 class ClockItem(Item):
-    """One evaluate + precharge cycle with the data vector `lows` (pins low; () = quiet)."""
+    """One evaluate + precharge cycle with the data vector `lows` (pins low; () = quiet).  The
+    data inputs are high through precharge; the low ones fall with the ramp `drop` (0-100 %),
+    reaching 0 V as the clock pair's evaluate ramps start (not earlier: an input low in
+    precharge is not a legal stimulus), and rise again with the ramp `ret`, crossing their delay
+    threshold at the precharge instant."""
     kind = "clk"
 
-    def __init__(self, clock: Clock, slew, load, lows, ret_ramp, pins, thr, V):
+    def __init__(self, clock: Clock, slew, load, lows, drop, ret, pins, thr, V):
         key = f"clk|{sci(slew)}|{sci(load)}|{'.'.join(lows)}"
         super().__init__(key, ("clk", sci(slew), sci(load)))
-        self.ck, self.slew, self.load, self.lows, self.rf = clock, slew, load, tuple(lows), ret_ramp
+        self.ck, self.slew, self.load, self.lows = clock, slew, load, tuple(lows)
+        self.df, self.rf = drop, ret
         self.pins, self.thr, self.V = pins, thr, V
         self.we = self.wp = _w0(load)
 
     def lead(self):
-        return T0 + self.ck.lead
+        return T0 + self.ck.lead + (self.df if self.lows else 0.0)
 
     def layout(self, anchor):
         ck = self.ck
         self.te = anchor
-        self.ev0 = self.te - ck.lead
+        self.ev0 = self.te - ck.lead                    # the clock pair's evaluate ramps start
+        self.low0 = self.ev0                            # the low inputs are at 0 V from here
         self.pre0 = self.te + ck.tail + self.we
         self.tp = self.pre0 + ck.lead
         self.stop = self.tp + ck.tail + self.wp
@@ -273,8 +279,8 @@ class ClockItem(Item):
         V = self.V
         w = {CLK: c, CLKB: cb}
         for p in self.pins.data:
-            w[p] = ([(0, 0.0)] + _rise(self.tp, self.rf, self.thr.delay_in_rise, V)) if p in self.lows \
-                else [(0, V), (1, V)]
+            w[p] = ([(0, V), (self.low0 - self.df, V), (self.low0, 0.0)] +
+                    _rise(self.tp, self.rf, self.thr.delay_in_rise, V)) if p in self.lows else [(0, V), (1, V)]
         return w
 
     def anchors(self):
@@ -287,6 +293,7 @@ class ClockItem(Item):
     def measure(self, w, k, r):
         t, y, V, thr = w["time"], w[f"v(y{k})"], self.V, self.thr
         res = {"y_pre": M.value_at(t, y, self.ev0) / V, "y_eval_end": M.value_at(t, y, self.pre0) / V,
+               "y_pre_min": M.extreme(t, y, 0.0, self.ev0, True) / V,
                "y_end": M.value_at(t, y, self.stop) / V,
                "e_eval": _energy(w, k, self.ev0, self.pre0, V), "e_pre": _energy(w, k, self.pre0, self.stop, V),
                "ev": _edge(t, y, V, thr, self.ev0, self.pre0, self.te),

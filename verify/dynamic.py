@@ -14,11 +14,15 @@ waveforms (verify.measure).  Stimuli (the Liberty's thresholds, slew derate and 
   * clock pair: CLK and CLKB complementary ramps of the point's slew whose delay thresholds are
     crossed at one instant (a CLKB arc is measured from CLKB's crossing, the same instant);
     evaluate = CLK rising / CLKB falling, precharge = CLK falling / CLKB rising;
-  * clock arc: one evaluate + precharge cycle; the data vector is the precharge state (DC, the
-    low inputs low from the start of precharge, as the constraint benches of the docs), the low
-    inputs return high at the precharge instant with the clock table's smallest slew.  The 8
-    one-low vectors at every table point, all 255 vectors at the middle point; a quiet cycle
-    (every input high) at each point: the arc energies are minus its energy and 1/2 C VDD^2;
+  * clock arc: one evaluate + precharge cycle; the data vector is the set of inputs low at the
+    evaluate edge: every input high through precharge, the low ones falling with the clock
+    table's smallest slew so that they reach 0 V as the clock ramps start (no input is low in
+    precharge: docs/dynamic_liberty.md "The clock-arc stimulus"), returning high at the
+    precharge instant with that slew.  All 255 vectors at the full point (the middle point of
+    the clock tables); at the other points the a-priori vectors (each input low alone; the
+    first and the last k inputs low for every k) and the full point's worst vector per table
+    kind and direction; a quiet cycle (every input high) at each point: the arc energies are
+    minus its energy and 1/2 C VDD^2;
   * data arc: evaluate running (middle clock slew, every input high), A_k falls (Y falls), then
     rises again in the same evaluate (Y must not rise: the measured sense); for the pin
     capacitance A_k rises instead with the next precharge (threshold at the clock instant) at
@@ -44,13 +48,13 @@ is made to work at this charge scale (chgtol 1e-18 C, trtol 1; reltol 1e-4 for t
 stimuli, whose pass/fail compares two delays to 1e-4); the largest step elsewhere is TMAX.
 
 What the Liberty must hold: a group without `when` the WORST over its sensitizing vectors (the
-clock arcs: every vector with an input low that makes Y move at the edge), a constraint the worst
-over every data pin, a pin capacitance the pin's own charge, a table kind only for the direction
-Y is measured to move.
+clock arcs: every vector with an input low that makes Y move at the edge; [side_vectors] tests
+at the full point that the a-priori vectors simulated elsewhere would have found that worst), a
+constraint the worst over every data pin, a pin capacitance the pin's own charge, a table kind
+only for the direction Y is measured to move, a function that is Y at the end of evaluate.
 
-Differences from char/ by design: held inputs are driven by their own sources, not tied to the
-cell's supply, so their coupling charge is not the cell's energy (the quiet clock energy is 7 %
-below lib/, within the power tolerance).
+Held inputs are driven by their own sources, not tied to the cell's supply, so their coupling
+charge is not the cell's energy.
 """
 from __future__ import annotations
 
@@ -113,6 +117,43 @@ def _cons_axes(group, lib):
     return axes(group, lib, ("related_pin_transition", "constrained_pin_transition"))
 
 
+FULL = "middle"             # the role of a clock point where every vector is simulated
+# what a clock-arc table kind takes from a cycle's edge dict e (and the cycle x): the quantity whose
+# worst (largest) over the vectors the Liberty must hold
+QUANTITIES = {"cell": lambda x, e, ph: e["delay"], "transition": lambda x, e, ph: e["trans"],
+              "power": lambda x, e, ph: x["e_eval" if ph == "ev" else "e_pre"]}
+
+
+def edge_values(plan, get, s, c, vecs, phase, rising, quantity):
+    """({vector: value}, [(vector, why)]) of `quantity` over the vectors at clock point (s, c)
+    whose cycle makes Y move in direction `rising` at the edge `phase` ('ev' / 'pr'); the
+    energy is the cycle's raw supply energy of that edge (the quiet cycle and 1/2 C VDD^2 are
+    the same for every vector of the point).  get: item -> result or None."""
+    fn = QUANTITIES[quantity]
+    out, missing = {}, []
+    for v in vecs:
+        x = get(plan.clk(s, c, v))
+        if x is None or "why" in x:
+            missing.append((v, None if x is None else x["why"]))
+            continue
+        e = x[phase]
+        if e and "delay" in e and e["rising"] == rising:
+            out[v] = fn(x, e, phase)
+    return out, missing
+
+
+def worst_vectors(plan, get, s, c, vecs) -> dict:
+    """{(phase, rising, quantity): the vector with the largest value} at clock point (s, c)."""
+    out = {}
+    for phase in ("ev", "pr"):
+        for rising in (False, True):
+            for q in QUANTITIES:
+                vals, _ = edge_values(plan, get, s, c, vecs, phase, rising, q)
+                if vals:
+                    out[(phase, rising, q)] = max(vals, key=lambda v: (vals[v], -vecs.index(v)))
+    return out
+
+
 class Plan:
     """Every stimulus the Liberty's groups ask for, as Items (by key), and how to find them."""
 
@@ -144,7 +185,11 @@ class Plan:
         self.s_mid = self.slews[len(self.slews) // 2]
         self.c_mid = self.loads[len(self.loads) // 2]
         self.c_min = self.loads[0]
-        self.ret = self.thr.ramp(min(self.slews), True)      # the data inputs' return at precharge
+        # a clock-arc vector's low inputs (docs/dynamic_liberty.md): they fall with the grid's
+        # smallest slew, reaching 0 V as the evaluate ramps start, and return with it at the
+        # precharge instant
+        self.drop = self.thr.ramp(min(self.slews), False)
+        self.ret = self.thr.ramp(min(self.slews), True)
 
     def clock(self, slew) -> Clock:
         k = sci(slew)
@@ -156,7 +201,8 @@ class Plan:
         return self.items.setdefault(item.key, item)
 
     def clk(self, slew, load, lows) -> Item:
-        return self.add(ClockItem(self.clock(slew), slew, load, tuple(lows), self.ret, self.pins, self.thr, self.V))
+        return self.add(ClockItem(self.clock(slew), slew, load, tuple(lows), self.drop, self.ret,
+                                  self.pins, self.thr, self.V))
 
     def data(self, pin, slew, load, rise_in) -> Item:
         return self.add(DataItem(self.clock(self.s_mid), pin, slew, load, rise_in, self.pins, self.thr, self.V))
@@ -167,40 +213,71 @@ class Plan:
     def leak(self, mode, lows) -> Item:
         return self.add(LeakItem(self.clock(min(self.slews)), mode, lows, self.pins, self.thr, self.V))
 
-    # -- vectors
+    # -- vectors (tuples of the pins held low)
     def one_low(self):
         return [(p,) for p in self.pins.data]
 
-    def all_low(self):
+    def every_vector(self):
+        """Every vector with at least one input low (255 for eight inputs), fewest lows first."""
         d = self.pins.data
         out = []
         for n in range(1, len(d) + 1):
             out += list(itertools.combinations(d, n))
         return out
 
-    def clock_points(self) -> list[tuple[float, float, bool]]:
-        """(slew, load, all vectors) of the clock-arc cycles: the points of every Y table related
-        to a clock pin, and the max_capacitance point."""
+    def a_priori(self):
+        """The vectors simulated at every clock point whatever the full points found: each input
+        low alone, and for every count k >= 2 of low inputs the first k and the last k inputs low
+        (the count sets how fast Z charges; the ends of the bank bound the position)."""
+        d = self.pins.data
+        out = self.one_low()
+        for k in range(2, len(d) + 1):
+            for v in (tuple(d[:k]), tuple(d[-k:])):
+                if v not in out:
+                    out.append(v)
+        return out
+
+    def clock_points(self) -> list[tuple[float, float, str]]:
+        """(slew, load, role) of the clock-arc cycles: the points of every Y table related to a
+        clock pin, and the max_capacitance point.  Role FULL (the middle point of a table): every
+        vector is simulated there; '' (the other points): the a-priori vectors and the worst
+        vectors of the full points (side_set())."""
         P, u = self.pins, self.units
         pts = {}
+
+        def put(t, sw):
+            n, m = _shape(t, sw)
+            for i, j in points2(n, m):
+                s, c, _ = _at(t, i, j, sw)
+                key = (s * u.time, c * u.cap)
+                if (i, j) == (n // 2, m // 2) or key not in pts:
+                    pts[key] = FULL if (i, j) == (n // 2, m // 2) else pts.get(key, "")
         for g, tg, t, sw in self.ytables:
-            if g.attr("related_pin") not in P.clocks:
-                continue
-            n, m = _shape(t, sw)
-            for i, j in points2(n, m):
-                s, c, _ = _at(t, i, j, sw)
-                key = (s * u.time, c * u.cap)
-                pts[key] = pts.get(key, False) or (i, j) == (n // 2, m // 2)
+            if g.attr("related_pin") in P.clocks:
+                put(t, sw)
         for g, tg, t, sw in self._ypower(P.clocks):
-            n, m = _shape(t, sw)
-            for i, j in points2(n, m):
-                s, c, _ = _at(t, i, j, sw)
-                key = (s * u.time, c * u.cap)
-                pts[key] = pts.get(key, False) or (i, j) == (n // 2, m // 2)
+            put(t, sw)
         cmax = self.max_cap()
         if cmax is not None:
-            pts.setdefault((self.s_mid, cmax), False)
+            pts.setdefault((self.s_mid, cmax), "")
         return [(s, c, a) for (s, c), a in sorted(pts.items())]
+
+    def full_points(self) -> list[tuple[float, float]]:
+        return [(s, c) for s, c, a in self.clock_points() if a]
+
+    def side_set(self, get, leave_out=None) -> list[tuple]:
+        """The vectors of the other clock points: the a-priori ones and, per table kind and
+        direction, the worst vector of each full point (get: item -> result or None), but the
+        full point `leave_out` (s, c) (the test of that choice at that point)."""
+        out = list(self.a_priori())
+        for s, c in self.full_points():
+            if (s, c) == leave_out:
+                continue
+            for v in worst_vectors(self, get, s, c, self.every_vector()).values():
+                if v not in out:
+                    out.append(v)
+        return out
+
 
     def _ypower(self, related):
         out = []
@@ -450,18 +527,20 @@ def measure_cell(lib, cell, netlist: Path, corner: Corner, run: Path, r, cache: 
 
     try:
         P = plan.pins
-        # 1. clock arcs: the 8 one-low vectors at every point, every vector at the middle point,
-        #    and the quiet cycle (every input high) at each point for the arc energies
+        # 1. clock arcs: every vector at the full point (the middle point of the clock tables); at
+        #    the other points the a-priori vectors (each input low alone, the first and the last k
+        #    inputs low for every k) and the full point's worst vectors; the quiet cycle (every
+        #    input high) at each point for the arc energies
         pts = plan.clock_points()
-        mid = [(s, c) for s, c, a in pts if a]
-        for s, c in mid:
-            vecs = sorted(plan.all_low(), key=lambda v: (len(v), v))
+        for s, c in plan.full_points():
+            vecs = plan.every_vector()
             block(f"clock arcs, {len(vecs)} vectors at ({s * 1e9:.4g} ns, {c * 1e12:.4g} pF)",
                   [plan.clk(s, c, v) for v in vecs] + [plan.clk(s, c, ())])
+        side = plan.side_set(lambda x: x.result)
         its = []
         for s, c, a in pts:
             if not a:
-                its += [plan.clk(s, c, v) for v in plan.one_low()] + [plan.clk(s, c, ())]
+                its += [plan.clk(s, c, v) for v in side] + [plan.clk(s, c, ())]
         # quiet cycles: clock pin energy over its slews, clock pin charge at the middle slew
         for s in plan.clock_power_slews() + [plan.s_mid]:
             its.append(plan.clk(s, plan.c_min, ()))
@@ -604,6 +683,8 @@ class _Compare:
         self.t_ns, self.c_pf, self.e_pj, self.l_nw = u.time / 1e-9, u.cap / 1e-12, u.energy / 1e-12, u.leak / 1e-9
         self.V = corner.vdd
         self.C: list[Check] = []
+        self._roles = {(s, c): a for s, c, a in plan.clock_points()}
+        self._side = plan.side_set(self._get_item)
 
     def add(self, *a, **k):
         self.C.append(Check(self.cn, self.name, *a, **k))
@@ -629,12 +710,19 @@ class _Compare:
         rising = ttype in ("rising_edge",) or ttype.endswith("_rising")
         return "ev" if (clock == CLK) == rising else "pr"
 
-    def _clock_values(self, s, c, phase, mid):
-        """{vector: edge dict} over the vectors simulated at (s, c) (all at the middle point)."""
+    def _get_item(self, item):
+        return self.items.get(item.key)
+
+    def _vectors_at(self, s, c):
+        """The vectors simulated at clock point (s, c): every vector at a full point, else the
+        side set (as measure_cell() chose them)."""
+        return self.p.every_vector() if self._roles.get((s, c)) else self._side
+
+    def _clock_values(self, s, c):
+        """({vector: cycle result}, [(vector, why)]) over the vectors simulated at (s, c)."""
         p = self.p
-        vecs = p.all_low() if mid else p.one_low()
         out, missing = {}, []
-        for v in vecs:
+        for v in self._vectors_at(s, c):
             x = self.get(p.clk(s, c, v))
             if x is None or "why" in x:
                 missing.append((v, None if x is None else x["why"]))
@@ -643,30 +731,33 @@ class _Compare:
         return out, missing
 
     def _measured_dir(self, phase):
-        """Direction of Y at the clock edge `phase` for the one-low vectors at the middle point:
-        'fall', 'rise' or None."""
+        """Direction of Y at the clock edge `phase` over every vector simulated at every clock
+        point: 'fall', 'rise', 'both' or None."""
         p = self.p
         dirs = set()
         for s, c, a in p.clock_points():
-            for v in p.one_low():
-                x = self.get(p.clk(s, c, v))
-                if x and "why" not in x and x[phase]:
+            for v, x in self._clock_values(s, c)[0].items():
+                if x[phase]:
                     dirs.add("rise" if x[phase]["rising"] else "fall")
         return dirs.pop() if len(dirs) == 1 else (None if not dirs else "both")
 
     def _side_vectors(self):
-        """[side_vectors] at the middle point: the worst of every vector against the worst of the
-        one-low vectors; vectors with no edge of Y at the evaluate edge."""
+        """[side_vectors] at each full point (every vector simulated): every vector makes a clean
+        Y fall at the evaluate edge; per table kind, the worst of every vector is within
+        verify.side_agree of the worst of the vectors the other points would simulate had this
+        point not been simulated in full (the a-priori vectors and any other full point's worst):
+        a test, that can fail, of the choice of the other points' vectors."""
         p, V = self.p, self.V
-        for s, c, a in p.clock_points():
-            if not a:
+        out = p.pins.out
+        for s, c, role in p.clock_points():
+            if not role:
                 continue
-            allv, miss = self._clock_values(s, c, "ev", True)
+            at = f"({s * 1e9:.4g} ns, {c * 1e12:.4g} pF)"
+            allv, miss = self._clock_values(s, c)
             if miss:
-                self.add("side_vectors", f"{p.pins.out} clock arcs ({s * 1e9:.4g} ns, {c * 1e12:.4g} pF)",
-                         None, None, False, f"{len(miss)} vectors not measured: {miss[0][1]}", pin=p.pins.out)
+                self.add("side_vectors", f"{out} clock arcs {at}", None, None, False,
+                         f"{len(miss)} vectors not measured: {miss[0][1]}", pin=out, point=role)
                 continue
-            q = self.get(p.clk(s, c, ()))
             no_ev = [v for v, x in allv.items() if not (x["ev"] and not x["ev"]["rising"] and "delay" in x["ev"])]
             by_n = {}
             for v in allv:
@@ -675,46 +766,47 @@ class _Compare:
                 by_n[len(v)][0] += 1
             parts = [f"{n} low: {a} of {b}" for n, (a, b) in sorted(by_n.items()) if a]
             ys = [allv[v]["y_pre"] for v in no_ev] or [0.0]
-            self.add("side_vectors", f"{p.pins.out} falls at the evaluate edge, every vector",
+            sag = min(allv, key=lambda v: allv[v]["y_pre_min"])
+            self.add("side_vectors", f"{out} falls at the evaluate edge, every vector {at}",
                      len(allv) - len(no_ev), len(allv), not no_ev,
                      f"{len(no_ev)} vectors ({'; '.join(parts)}) make no clean Y fall at the evaluate edge: "
-                     f"with their inputs low through precharge (the pfets fight the predischarge) Y is "
-                     f"already at {min(ys):.2f}..{max(ys):.2f} VDD before it" if no_ev else
-                     f"every one of {len(allv)} vectors", pin=p.pins.out, related=CLK, sense="rising_edge")
+                     f"Y is already at {min(ys):.2f}..{max(ys):.2f} VDD when the clock ramps start" if no_ev else
+                     f"every one of {len(allv)} vectors (lowest Y before the edge {allv[sag]['y_pre_min']:.3f} VDD, "
+                     f"{'+'.join(sag)} low)", pin=out, related=CLK, sense="rising_edge", point=role)
+            side = p.side_set(self._get_item, leave_out=(s, c))
+            vecs = p.every_vector()
             for phase, dirn in (("ev", "fall"), ("pr", "rise")):
-                for q_name, fn in (("cell_" + dirn, lambda x: x["delay"]),
-                                   (dirn + "_transition", lambda x: x["trans"]),
-                                   (dirn + "_power", None)):
-                    vals = {}
-                    for v, x in allv.items():
-                        e = x[phase]
-                        if not e or "delay" not in e or e["rising"] != (dirn == "rise"):
-                            continue
-                        if fn is None:
-                            if q is None or "why" in q:
-                                continue
-                            vals[v] = x["e_" + ("eval" if phase == "ev" else "pre")] - \
-                                q["e_" + ("eval" if phase == "ev" else "pre")] - 0.5 * c * V * V
-                        else:
-                            vals[v] = fn(e)
-                    one = {v: x for v, x in vals.items() if len(v) == 1}
-                    if not one:
-                        self.add("side_vectors", f"{q_name} worst of {len(vals)} vs one-low", None, None, False,
-                                 "no one-low vector makes this edge", pin=p.pins.out, related=CLK, sense=q_name)
+                for q_name, quantity in (("cell_" + dirn, "cell"), (dirn + "_transition", "transition"),
+                                         (dirn + "_power", "power")):
+                    vals, _ = edge_values(p, self._get_item, s, c, vecs, phase, dirn == "rise", quantity)
+                    sub = {v: x for v, x in vals.items() if v in side}
+                    what = f"{q_name} worst of {len(vals)} vs the other points' {len(side)} {at}"
+                    if not sub:
+                        self.add("side_vectors", what, None, None, False,
+                                 "none of the other points' vectors makes this edge", pin=out, related=CLK,
+                                 sense=q_name, point=role)
                         continue
+                    # energies: the same quiet cycle and 1/2 C VDD^2 taken off both
+                    off = 0.0
+                    if quantity == "power":
+                        qz = self.get(p.clk(s, c, ()))
+                        if qz is None or "why" in qz:
+                            self.add("side_vectors", what, None, None, False, "quiet cycle not measured", pin=out,
+                                     related=CLK, sense=q_name, point=role)
+                            continue
+                        off = qz["e_eval" if phase == "ev" else "e_pre"] + 0.5 * c * V * V
                     w_all = max(vals, key=lambda v: vals[v])
-                    w_one = max(one, key=lambda v: one[v])
-                    ok = vals[w_all] <= one[w_one] + self.r["verify.side_agree"] * abs(one[w_one])
-                    scale = 1e9 if fn is not None else 1e12
-                    self.add("side_vectors", f"{q_name} worst of {len(vals)} vs one-low", one[w_one] * scale,
-                             vals[w_all] * scale, ok,
-                             (f"worst {'+'.join(w_all)} low, within {self.r['verify.side_agree']:g} of the one-low worst "
-                              f"{'+'.join(w_one)}" if ok else
-                              f"worst vector {'+'.join(w_all)} low is "
-                              f"{100 * (vals[w_all] - one[w_one]) / abs(one[w_one]):.1f} % "
-                              f"over the one-low worst {'+'.join(w_one)}: the one-low vectors simulated at the other "
-                              f"points do not cover it"),
-                             pin=p.pins.out, related=CLK, sense=q_name, point="")
+                    w_sub = max(sub, key=lambda v: sub[v])
+                    a_all, a_sub = vals[w_all] - off, sub[w_sub] - off
+                    ok = a_all <= a_sub + self.r["verify.side_agree"] * abs(a_sub)
+                    scale = 1e12 if quantity == "power" else 1e9
+                    self.add("side_vectors", what, a_sub * scale, a_all * scale, ok,
+                             (f"worst {'+'.join(w_all)} low, within {self.r['verify.side_agree']:g} of the other "
+                              f"points' worst {'+'.join(w_sub)}" if ok else
+                              f"worst vector {'+'.join(w_all)} low is {100 * (a_all - a_sub) / abs(a_sub):.1f} % "
+                              f"over the worst {'+'.join(w_sub)} of the vectors the other points simulate: "
+                              f"they do not cover it"),
+                             pin=out, related=CLK, sense=q_name, point=role)
 
     def _timing(self):
         p = self.p
@@ -771,20 +863,19 @@ class _Compare:
         for k in other:
             self.add("timing_type", where, None, None, False, f"not covered: table {k} in a clock arc", **at)
         for k in sorted(have & want):
+            quantity = "cell" if k.startswith("cell_") else "transition"
             for i, j, s, c, val, w, a2, mid in self._table_points(tabs[k], k, where, at):
-                vals, miss = self._clock_values(s, c, phase, mid)
-                sel = {v: x[phase] for v, x in vals.items()
-                       if x[phase] and "delay" in x[phase] and x[phase]["rising"] == (dirn == "rise")}
+                vecs = self._vectors_at(s, c)
+                sel, miss = edge_values(p, self._get_item, s, c, vecs, phase, dirn == "rise", quantity)
                 if miss or not sel:
                     self.add(k, w, val * self.t_ns, None, False,
                              f"not measured: {miss[0][1] if miss else 'no vector made this edge'}", **a2)
                     continue
-                fn = (lambda e: e["delay"]) if k.startswith("cell_") else (lambda e: e["trans"])
-                worst = max(sel, key=lambda v: fn(sel[v]))
+                worst = max(sel, key=lambda v: sel[v])
                 note = f"worst of {len(sel)} vectors ({'+'.join(worst)} low)"
-                if not mid:
-                    note += "; one-low vectors"
-                self.C.append(compare(self.cn, self.name, k, w, val * self.t_ns, fn(sel[worst]) * 1e9, self.r,
+                if len(vecs) < len(p.every_vector()):
+                    note += f" of the {len(vecs)} simulated at this point"
+                self.C.append(compare(self.cn, self.name, k, w, val * self.t_ns, sel[worst] * 1e9, self.r,
                                       note, **a2))
 
     def _table_points(self, tab, k, where, at):
@@ -1026,15 +1117,14 @@ class _Compare:
                 if phase is None:
                     self.add(k, w, val, None, False, f"Y does not {dirn} at an edge of {rel} (measured)", **a2)
                     continue
-                mid = (i, j) == (n // 2, m // 2)
-                vals, miss = self._clock_values(s, c, phase, mid)
+                vecs = self._vectors_at(s, c)
+                raw, miss = edge_values(p, self._get_item, s, c, vecs, phase, dirn == "rise", "power")
                 q = self.get(p.clk(s, c, ()))
                 if miss or q is None or "why" in q:
                     self.add(k, w, val, None, False, "not measured", **a2)
                     continue
                 en = "e_eval" if phase == "ev" else "e_pre"
-                sel = {v: x[en] - q[en] - 0.5 * c * V * V for v, x in vals.items()
-                       if x[phase] and "delay" in x[phase] and x[phase]["rising"] == (dirn == "rise")}
+                sel = {v: e - q[en] - 0.5 * c * V * V for v, e in raw.items()}
                 if not sel:
                     self.add(k, w, val, None, False, "no vector made this edge", **a2)
                     continue
@@ -1142,7 +1232,7 @@ class _Compare:
         n, bad = 0, []
         cycles = {}
         for s, c, a in p.clock_points():
-            for v in (p.all_low() if a else p.one_low()) + [()]:
+            for v in self._vectors_at(s, c) + [()]:
                 cycles[p.clk(s, c, v).key] = v
         for key, lows in cycles.items():
             x = self.items.get(key)
@@ -1173,7 +1263,7 @@ class _Compare:
             self.add("max_capacitance", out, None, None, False, "no max_capacitance", **at)
             return
         tr, miss = [], []
-        for v in p.one_low():
+        for v in self._vectors_at(p.s_mid, cmax):
             x = self.get(p.clk(p.s_mid, cmax, v))
             if x is None or "why" in x:
                 miss.append(f"clock {v}")

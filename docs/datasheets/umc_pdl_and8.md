@@ -25,13 +25,13 @@ Data inputs must be high during precharge (driven by a gate whose precharged out
 
 | pin | direction | C tt_025C_1v80 (fF) | C ss_100C_1v60 (fF) | C ff_n40C_1v95 (fF) |
 |---|---|---|---|---|
-| A0 | input | 1.53 | 1.52 | 1.54 |
-| A1 | input | 1.53 | 1.52 | 1.54 |
-| A2 | input | 1.53 | 1.52 | 1.54 |
-| A3 | input | 1.53 | 1.52 | 1.54 |
-| A4 | input | 1.53 | 1.52 | 1.54 |
-| A5 | input | 1.53 | 1.52 | 1.54 |
-| A6 | input | 1.53 | 1.52 | 1.54 |
+| A0 | input | 1.38 | 1.38 | 1.39 |
+| A1 | input | 1.46 | 1.45 | 1.46 |
+| A2 | input | 1.47 | 1.47 | 1.48 |
+| A3 | input | 1.46 | 1.45 | 1.46 |
+| A4 | input | 1.47 | 1.47 | 1.48 |
+| A5 | input | 1.46 | 1.45 | 1.46 |
+| A6 | input | 1.47 | 1.47 | 1.48 |
 | A7 | input | 1.53 | 1.52 | 1.54 |
 | CLK | clock input | 1.45 | 1.45 | 1.45 |
 | CLKB | clock input | 1.18 | 1.15 | 1.2 |
@@ -47,42 +47,42 @@ Data inputs must be high during precharge (driven by a gate whose precharged out
 | state | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | precharge, inputs high | 3.079 | 17.87 | 0.6684 |
-| evaluate, inputs high, Y=1 held | 3.079 | 17.87 | 0.6681 |
-| evaluate, A0 low, Y=0 | 1.756 | 7.075 | 1.413 |
+| evaluate, inputs high, Y=1 held | 3.079 | 17.87 | 0.6684 |
+| evaluate, A0 low, Y=0 | 0.6037 | 3.704 | 0.1302 |
 
 ## Delays
 
-At grid points (slew index, load index) of each corner's tables; ps, 50-50 %. Clock arcs: worse of the first or the last data pin low.
+At grid points (slew index, load index) of each corner's tables; ps, 50-50 %. Clock arcs: the worst of the simulated low-input vectors (docs/dynamic_liberty.md).
 
 | corner | arc | slew (ps) | load (fF) | delay (ps) | transition (ps) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | CLK (rising_edge) -> Y fall | 23.05 | 1.383 | 151.1 | 42.38 |
-| tt_025C_1v80 | CLK (rising_edge) -> Y fall | 122.5 | 10.59 | 188.5 | 70.17 |
-| tt_025C_1v80 | CLK (rising_edge) -> Y fall | 650.7 | 81.09 | 421.3 | 239.6 |
-| tt_025C_1v80 | CLK (falling_edge) -> Y rise | 23.05 | 1.383 | 64.57 | 45.61 |
-| tt_025C_1v80 | CLK (falling_edge) -> Y rise | 122.5 | 10.59 | 138.8 | 101.8 |
-| tt_025C_1v80 | CLK (falling_edge) -> Y rise | 650.7 | 81.09 | 581.6 | 588.9 |
+| tt_025C_1v80 | CLK (rising_edge) -> Y fall | 23.05 | 1.383 | 157.5 | 42.46 |
+| tt_025C_1v80 | CLK (rising_edge) -> Y fall | 122.5 | 10.59 | 190.1 | 70.23 |
+| tt_025C_1v80 | CLK (rising_edge) -> Y fall | 650.7 | 81.08 | 421.6 | 278.6 |
+| tt_025C_1v80 | CLK (falling_edge) -> Y rise | 23.05 | 1.383 | 75.04 | 45.6 |
+| tt_025C_1v80 | CLK (falling_edge) -> Y rise | 122.5 | 10.59 | 149.2 | 101.8 |
+| tt_025C_1v80 | CLK (falling_edge) -> Y rise | 650.7 | 81.08 | 602.1 | 588.8 |
 | tt_025C_1v80 | A0 (combinational) -> Y fall | 23.05 | 1.383 | 173.2 | 42.66 |
 | tt_025C_1v80 | A0 (combinational) -> Y fall | 122.5 | 10.59 | 264.1 | 70.45 |
-| tt_025C_1v80 | A0 (combinational) -> Y fall | 650.7 | 81.09 | 801.4 | 239 |
-| ss_100C_1v60 | CLK (rising_edge) -> Y fall | 23.05 | 1.329 | 179.3 | 51.05 |
-| ss_100C_1v60 | CLK (rising_edge) -> Y fall | 122.5 | 9.387 | 202.2 | 83.58 |
-| ss_100C_1v60 | CLK (rising_edge) -> Y fall | 650.7 | 66.31 | 351.4 | 275.3 |
-| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 23.05 | 1.329 | 86.45 | 61.86 |
-| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 122.5 | 9.387 | 171.9 | 121.7 |
-| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 650.7 | 66.31 | 662.7 | 601.4 |
-| ss_100C_1v60 | A0 (combinational) -> Y fall | 23.05 | 1.329 | 211.6 | 51.43 |
-| ss_100C_1v60 | A0 (combinational) -> Y fall | 122.5 | 9.387 | 300.9 | 83.81 |
+| tt_025C_1v80 | A0 (combinational) -> Y fall | 650.7 | 81.08 | 801.4 | 239 |
+| ss_100C_1v60 | CLK (rising_edge) -> Y fall | 23.05 | 1.329 | 193.7 | 51.12 |
+| ss_100C_1v60 | CLK (rising_edge) -> Y fall | 122.5 | 9.387 | 207.1 | 83.47 |
+| ss_100C_1v60 | CLK (rising_edge) -> Y fall | 650.7 | 66.31 | 352 | 310.5 |
+| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 23.05 | 1.329 | 103.2 | 61.86 |
+| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 122.5 | 9.387 | 186.3 | 122.3 |
+| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 650.7 | 66.31 | 685.2 | 601.5 |
+| ss_100C_1v60 | A0 (combinational) -> Y fall | 23.05 | 1.329 | 211.6 | 51.44 |
+| ss_100C_1v60 | A0 (combinational) -> Y fall | 122.5 | 9.387 | 300.9 | 83.83 |
 | ss_100C_1v60 | A0 (combinational) -> Y fall | 650.7 | 66.31 | 803.6 | 273.8 |
-| ff_n40C_1v95 | CLK (rising_edge) -> Y fall | 23.05 | 1.423 | 149.2 | 40.89 |
-| ff_n40C_1v95 | CLK (rising_edge) -> Y fall | 122.5 | 11.54 | 205.9 | 67.4 |
-| ff_n40C_1v95 | CLK (rising_edge) -> Y fall | 650.7 | 93.49 | 547.1 | 228.7 |
-| ff_n40C_1v95 | CLK (falling_edge) -> Y rise | 23.05 | 1.423 | 51.9 | 36.81 |
-| ff_n40C_1v95 | CLK (falling_edge) -> Y rise | 122.5 | 11.54 | 117 | 92.01 |
-| ff_n40C_1v95 | CLK (falling_edge) -> Y rise | 650.7 | 93.49 | 523.7 | 581.7 |
+| ff_n40C_1v95 | CLK (rising_edge) -> Y fall | 23.05 | 1.423 | 152.3 | 40.96 |
+| ff_n40C_1v95 | CLK (rising_edge) -> Y fall | 122.5 | 11.54 | 206.7 | 67.4 |
+| ff_n40C_1v95 | CLK (rising_edge) -> Y fall | 650.7 | 93.48 | 547.3 | 256.6 |
+| ff_n40C_1v95 | CLK (falling_edge) -> Y rise | 23.05 | 1.423 | 59.32 | 36.81 |
+| ff_n40C_1v95 | CLK (falling_edge) -> Y rise | 122.5 | 11.54 | 126.4 | 92.01 |
+| ff_n40C_1v95 | CLK (falling_edge) -> Y rise | 650.7 | 93.48 | 543.8 | 581.7 |
 | ff_n40C_1v95 | A0 (combinational) -> Y fall | 23.05 | 1.423 | 164.9 | 41.08 |
-| ff_n40C_1v95 | A0 (combinational) -> Y fall | 122.5 | 11.54 | 264.9 | 67.6 |
-| ff_n40C_1v95 | A0 (combinational) -> Y fall | 650.7 | 93.49 | 874.3 | 228.3 |
+| ff_n40C_1v95 | A0 (combinational) -> Y fall | 122.5 | 11.54 | 264.9 | 67.59 |
+| ff_n40C_1v95 | A0 (combinational) -> Y fall | 650.7 | 93.48 | 874.3 | 228.2 |
 
 ## Setup and hold of a rising data input (ps)
 
@@ -142,9 +142,9 @@ Energy of the clock pair per edge with Y not switching (fJ), at the first, middl
 
 | corner | slews (ps) | CLK rise | CLK fall |
 |---|---|---|---|
-| tt_025C_1v80 | 10, 122.5, 1500 | -3.273, -3.269, -3.255 | 3.267, 3.274, 3.288 |
-| ss_100C_1v60 | 10, 122.5, 1500 | -2.567, -2.557, -2.475 | 2.582, 2.595, 2.676 |
-| ff_n40C_1v95 | 10, 122.5, 1500 | -3.854, -3.855, -3.852 | 3.852, 3.855, 3.858 |
+| tt_025C_1v80 | 10, 122.5, 1500 | -3.046, -3.041, -3.027 | 3.043, 3.047, 3.06 |
+| ss_100C_1v60 | 10, 122.5, 1500 | -2.389, -2.377, -2.295 | 2.407, 2.415, 2.497 |
+| ff_n40C_1v95 | 10, 122.5, 1500 | -3.588, -3.588, -3.585 | 3.584, 3.588, 3.591 |
 
 ## Layout
 
