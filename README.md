@@ -126,7 +126,7 @@ their `when`; an input pin's group added where its `when` holds); setup and hold
 largest over the data pins. Tolerances are `verify.*` rows of the rule table. An entry the
 bench does not compare fails as `coverage`. The datasheets' and `reports/compare.md`'s
 figures are checked against the same bench (`verify/datasheets.py`, `verify/comparison.py`). What disagrees today is
-counted per entry type in `reports/unmet.md` (`indep.*`).
+counted per entry type in `reports/unmet.md` (`indep.*`: today near-zero falling-edge energies only).
 
 ## umcheck
 
