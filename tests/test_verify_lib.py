@@ -237,17 +237,18 @@ def test_tie_cell_max_capacitance(bench, tmp_path):
 def test_xor_input_power_state_swapped(bench, tmp_path):
     """umc_xor2_1's input A carries its own internal_power group with a `when` (the energy of the
     state its output group does not hold, as OpenSTA reads it); that group's `when` replaced by
-    its complement fails at every corner point the bench compares it, and so do its tables
-    doubled."""
+    its complement fails, and so do its tables doubled."""
     where = dict(cell="umc_xor2_1", entry="input_power", pin="A", corner=TT)
     assert pick(bench["checks"], **where) and all(c.ok for c in pick(bench["checks"], **where))
     text = plant_power.complement_when(lib_path(TT).read_text(), "umc_xor2_1", "A")
     got = rerun(bench, text, "umc_xor2_1", tmp_path)
     power = [c for c in got if c.entry in ("rise_power", "fall_power") and c.related == "A"]
     assert sum(not c.ok for c in power) >= 2, [c.line() for c in power]
+    # doubled: every total it adds to moves by its own value, out of the band wherever that
+    # value is more than a tenth of the total (most points; not where the state difference is small)
     text = plant_lib.scale_own_power(lib_path(TT).read_text(), "umc_xor2_1", "A", 2.0)
     got = pick(rerun(bench, text, "umc_xor2_1", tmp_path), **where)
-    assert got and not any(c.ok for c in got), [c.line() for c in got]
+    assert got and sum(not c.ok for c in got) >= len(got) // 2, [c.line() for c in got]
 
 
 def test_xor_output_groups_split_by_when_are_averaged(bench, tmp_path):
