@@ -214,7 +214,7 @@ def test_static_datasheet_with_agreeing_bench(tmp_path):
     assert len(got) == 3 * (1 + 1 + 2 + 1 + 1 + 24)
     assert [c.line() for c in got if not c.ok] == []
     w = by_where(got)
-    c = w["tt_025C_1v80 umc_nand2_1.md:43 tt_025C_1v80 A->Y negative @(23.05 ps, 1.255 fF) rise (ps)"]
+    c = w["tt_025C_1v80 umc_nand2_1.md:44 tt_025C_1v80 A->Y negative @(23.05 ps, 1.255 fF) rise (ps)"]
     assert c.liberty == 50.08 and abs(c.bench - 50.08) < 0.005 and (c.pin, c.related, c.point) == ("Y", "A", "1,1")
     c = w["ss_100C_1v60 umc_nand2_1.md:23 C B (fF)"]
     assert c.liberty == 2.37 and abs(c.bench - 2.37) < 0.005
@@ -235,15 +235,15 @@ def test_static_datasheet_faults_fail(tmp_path):
     hand = [c for c in hand if not (c.corner, c.entry, c.pin) == ("ss_100C_1v60", "capacitance", "B")]
     got = DS.check_datasheets(hand, sheet(tmp_path, "umc_nand2_1", edit), LIBS)
     bad = {c.corner + " " + c.where: c.note for c in got if not c.ok}
-    row = "umc_nand2_1.md:46 tt_025C_1v80 B->Y negative @(23.05 ps, 1.255 fF)"
+    row = "umc_nand2_1.md:47 tt_025C_1v80 B->Y negative @(23.05 ps, 1.255 fF)"
     assert sorted(bad) == sorted([
-        "tt_025C_1v80 umc_nand2_1.md:44 tt_025C_1v80 A->Y negative @(122.5 ps, 7.911 fF) rise (ps)",
+        "tt_025C_1v80 umc_nand2_1.md:45 tt_025C_1v80 A->Y negative @(122.5 ps, 7.911 fF) rise (ps)",
         "tt_025C_1v80 umc_nand2_1.md:22 C A (fF)",
         f"tt_025C_1v80 {row} rise (ps)", f"tt_025C_1v80 {row} fall (ps)",
         "ss_100C_1v60 umc_nand2_1.md:23 C B (fF)"]), bad
     assert bad["tt_025C_1v80 umc_nand2_1.md:22 C A (fF)"].startswith("printed 4.78, Liberty 2.39")
     assert bad[f"tt_025C_1v80 {row} rise (ps)"].startswith("printed 28.64, Liberty 40.9")
-    assert "bench Check fails" in bad["tt_025C_1v80 umc_nand2_1.md:44 tt_025C_1v80 A->Y negative "
+    assert "bench Check fails" in bad["tt_025C_1v80 umc_nand2_1.md:45 tt_025C_1v80 A->Y negative "
                                       "@(122.5 ps, 7.911 fF) rise (ps)"]
     assert bad["ss_100C_1v60 umc_nand2_1.md:23 C B (fF)"] == "not covered: no bench Check of capacitance B"
 
@@ -276,7 +276,7 @@ def test_dynamic_datasheet(tmp_path):
     assert (c.liberty, c.related, c.sense, c.point) == (-99.62, "CLK", "setup_rising", "1,0")
     assert c.pin == "|".join(f"A{k}" for k in range(8))
     c = w["ss_100C_1v60 umc_pdl_and8.md:146 CLK fall @1500 ps (fJ)"]
-    assert c.liberty == 2.676 and c.point == "6"
+    assert c.liberty == 2.497 and c.point == "6"
     # a constraint Check of one data pin not ok; a clock-arc delay edited; a leakage with no Check
     k = next(i for i, c in enumerate(hand) if (c.corner, c.entry, c.pin, c.sense, c.point) ==
              ("tt_025C_1v80", "hold", "A3", "hold_rising", "2,2"))
@@ -284,8 +284,8 @@ def test_dynamic_datasheet(tmp_path):
     hand = [c for c in hand if not (c.corner == "ff_n40C_1v95" and c.entry == "leakage_power"
                                     and c.sense.startswith("!A0"))]
     got = DS.check_datasheets(hand, sheet(tmp_path, "umc_pdl_and8", lambda t: t.replace(
-        "| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 122.5 | 9.387 | 171.9 |",
-        "| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 122.5 | 9.387 | 343.8 |")), LIBS)
+        "| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 122.5 | 9.387 | 186.3 |",
+        "| ss_100C_1v60 | CLK (falling_edge) -> Y rise | 122.5 | 9.387 | 372.6 |")), LIBS)
     bad = sorted(c.corner + " " + c.where.split(" ", 1)[1] for c in got if not c.ok)
     assert bad == ["ff_n40C_1v95 leakage 'evaluate, A0 low, Y=0' (nW)",
                    "ss_100C_1v60 ss_100C_1v60 CLK (falling_edge) -> Y rise @(122.5 ps, 9.387 fF) delay (ps)",

@@ -23,3 +23,4 @@ Targets are rows of `rules/umc.rules`.
 | `library.umc_pdl_eq8` | umc_pdl_eq8 in the library | in CELLS | not laid: does not route as one chain; composed it routes at 115 sites, wider than a tap gap | tests/test_library_pending.py | `python3 -m pytest tests/test_library_pending.py` |
 | `indep.fall_power` | fall_power entries off the bench's edge energy (the switching outputs' tables and the toggled input's own groups, read as OpenSTA reads them) | 0 entries (`verify.tol_power`) | 10 of 888 at tt/ss/ff, each within 3 fJ of zero (a falling output's internal energy, supply energy less 1/2 C VDD^2, crosses zero there): umc_par4 A-D and umc_xor3_1 A, B at (5,5) tt (umc_par4 C lib -0.114 fJ, bench -0.553 fJ), umc_par4 C, D at (5,5) ff, umc_nor8_1 A2, A5 at (3,3) ff (lib 0.0045 fJ, bench -0.029 fJ). The two benches' edge energies differ there by 0.03-0.45 fJ: after an edge an internal node settles by leakage, a supply tail of ~100 nA at 1 ns falling as 1/t to 0.6 nA at 190 ns (umc_par4, tt), so the energy grows with the window (umc_par4 C at (5,5): -0.51 fJ over 3 ns, +0.23 fJ over 190 ns) and char's and verify's windows differ; a relative tolerance on a difference near zero cannot be met by any window. Needs the spec to state an absolute energy floor (not added here: a tolerance is never widened to pass) or one energy window for both benches | tests/test_verify_lib.py | `python3 -m verify.run` |
 | `indep.datasheet` | datasheet figures (docs/datasheets/) whose Liberty entry the bench rejects | 0 figures | 18 of 2892: the E fall figures printed at the points of the row above (umc_par4, umc_xor3_1, umc_nor8_1) | tests/test_verify_lib.py | `python3 -m verify.run` |
+| `indep.cpu` | CPU of the independent bench, three corners (every job, ngspice and Magic included) | <= 600 s (`figure.verify_cpu`) | 1216 CPU-s in CI (2 cores); tt alone 354 CPU-s on 2 cores with nothing else running. The bench now simulates what the fixed Liberty asks for: every sensitizing side vector at each table point (umc_par4: four per arc, eight arcs), all 255 clock vectors of umc_pdl_and8 at two points and 21 elsewhere, each data pin's own arc and charge | tests/test_verify_lib.py | `python3 -m verify.run` |
